@@ -1,0 +1,71 @@
+// Period window counter with watchdog
+`timescale 1ns/1ps
+module ts_period #(
+    parameter int DISCARD = 16,
+    parameter int MEASURE = 64,
+    parameter int MISSING_CYCLES = 1024
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        open,         // window counts edges seen in this cycle
+    input  logic        edge_seen,
+    input  logic        edge_odd,
+    output logic        complete,     // edge DISCARD + MEASURE is seen in this cycle
+    output logic [17:0] count,        // quarter half-cycles, valid with complete
+    output logic        missing,      // no edge for MISSING_CYCLES cycles
+    output logic        saturated     // the window outgrew the count
+);
+
+    localparam int LAST = DISCARD + MEASURE;
+
+    logic [15:0] now;
+    logic [16:0] stamp, first_stamp, length;
+    logic [6:0]  edges;
+    logic [10:0] quiet;
+    logic [15:0] elapsed;
+    logic        measuring;
+
+    // Half-cycle stamps wrap at 2^17, so a window over 2^16 half-cycles is flagged by its own timer
+    assign stamp    = {now, 1'b0} - (edge_odd ? 17'd3 : 17'd2);
+    assign length   = stamp - first_stamp;
+    assign complete = open && edge_seen && edges == LAST[6:0];
+    assign count    = {length[15:0], 2'b00};
+    assign missing  = open && !edge_seen && quiet == 11'(MISSING_CYCLES - 1);
+    assign saturated = open && ((measuring && &elapsed) || (complete && length[16]));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            now         <= '0;
+            first_stamp <= '0;
+            edges       <= '0;
+            quiet       <= '0;
+            elapsed     <= '0;
+            measuring   <= 1'b0;
+        end else begin
+            now <= now + 16'd1;
+
+            if (!open) begin
+                edges     <= '0;
+                quiet     <= '0;
+                elapsed   <= '0;
+                measuring <= 1'b0;
+            end else begin
+                quiet <= edge_seen ? 11'd0 : quiet + 11'd1;
+                if (measuring)
+                    elapsed <= elapsed + 16'd1;
+
+                if (edge_seen) begin
+                    edges <= complete ? 7'd0 : edges + 7'd1;
+                    if (edges == DISCARD[6:0]) begin
+                        first_stamp <= stamp;
+                        measuring   <= 1'b1;
+                        elapsed     <= '0;
+                    end
+                    if (complete)
+                        measuring <= 1'b0;
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Reference arithmetic, count forming, trim and bench measurements of the thermosensor."""

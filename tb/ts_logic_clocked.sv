@@ -1,30 +1,43 @@
-// ts_logic inside ngspice's d_cosim: one input vector, one output vector, results to a file
+// ts_logic inside d_cosim with its own 100 MHz clock and start pulse, for the conversion benches
 `timescale 1ns/1ps
-module ts_logic_cosim (
-    input  logic [3:0]  pins_in,      // {clk, rst_n, start, comp}
-    output logic [3:0]  pins_out      // {en, sel, done, error}
+module ts_logic_clocked #(
+    parameter real CLOCK_PHASE_NS = 2.5,
+    parameter real START_NS = 40.0
+) (
+    input  logic [0:0] pins_in,       // comp
+    output logic [2:0] pins_out       // {en, sel, done}
 );
 
-    `include "trim_codes.svh"
-
+    logic               clk = 1'b0;
+    logic               rst_n = 1'b0;
+    logic               start = 1'b0;
     logic               en, sel, done, error;
     logic signed [11:0] temp;
     logic [17:0]        count_h, count_g;
     integer             results;
 
+    initial begin
+        #(CLOCK_PHASE_NS);
+        forever #5 clk = ~clk;
+    end
+
+    initial begin
+        #(START_NS / 2) rst_n = 1'b1;
+        #(START_NS / 2) start = 1'b1;
+        #100 start = 1'b0;
+    end
+
+    // Codes are not applied here: the benches trim from the counts
     ts_logic logic_core (
-        .clk    (pins_in[3]),
-        .rst_n  (pins_in[2]),
-        .start  (pins_in[1]),
+        .clk, .rst_n, .start,
         .comp   (pins_in[0]),
-        .gain   (TRIM_GAIN),
-        .offset (TRIM_OFFSET),
+        .gain   (16'sd0),
+        .offset (16'sd0),
         .en, .sel, .temp, .count_h, .count_g, .done, .error
     );
 
-    assign pins_out = {en, sel, done, error};
+    assign pins_out = {en, sel, done};
 
-    // Results for the bench's post-processing, in the run folder
     initial results = $fopen("logic_results.txt", "w");
 
     always @(posedge en)
@@ -37,7 +50,6 @@ module ts_logic_cosim (
         $fdisplay(results, "done_time_ns %0.4f", $realtime);
         $fdisplay(results, "count_h %0d", count_h);
         $fdisplay(results, "count_g %0d", count_g);
-        $fdisplay(results, "temp %0d", temp);
         $fdisplay(results, "error %0d", error);
         $fflush(results);
     end

@@ -1,0 +1,48 @@
+top: whole thermosensor with the logic in d_cosim, one conversion
+.include $ROOT/spice/ts_core.spice
+.include $ROOT/spice/ts_analog.spice
+.include $ROOT/benches/common/drivers.spice
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+Iref avdd ibias 10u
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 0
+Vtrim3 trim3 0 0
+Vtrim4 trim4 0 {vdd}
+Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
+Xload comp dvdd 0 bench_input
+
+* 100 MHz clock, 100 ps edges, 50 Ohm source into 20 fF of pin and wire
+Vclk clk_source 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 4.9n 10n)
+Rclk clk_source clk 50
+Cclk clk 0 20f
+Vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
+Rreset reset_source rst_n 1k
+Creset rst_n 0 20f
+Vstart start_source 0 pwl(0 0 40n 0 40.1n {vdd} 140n {vdd} 140.1n 0)
+Rstart start_source start 1k
+Cstart start 0 20f
+
+.model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ts_logic_top.vvp"]
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+Ain [clk rst_n start comp] [clk_d rst_d start_d comp_d] to_digital
+Alogic [clk_d rst_d start_d comp_d] [en_d sel_d done_d error_d] logic_core
+Aout [en_d sel_d done_d error_d] [en_l sel_l done error] to_analog
+Xen en_l en dvdd 0 bench_buffer
+Xsel sel_l sel dvdd 0 bench_buffer
+Rdone done 0 1meg
+Rerror error 0 1meg
+
+.options num_threads=1
+.control
+save v(comp)
+stop when v(done) > {vdd/2}
+tran 1n 330u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(comp)
+.endc
+.end

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, and a second review of the
+plan and the specification followed. Each finding below was kept once the failing case held for
+the plan. The last column names the bench or test that covers the finding, and the runs are those
+of ``signoff run signoff/thermosensor.toml`` in CI unless a row says otherwise. Figures are on the
+schematic with estimated wire loads. The drawn core, the model and the extracted runs come later
+and are listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The clamp makes the period depend on Rx' as well as on Rp. With a fixed Rx, rho keeps 31 % of
+       its sensitivity and the gain code leaves its range.
+     - Serious
+     - Rz, Rp and Rx all switch, of the network's material, built from equal 20 kOhm units so that
+       the ratios are exact.
+     - ``trim.slope_27_pct_per_k`` at tt (row ``ratio_slope``: -0.0342 to -0.0418 %/K), and the trim
+       and rc benches at every corner.
+   * - DR2
+     - The follower offset times Rz/Rx moves zn by up to 0.68 V and stops the oscillator.
+     - Serious
+     - Rx returns to xref, the output of a replica of the follower driven from vcm.
+     - ``dcop.zn_offset_mv`` at every corner (row ``core_offset``, within 50 mV) and the planted
+       fault ``rx_return_to_vcm``.
+   * - DR3
+     - A fixed K on rho - 1 fails where the resistor corners scale rho.
+     - Serious
+     - The correction acts in temperature, T = T1 + K (T - 27)(T - 125), solved by iteration.
+     - ``tests/test_reference.py`` on rho tables with rho at 27 C of 0.95, 1.00 and 1.01, and the trim
+       bench at slow and fast.
+   * - DR4
+     - A noiseless simulation gives no averaging, and one count exceeds the supply row.
+     - Serious
+     - One conversion per trim point, the supply row taken from interpolated edge times.
+     - ``trim.error_m40_c`` (counts) beside ``trim.error_m40_exact_c`` (interpolated edges), and the
+       supply bench. The clock-phase sweep test of the fast-corner periods is not built yet.
+   * - DR5
+     - Losses take the loop gain below one at the worst corners and at trim code 0.
+     - Serious
+     - Gates at the quiet ends, loop gain budgeted from the loss list.
+     - ``loopgain.gain_min`` at every corner, H and G at codes 16 and 0 (row ``loop_gain``, at least
+       1.15), start-up at codes 0 and 31 in the startup bench, and ``idd.iavdd_code31_ua``.
+   * - DR6
+     - The y swing and the clamp spread leave the follower no headroom at the slow corner.
+     - Serious
+     - Clamp level set by replica-biased gates, vcm at mid-supply, comparator hysteresis at most
+       30 mV.
+     - ``ccii_dc.gain_dev_pct`` at slow (row ``follower_window``, at most 2 %), the zn and y
+       amplitudes of the startup bench (row ``clamp_amplitude``) and ``comp_hyst.hyst_mv``.
+   * - DR7
+     - A truncated quadratic cannot invert rho(T) to 1 C.
+     - Minor
+     - The logic iterates the forward quadratic's inverse.
+     - ``tests/test_reference.py`` checks the iteration against the exact root from -55 to 150 C. The
+       model sweep over -40 to 125 C comes with the model.
+   * - DR8
+     - Phase-lag drift of the conveyor leaves an untrimmable curvature.
+     - Minor
+     - y-to-z lag below 0.5 degree at 1 MHz.
+     - ``ccii_ac.lag_deg`` at every corner (row ``conveyor_lag``). Not met yet, see
+       ``signoff/pending``.
+   * - DR9
+     - 0.1 % of model agreement is 2 fF at zn.
+     - Minor
+     - The model's bridge terms come from the extracted core.
+     - The agree bench, which comes with the drawn core and the model.
+   * - DR10
+     - CI time had no count behind it.
+     - Minor
+     - One conversion per temperature, mismatch in one row only, and a CPU table.
+     - The timed conversion in the design notes and the CI run time.
+   * - DR11
+     - bias_trim 31 draws more than the supply-current row allows.
+     - Minor
+     - Narrowed trim range, the row judged at code 16.
+     - ``idd.iavdd_code31_ua`` beside ``idd.iavdd_ua``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Thermal noise of the loop resistors and current sources makes the period wander. No row sees
+       it, because ngspice devices are silent in a transient, and the estimate puts the trimmed
+       reading near 1.9 C rms at -40 C.
+     - Serious
+     - Not fixed yet. A jitter term estimated from ``.noise`` at each corner, and averaging of
+       several conversions at each trim point, are needed.
+     - Listed as ``noise_jitter`` in ``signoff/pending``.
+   * - 2
+     - Plain anti-parallel diodes need a W/L in the thousands to hold zn within 0.35 V at the slow
+       corner.
+     - Serious
+     - ts_clamp has a bias port. Its gates sit at an offset from vcm set by threshold replicas, so
+       conduction starts near 0.25 V at every corner.
+     - ``clamp_dc`` and the startup amplitudes (row ``clamp_amplitude``).
+   * - 3
+     - With the materials 10 % apart, the offset code needed (313 C) is beyond +-256 C.
+     - Serious
+     - The offset code is 16 bits in 1/16 C, so it covers +-2048 C.
+     - ``tests/test_reference.py::test_skewed_materials_trim`` with rho at 27 C of 1.10 and 0.90. A
+       circuit run with the two materials skewed apart is listed as ``skewed_materials`` in
+       ``signoff/pending``.
+   * - 4
+     - Trimming at the supply the die is read at hides the supply error at -40 C.
+     - Serious
+     - The trim bench takes the 27 and 125 C conversions at 1.8 V at every corner and the -40 C
+       reading at the corner's supply.
+     - ``trim.error_m40_c`` at slow and fast.

@@ -1,0 +1,53 @@
+// ts_logic inside d_cosim for the whole-circuit bench, with the typical die's trim codes
+`timescale 1ns/1ps
+module ts_logic_top (
+    input  logic [3:0]  pins_in,      // {clk, rst_n, start, comp}
+    output logic [3:0]  pins_out      // {en, sel, done, error}
+);
+
+    `include "trim_codes.svh"
+
+    logic               en, sel, done, error;
+    logic signed [11:0] temp;
+    logic [17:0]        count_h, count_g;
+    integer             results;
+    logic               clock_seen = 1'b0;
+
+    ts_logic logic_core (
+        .clk    (pins_in[3]),
+        .rst_n  (pins_in[2]),
+        .start  (pins_in[1]),
+        .comp   (pins_in[0]),
+        .gain   (TRIM_GAIN),
+        .offset (TRIM_OFFSET),
+        .en, .sel, .temp, .count_h, .count_g, .done, .error
+    );
+
+    assign pins_out = {en, sel, done, error};
+
+    // Results for the bench's post-processing, in the run folder
+    initial results = $fopen("logic_results.txt", "w");
+
+    // First rising clock edge after reset, as the count model's time origin
+    always @(posedge pins_in[3])
+        if (pins_in[2] && !clock_seen) begin
+            clock_seen = 1'b1;
+            $fdisplay(results, "clock_start_ns %0.4f", $realtime);
+        end
+
+    always @(posedge en)
+        $fdisplay(results, "enable_time_ns %0.4f", $realtime);
+
+    always @(posedge sel)
+        $fdisplay(results, "select_time_ns %0.4f", $realtime);
+
+    always @(posedge done) begin
+        $fdisplay(results, "done_time_ns %0.4f", $realtime);
+        $fdisplay(results, "count_h %0d", count_h);
+        $fdisplay(results, "count_g %0d", count_g);
+        $fdisplay(results, "temp %0d", temp);
+        $fdisplay(results, "error %0d", error);
+        $fflush(results);
+    end
+
+endmodule

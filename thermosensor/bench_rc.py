@@ -1,0 +1,109 @@
+"""RC bench: the res_high_po period read as an RC product against the instances' own R and C."""
+
+import math
+import os
+import sys
+
+from . import counting, netlist, oscillator, tools, waveform
+from .rc_constant import K0
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+FREQUENCY_HZ = 1e6
+
+DECK = """* rc: arms and capacitors of the H network at {temp} C
+.include {header}
+.include {netlist}
+.temp {temp}
+.options num_threads=1
+Vavdd avdd 0 {supply}
+Vvcm vcm 0 {mid}
+Vxref xref 0 {mid}
+Vsel sel 0 0
+Izn 0 zn dc 0
+Iy 0 y dc 0
+Xbridge avdd 0 zn y x vcm xref sel ts_bridge
+{caps}
+.control
+save v(zn) v(y) {cap_currents}
+alter izn dc = 1u
+op
+let rz = (v(zn) - {mid}) / 1u
+set rz_text = "$&rz"
+alter izn dc = 0
+alter iy dc = 1u
+op
+let rp = (v(y) - {mid}) / 1u
+set rp_text = "$&rp"
+ac lin 1 {frequency} {frequency}
+{cap_prints}
+echo "rz = $rz_text"
+echo "rp = $rp_text"
+.endc
+.end
+"""
+
+
+def capacitors(text):
+    """Cs (zn to y) and Cp (y to vcm) instances of ts_bridge, each re-instantiated alone."""
+    found = netlist.instances(netlist.subcircuit(text, "ts_bridge"), MIM)
+    groups = {"cs": [], "cp": []}
+    for name, nodes, parameters in found:
+        pair = {node.lower() for node in nodes}
+        key = "cs" if pair == {"zn", "y"} else "cp" if pair == {"y", "vcm"} else None
+        if key is None:
+            raise netlist.NetlistError(f"{MIM} {name} joins {nodes}, neither zn-y nor y-vcm")
+        groups[key].append(" ".join(f"{k}={v}" for k, v in parameters.items()))
+    if not groups["cs"] or not groups["cp"]:
+        raise netlist.NetlistError("ts_bridge has no Cs or no Cp of cap_mim_m3_1")
+    return groups
+
+
+def main():
+    env = oscillator.environment()
+    temp = float(env["SIGNOFF_TEMP"])
+    supply = float(env["SIGNOFF_VDD"])
+    groups = capacitors(open(env["SIGNOFF_NETLIST"]).read())
+
+    lines, currents, prints = [], [], []
+    for key, members in groups.items():
+        for index, parameters in enumerate(members):
+            node = f"{key}_{index}"
+            lines.append(f"V{node} {node} 0 dc 0 ac 1\nXC{node} {node} 0 {MIM} {parameters}")
+            currents.append(f"i(v{node})")
+            prints.append(f"let c_{node} = abs(imag(i(v{node}))) / (2 * pi * {FREQUENCY_HZ})\n"
+                          f"echo \"c_{node} = $&c_{node}\"")
+    folder = tools.work_dir() / "rc_passives"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(DECK.format(
+        temp=temp, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], supply=supply, mid=supply / 2,
+        caps="\n".join(lines), cap_currents=" ".join(currents), frequency=FREQUENCY_HZ, cap_prints="\n".join(prints)))
+    text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+
+    names = ["rz", "rp"] + [f"c_{key}_{i}" for key, members in groups.items() for i in range(len(members))]
+    values = tools.figures(text, names)
+    cs = sum(values[f"c_cs_{i}"] for i in range(len(groups["cs"])))
+    cp = sum(values[f"c_cp_{i}"] for i in range(len(groups["cp"])))
+    rc_kit = math.sqrt(values["rz"] * values["rp"] * cs * cp)
+
+    run = oscillator.run("rc_period", temp, supply, high_only=True)
+    period = run.high.count / (1 << 2) * counting.HALF_PERIOD_S / counting.MEASURE_PERIODS
+    exact_period = (run.high.last_time - run.high.first_time) / counting.MEASURE_PERIODS
+    rc_read = period / (2 * math.pi * K0)
+
+    print(f"error_pct = {100 * (rc_read / rc_kit - 1):.4f}")
+    print(f"rc_read_ns = {rc_read * 1e9:.4f}")
+    print(f"rc_kit_ns = {rc_kit * 1e9:.4f}")
+    print(f"rz_kohm = {values['rz'] / 1e3:.4f}")
+    print(f"rp_kohm = {values['rp'] / 1e3:.4f}")
+    print(f"cs_pf = {cs * 1e12:.5f}")
+    print(f"cp_pf = {cp * 1e12:.5f}")
+    print(f"period_ns = {exact_period * 1e9:.4f}")
+    print(f"k0 = {exact_period / (2 * math.pi * rc_kit):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tools.RunError, counting.CountError, waveform.WaveformError, netlist.NetlistError, OSError) as error:
+        print(f"rc bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,53 @@
+"""Instances of one subcircuit in a SPICE netlist, for benches that re-measure kit devices."""
+
+import re
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if not raw.lstrip().startswith("*") else ""
+        if not line.strip():
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(text, name):
+    """Lines of subcircuit name, without .subckt and .ends."""
+    body, inside = [], False
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if inside or body:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            inside = True
+        elif inside and words[0].lower() == ".ends":
+            inside = False
+            return body
+        elif inside:
+            body.append(line)
+    raise NetlistError(f"no complete subcircuit {name}")
+
+
+def instances(lines, model):
+    """(name, nodes, parameters) of each X instance of model."""
+    found = []
+    for line in lines:
+        words = re.sub(r"\s*=\s*", "=", line).split()
+        if not words[0].lower().startswith("x"):
+            continue
+        positional = [w for w in words[1:] if "=" not in w]
+        if positional and positional[-1].lower() == model.lower():
+            parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            found.append((words[0], positional[:-1], parameters))
+    return found

@@ -1,0 +1,135 @@
+"""Conversion runs of the analog part with the logic in d_cosim, for the command benches."""
+
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import counting, tools, waveform
+
+LOGIC_VVP = tools.ROOT / "build" / "cosim" / "ts_logic_clocked.vvp"
+DRIVERS = tools.ROOT / "benches" / "common" / "drivers.spice"
+LEVELS = {"core": tools.ROOT / "spice" / "ts_core.spice", "analog": tools.ROOT / "spice" / "ts_analog.spice"}
+
+# ts_logic_clocked: first rising clock edge at CLOCK_PHASE_NS + 5 ns
+CLOCK_START_S = 7.5e-9
+
+DECK = """* {title}
+.include {header}
+.include {netlist}
+.include {core}
+.include {analog}
+.include {drivers}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+
+Vavdd avdd 0 {{supply}}
+Vavss avss 0 0
+Iref avdd ibias 10u
+{trim}
+Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
+Xload comp avdd avss bench_input
+
+* Logic in d_cosim with its own clock, reaching the analog part through real drivers
+.model logic_core d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model to_digital adc_bridge in_low={{supply/2}} in_high={{supply/2}}
+.model to_analog dac_bridge out_low=0 out_high={{supply}} t_rise=0.1n t_fall=0.1n
+Acomp [comp] [comp_d] to_digital
+Alogic [comp_d] [en_d sel_d done_d] logic_core
+Aout [en_d sel_d done_d] [en_l sel_l done] to_analog
+Xen en_l en avdd avss bench_buffer
+Xsel sel_l sel avdd avss bench_buffer
+Rdone done 0 1meg
+
+.control
+save v(comp) v(sel) {extra_save}
+stop when v(done) > {half}
+{stop_sel}
+tran 1n {stop_us}u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata {wave} v(comp) v(sel) {extra_save}
+.endc
+.end
+"""
+
+
+@dataclass
+class Conversion:
+    temp_c: float
+    supply_v: float
+    high: counting.Window
+    generic: counting.Window
+    logic_count_h: int
+    logic_count_g: int
+    folder: Path
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise tools.RunError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in names}
+
+
+def trim_lines(code):
+    if not 0 <= code <= 31:
+        raise ValueError(f"bias trim code {code} is outside 0..31")
+    return "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply*{(code >> bit) & 1}}}" for bit in range(5))
+
+
+def read_results(path):
+    if not path.is_file():
+        raise tools.RunError(f"{path} is missing: the logic did not run")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+) (-?[0-9.]+)", line.strip())
+        if not match:
+            raise tools.RunError(f"{path}: unparsed line {line!r}")
+        found[match[1]] = float(match[2])
+    return found
+
+
+def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False, extra_save=""):
+    """One conversion in its own folder; counts formed by the count model from interpolated edges."""
+    env = environment()
+    if not LOGIC_VVP.is_file():
+        raise tools.RunError(f"{LOGIC_VVP} is missing: run make first")
+    folder = tools.work_dir() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("logic_results.txt", "wave.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    deck = DECK.format(title=f"{name}: conversion at {temp_c} C, {supply_v} V, code {code}",
+                       header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], drivers=DRIVERS, **LEVELS,
+                       temp=temp_c, supply=supply_v, trim=trim_lines(code), vvp=LOGIC_VVP, half=supply_v / 2,
+                       stop_sel=f"stop when v(sel) > {supply_v / 2}" if high_only else "", stop_us=stop_us,
+                       wave="wave.txt", extra_save=extra_save)
+    (folder / "run.sp").write_text(deck)
+    tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+
+    results = read_results(folder / "logic_results.txt")
+    time, vectors = waveform.read(folder / "wave.txt", ["v(comp)"])
+    edges = waveform.crossings(time, vectors["v(comp)"], supply_v / 2, hysteresis=0.1 * supply_v)
+    if "enable_time_ns" not in results:
+        raise tools.RunError(f"{folder}: the logic never raised en")
+    enable_cycle = round((results["enable_time_ns"] * 1e-9 - CLOCK_START_S) / counting.CLOCK_PERIOD_S)
+    high = counting.window(list(edges), CLOCK_START_S, enable_cycle + counting.WAIT_CYCLES)
+    if high_only:
+        return Conversion(temp_c, supply_v, high, None, None, None, folder)
+    if results.get("error", 1) != 0 or "count_g" not in results:
+        raise tools.RunError(f"{folder}: the logic ended with error or without counts")
+    generic = counting.window(list(edges), CLOCK_START_S, high.end_cycle)
+    return Conversion(temp_c, supply_v, high, generic, int(results["count_h"]), int(results["count_g"]), folder)
+
+
+def run_all(jobs):
+    """Several conversions at once, each a single-threaded ngspice in its own folder.
+
+    jobs maps a key to the arguments of run(); the results come back under the same keys.
+    """
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = {key: pool.submit(run, *args) for key, args in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}

@@ -14,10 +14,11 @@ Vtrim4 trim4 0 {vdd}
 Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
 Xload comp dvdd 0 bench_input
 
-* 100 MHz clock, 100 ps edges, 50 Ohm source into 20 fF of pin and wire
+* 100 MHz clock, 100 ps edges, 50 Ohm source
+* No pin capacitance on clk: 20 fF behind 50 Ohm is a 1 ps pole that changes no edge time but
+* doubles the time points of the run.
 Vclk clk_source 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 4.9n 10n)
 Rclk clk_source clk 50
-Cclk clk 0 20f
 Vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
 Rreset reset_source rst_n 1k
 Creset rst_n 0 20f
@@ -38,8 +39,9 @@ Rerror error 0 1meg
 
 .options num_threads=1
 .control
-save v(comp)
-stop when v(done) > {vdd/2}
+save v(comp) v(done)
+* done is a rail-to-rail logic output, so any threshold between the rails at 1.62 V serves
+stop when v(done) > 0.8
 tran 1n 330u 0 2n
 set wr_singlescale
 set wr_vecnames

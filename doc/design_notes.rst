@@ -33,6 +33,12 @@ Switch resistance with bodies at the rails
    The body effect at mid-rail would have needed about 570 um of nfet for Rx at slow. The switch
    bodies are tied to their vcm or xref end (isolated p-well again) and the gates are nfet-heavy.
 
+Loop gain at the fast corner
+   With Rz of four units the small-signal loop gain was 1.11 at fast and bias code 0, against 1.15,
+   once the real conveyor replaced the ideal one of the bridge bench. Five units give 1.24 there and
+   1.34 at slow. The zn amplitude at slow rose to 0.30 V, still inside 0.35 V, and the trimmed
+   error at -40 C at fast fell from -1.56 C to -0.56 C.
+
 Lopsided clamp thresholds
    The clamp first conducted at +0.21 V and -0.33 V, with 0.5 uA flowing into vcm. The lvt
    narrow-width shift between single-finger mirror devices of different width caused it. Every

@@ -12,12 +12,14 @@ XMI2P sel_t sel_b avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2
 XCS zn y sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
 XCP y vcm sky130_fd_pr__cap_mim_m3_1 w=34.49 l=34.49
 
-* H set: 20 kOhm units at 27 C, Rz 4, Rp 4, Rx 1
+* H set: 20 kOhm units at 27 C, Rz 5, Rp 4, Rx 1
+* Rz of five units keeps the small-signal loop gain at 1.24 or more at code 0 and fast, where four gave 1.11
 * w=1.41 keeps the units matched, l sets 20 kOhm with the head resistance included
 XRZH1 zn zh1 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRZH2 zh1 zh2 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRZH3 zh2 zh3 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
-XRZH4 zh3 zh_end avss sky130_fd_pr__res_high_po w=1.41 l=85.63
+XRZH4 zh3 zh4 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
+XRZH5 zh4 zh_end avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRPH1 y ph1 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRPH2 ph1 ph2 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRPH3 ph2 ph3 avss sky130_fd_pr__res_high_po w=1.41 l=85.63
@@ -28,7 +30,8 @@ XRXH1 x xh_end avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRZG1 zn zg1 sky130_fd_pr__res_generic_po w=1 l=391.7
 XRZG2 zg1 zg2 sky130_fd_pr__res_generic_po w=1 l=391.7
 XRZG3 zg2 zg3 sky130_fd_pr__res_generic_po w=1 l=391.7
-XRZG4 zg3 zg_end sky130_fd_pr__res_generic_po w=1 l=391.7
+XRZG4 zg3 zg4 sky130_fd_pr__res_generic_po w=1 l=391.7
+XRZG5 zg4 zg_end sky130_fd_pr__res_generic_po w=1 l=391.7
 XRPG1 y pg1 sky130_fd_pr__res_generic_po w=1 l=391.7
 XRPG2 pg1 pg2 sky130_fd_pr__res_generic_po w=1 l=391.7
 XRPG3 pg2 pg3 sky130_fd_pr__res_generic_po w=1 l=391.7

@@ -96,3 +96,11 @@ def test_codes_checked():
 def test_saturation():
     assert reference.convert((1 << 18) - 1, 1, 0, -32768, kit.K_CODE) == -2048
     assert reference.convert(1, (1 << 18) - 1, 0, -32768, kit.K_CODE) == 2047
+
+
+def test_rtl_holds_the_same_k():
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "ts_convert.sv").read_text()
+    found = re.findall(r"parameter logic signed \[15:0\] K = 16'sd(\d+)", text)
+    assert found == [str(kit.K_CODE)]

@@ -57,6 +57,8 @@ def main():
     print(f"gain_code = {codes.gain}")
     print(f"offset_code = {codes.offset}")
     print(f"logic_count_difference = {logic_error / 4:.2f}")
+    print(f"conversion_seconds = {max(run.seconds for run in runs.values()):.1f}")
+    print(f"conversion_points = {max(run.points for run in runs.values())}")
 
 
 if __name__ == "__main__":

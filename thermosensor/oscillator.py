@@ -2,6 +2,7 @@
 
 import os
 import re
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,7 +45,7 @@ Xsel sel_l sel avdd avss bench_buffer
 Rdone done 0 1meg
 
 .control
-save v(comp) v(sel) {extra_save}
+save v(comp) v(sel) v(done) {extra_save}
 stop when v(done) > {half}
 {stop_sel}
 tran 1n {stop_us}u 0 2n
@@ -65,6 +66,8 @@ class Conversion:
     logic_count_h: int
     logic_count_g: int
     folder: Path
+    seconds: float = 0.0
+    points: int = 0
 
 
 def environment():
@@ -108,7 +111,11 @@ def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False, extra_s
                        stop_sel=f"stop when v(sel) > {supply_v / 2}" if high_only else "", stop_us=stop_us,
                        wave="wave.txt", extra_save=extra_save)
     (folder / "run.sp").write_text(deck)
-    tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    started = time.perf_counter()
+    log = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    seconds = time.perf_counter() - started
+    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)
+    points = int(rows[-1]) if rows else 0
 
     results = read_results(folder / "logic_results.txt")
     time, vectors = waveform.read(folder / "wave.txt", ["v(comp)"])
@@ -118,11 +125,12 @@ def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False, extra_s
     enable_cycle = round((results["enable_time_ns"] * 1e-9 - CLOCK_START_S) / counting.CLOCK_PERIOD_S)
     high = counting.window(list(edges), CLOCK_START_S, enable_cycle + counting.WAIT_CYCLES)
     if high_only:
-        return Conversion(temp_c, supply_v, high, None, None, None, folder)
+        return Conversion(temp_c, supply_v, high, None, None, None, folder, seconds, points)
     if results.get("error", 1) != 0 or "count_g" not in results:
         raise tools.RunError(f"{folder}: the logic ended with error or without counts")
     generic = counting.window(list(edges), CLOCK_START_S, high.end_cycle)
-    return Conversion(temp_c, supply_v, high, generic, int(results["count_h"]), int(results["count_g"]), folder)
+    return Conversion(temp_c, supply_v, high, generic, int(results["count_h"]), int(results["count_g"]), folder,
+                      seconds, points)
 
 
 def run_all(jobs):

@@ -1,0 +1,98 @@
+# noughtpoint-thermosensor
+
+An on-die temperature and RC-corner monitor for SKY130, delivered as a hard macro for an automotive
+motor-control chip. A Wien bridge oscillator around a second-generation current conveyor (CCII+) runs
+in turn on two resistor sets of equal nominal value, one of res_high_po (H) and one of res_generic_po
+(G). Both share one pair of MIM capacitors, the conveyor, the clamp and the comparator, so the ratio of
+the two periods depends only on the different temperature coefficients of the two films. The logic
+counts 64 periods of each network with a 100 MHz clock, divides the counts and inverts the ratio to a
+12-bit temperature code with a trimmed gain and offset and a fixed second-order term. The H period on
+its own reads the die's RC corner. After a two-point trim at 27 and 125 C the code is meant to hold
+2.5 C from -40 to 125 C on a 1.62 to 1.98 V supply.
+
+```
+        en, sel (logic)                         ibias 10 uA    bias_trim[4:0]
+             |                                       |              |
+ +-----------v---------------+               +-------v--------------v---+
+ | ts_bridge                 |               | ts_bias  mirror, trim     |
+ |  H: Rz Rp Rx res_high_po  |               +---+---------+--------+---+
+ |  G: Rz Rp Rx generic_po   |                   |         |        |
+ |  Cs, Cp (MIM), switches   |              +----v---+ +---v----+   |
+ |  at the vcm/xref ends     |              | ts_vcm | |ts_comp |---+--> comp --> ts_logic
+ +--+--------+---------+-----+              | vcm,   | +---^----+       (counters, divider,
+    | zn     | y       | x                  | xref   |     | zn, vcm     inversion, codes)
+ +--v--------v---------v--+                 +--------+
+ | ts_ccii  y->x, Iz=+Ix  |      ts_core = ts_ccii + ts_bridge + ts_clamp (the core to be drawn)
+ +--+---------------------+      ts_analog = every analog block
+    | zn
+ +--v-------+
+ | ts_clamp | replica-biased MOS clamp to vcm
+ +----------+
+```
+
+## Results
+
+Every figure is from the schematic with estimated wire loads, and the run column names the run that
+produced it. The drawn core, the Verilog-A model and the rows that need them are not built yet and
+stand in `signoff/pending` with the other open items.
+
+RESULTS_TABLE
+
+## Using it
+
+The project needs the `signoff` command of this machine, ngspice 45 with Icarus co-simulation
+(`ivlng`), Icarus Verilog, Python 3 with the packages of `requirements.txt` and the sky130A kit under
+`$PDK_ROOT`. Only a run of `signoff run signoff/thermosensor.toml` whose last line is `SIGNOFF PASS`
+is signed off. Until every open item is closed it ends `SIGNOFF OPEN`.
+
+On a fresh machine, two commands do everything:
+
+| Command | What it does |
+|---|---|
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical, printing the temperature code (`temp_code`, in 1/16 C) and its error |
+| `make test` | builds everything, runs the Python tests and then `signoff run signoff/thermosensor.toml`, printing `signoff/pending` first |
+
+`.ci/run` installs what these use and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one subcircuit a block, with the reason for each size beside the device |
+| `rtl/` | the logic, synthesisable SystemVerilog |
+| `tb/` | the Icarus benches and the co-simulation wrappers of the logic |
+| `benches/` | ngspice decks of the sign-off and block benches |
+| `thermosensor/` | Python: the bit-exact reference arithmetic, the count model, the trim procedure, the command benches and their measurements |
+| `tests/` | pytest tests, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the datasheet material, the design review table and the design notes |
+
+## Interface
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| avdd, avss | supply | analog supply, 1.62 to 1.98 V |
+| dvdd, dvss | supply | logic supply |
+| ibias | input | 10 uA reference current into the pin |
+| clk | input | 100 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a rising edge starts one conversion |
+| bias_trim[4:0] | input | conveyor bias, (48 + code)/64 of nominal, code 16 for the accuracy rows |
+| gain[15:0] | input | G, signed, 1/8 C per unit of the period ratio |
+| offset[15:0] | input | O, signed, 1/16 C (covers +-2048 C) |
+| temp[11:0] | output | temperature, signed, 1/16 C |
+| count_h, count_g[17:0] | output | 64-period lengths in quarter half-cycles of clk |
+| done | output | the conversion has ended |
+| error | output | a period was missing for 1,024 cycles, a window saturated, or count_g was zero |
+
+The temperature is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), where rho = count_h/count_g
+and K is fixed at 2330 x 2^-20 per C. It is taken from the kit's resistor coefficients until the
+model supplies it. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
+where k0 = 0.9512 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp).
+
+## Trim
+
+`thermosensor.trim.solve` takes count_h and count_g of one conversion at 27 C and one at 125 C and
+returns the offset and gain codes. It refuses missing, non-numeric, out-of-range, swapped or
+identical counts with a message that says which. The codes of the typical die used by the
+whole-circuit bench are written by `python3 -m thermosensor.typical` from the trim bench at tt.

@@ -20,6 +20,19 @@ Conveyor loop without compensation
    The follower's local loop crossed over in the GHz range, beyond the pole at x. A Miller capacitor
    from the gate of the shunt device to x gives 61 to 65 degrees.
 
+Conveyor lag of 0.8 to 1.3 degree
+   The current that charges the gates of the shunt device and its z copy is drawn through the
+   input device, so it reaches x but not z, and z lagged x. A lead branch from x (36 kOhm of
+   res_high_po and 130 fF of MIM) draws a current through the shunt device that the z copy repeats,
+   and the lag at 1 MHz is now -0.29 to 0.45 degree over the six corners. The lead cancels the mean
+   lag and not its drift with temperature, which stays near 2.5e-3 degree/K. Wider or shorter
+   devices on the follower path traded the lag against rx or phase margin and were dropped.
+
+Replica output resistance
+   A second shunt unit in the replica lowers its output resistance, so rx and the replica together
+   are 320 Ohm at tt. At fast they are still 650 Ohm against 600 Ohm, because the cascode over the
+   input device's current source leaves saturation when node a sits 0.5 V below avdd.
+
 Replica offset of 8 to 10 mV
    Half-width devices in the replica landed in other model bins than the conveyor's, and the zn
    offset reached 55 mV. Both are now built of repeated unit devices, and x - xref is below 1.3 mV.

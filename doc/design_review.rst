@@ -68,9 +68,9 @@ First review
    * - DR8
      - Phase-lag drift of the conveyor leaves an untrimmable curvature.
      - Minor
-     - y-to-z lag below 0.5 degree at 1 MHz.
-     - ``ccii_ac.lag_deg`` at every corner (row ``conveyor_lag``). Not met yet, see
-       ``signoff/pending``.
+     - y-to-z lag below 0.5 degree at 1 MHz, with a lead branch at x that cancels the mean lag.
+     - ``ccii_ac.lag_deg`` at every corner (row ``conveyor_lag``). The lead does not reduce the lag's
+       drift with temperature (about 2.5e-3 degree/K), whose curvature shows in ``trim.error_m40_c``.
    * - DR9
      - 0.1 % of model agreement is 2 fF at zn.
      - Minor

@@ -39,9 +39,11 @@ XCc d1 vcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation against th
 Xcore avdd avss en bias vcm xref vcm d1 d1 ts_vcm_core
 .ends
 
-* Replica of ts_ccii_follower. Every device is one unit of the pair that the conveyor
-* repeats, so both followers run at the same current density and show the same offset.
-* The sink is larger than one unit to carry the full Rx current of the conveyor.
+* Replica of ts_ccii_follower. Every device on the y-to-x path is one unit of the pair
+* that the conveyor repeats, so both followers run at the same current density and show
+* the same offset. The sink is larger than one unit to carry the full Rx current of the
+* conveyor. M2 and M2c are a full pair, which lowers the output resistance seen by Rx.
+* The M2 density does not set the x level.
 .subckt ts_vcm_replica avdd avss en y x a d bias pcas nb
 
 * enable
@@ -63,7 +65,9 @@ XMpa pa bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 
 XMpac d pcas pa avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XMpac
 XM1 d y x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit of XM1
 XM2 s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XM2
+XM2b s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit, more gm for a lower rout
 XM2c x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of XM2c
+XM2cb x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
 XMs x nb avss avss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 13 uA, M2 keeps 10 uA against the 8 uA of Rx
 XCc a x sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ Miller compensation, 60 degrees with 20 kOhm on x
 .ends

@@ -112,14 +112,13 @@ def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False, extra_s
                        wave="wave.txt", extra_save=extra_save)
     (folder / "run.sp").write_text(deck)
     started = time.perf_counter()
-    log = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
     seconds = time.perf_counter() - started
-    rows = re.findall(r"No\. of Data Rows\s*:\s*(\d+)", log)
-    points = int(rows[-1]) if rows else 0
 
     results = read_results(folder / "logic_results.txt")
-    time, vectors = waveform.read(folder / "wave.txt", ["v(comp)"])
-    edges = waveform.crossings(time, vectors["v(comp)"], supply_v / 2, hysteresis=0.1 * supply_v)
+    times, vectors = waveform.read(folder / "wave.txt", ["v(comp)"])
+    points = len(times)
+    edges = waveform.crossings(times, vectors["v(comp)"], supply_v / 2, hysteresis=0.1 * supply_v)
     if "enable_time_ns" not in results:
         raise tools.RunError(f"{folder}: the logic never raised en")
     enable_cycle = round((results["enable_time_ns"] * 1e-9 - CLOCK_START_S) / counting.CLOCK_PERIOD_S)

@@ -4,25 +4,25 @@ PYTHON ?= python3
 COSIM  := build/cosim
 RTL    := $(wildcard rtl/*.sv)
 
-.PHONY: all build run test pytest signoff clean
+.PHONY: all deps build run test pytest signoff clean
 
 all: build
 
+# Python packages of the benches and tests
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp
 
-$(COSIM)/ts_logic_clocked.vvp: $(RTL) tb/ts_logic_clocked.sv
+$(COSIM)/%.vvp: tb/%.sv $(RTL) tb/logic_results.svh tb/trim_codes.svh
 	mkdir -p $(COSIM)
-	iverilog -g2012 -Wall -o $@ $^
-
-$(COSIM)/ts_logic_top.vvp: $(RTL) tb/ts_logic_top.sv tb/trim_codes.svh
-	mkdir -p $(COSIM)
-	iverilog -g2012 -Wall -Itb -o $@ $(RTL) tb/ts_logic_top.sv
+	iverilog -g2012 -Wall -Itb -o $@ $(RTL) $<
 
 # One conversion of the whole circuit at typical, printing the temperature code
-run: build
+run: deps build
 	signoff sim signoff/thermosensor.toml top --corner tt
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

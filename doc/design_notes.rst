@@ -99,3 +99,24 @@ Second-order coefficient
 Iteration count
    Twelve fixed-point steps left 0.05 C at -55 C, where the contraction factor is 0.58. Sixteen
    steps keep every temperature from -55 to 150 C within 0.01 C of the exact root.
+
+Accuracy rows still open
+------------------------
+
+Supply change of the reading, first attempt
+   The reading at 27 C moved by -0.57 C between 1.62 and 1.98 V. At equal resistance the two
+   networks differ mainly in the poly-to-substrate capacitance that the kit's res_high_po model
+   carries and res_generic_po does not. H units of w = 0.5 instead of 1.41 (about eight times less of
+   that capacitance) brought the change at 27 C down to -0.06 C, but at 125 C it grew to +1.56 C
+   (124.03 C at 1.62 V, 125.59 C at 1.98 V), so the change was not kept. The same copy read -1.38 C at
+   -40 C at the slow corner, against -2.69 C with the wide units. Both figures are from
+   ``signoff sim signoff/thermosensor.toml supply --corner tt`` and ``trim --corner slow`` on a copy of
+   commit 3babf5b with the H units changed. The cause of the 125 C dependence is not isolated yet.
+
+Error at -40 C after the trim
+   The errors from interpolated edge times (-1.35 C at tt, -2.71 C at slow, -1.27 C at fast) are as
+   large as those from the counts, so the curvature left after the fixed K is what misses, not the
+   quantisation. K comes from the kit's body coefficients for now. The head of each res_high_po unit
+   has no temperature coefficient, and the conveyor and the clamp add their own drift, so the circuit's
+   curvature differs from the kit's. Mismatch moves the slope of ln(rho) at 27 C from -0.0381 to
+   -0.0416 %/K over the eight samples, and the worst sample reads -5.25 C.

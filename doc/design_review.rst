@@ -80,7 +80,7 @@ First review
      - CI time had no count behind it.
      - Minor
      - One conversion per temperature, mismatch in one row only, and a CPU table.
-     - The timed conversion in the design notes and the CI run time.
+     - The timed conversion and the table of conversions in Simulation time, and the CI run time.
    * - DR11
      - bias_trim 31 draws more than the supply-current row allows.
      - Minor

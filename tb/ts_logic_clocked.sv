@@ -38,20 +38,6 @@ module ts_logic_clocked #(
 
     assign pins_out = {en, sel, done};
 
-    initial results = $fopen("logic_results.txt", "w");
-
-    always @(posedge en)
-        $fdisplay(results, "enable_time_ns %0.4f", $realtime);
-
-    always @(posedge sel)
-        $fdisplay(results, "select_time_ns %0.4f", $realtime);
-
-    always @(posedge done) begin
-        $fdisplay(results, "done_time_ns %0.4f", $realtime);
-        $fdisplay(results, "count_h %0d", count_h);
-        $fdisplay(results, "count_g %0d", count_g);
-        $fdisplay(results, "error %0d", error);
-        $fflush(results);
-    end
+    `include "logic_results.svh"
 
 endmodule

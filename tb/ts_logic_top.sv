@@ -25,9 +25,6 @@ module ts_logic_top (
 
     assign pins_out = {en, sel, done, error};
 
-    // Results for the bench's post-processing, in the run folder
-    initial results = $fopen("logic_results.txt", "w");
-
     // First rising clock edge after reset, as the count model's time origin
     always @(posedge pins_in[3])
         if (pins_in[2] && !clock_seen) begin
@@ -35,19 +32,6 @@ module ts_logic_top (
             $fdisplay(results, "clock_start_ns %0.4f", $realtime);
         end
 
-    always @(posedge en)
-        $fdisplay(results, "enable_time_ns %0.4f", $realtime);
-
-    always @(posedge sel)
-        $fdisplay(results, "select_time_ns %0.4f", $realtime);
-
-    always @(posedge done) begin
-        $fdisplay(results, "done_time_ns %0.4f", $realtime);
-        $fdisplay(results, "count_h %0d", count_h);
-        $fdisplay(results, "count_g %0d", count_g);
-        $fdisplay(results, "temp %0d", temp);
-        $fdisplay(results, "error %0d", error);
-        $fflush(results);
-    end
+    `include "logic_results.svh"
 
 endmodule

@@ -32,11 +32,43 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, and the run column names the run that
-produced it. The drawn core, the Verilog-A model and the rows that need them are not built yet and
-stand in `signoff/pending` with the other open items.
+The figures below come from `signoff run signoff/thermosensor.toml` on commit 3babf5b (schematic with
+estimated wire loads, corners tt = tt/1.8 V/27 C, slow = ss/res and cap high/1.62 V/-40 C and
+fast = ff/res and cap low/1.98 V/125 C). Rows marked open are in `signoff/pending` with their reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -1.38 | -2.69 | -1.25 | open |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.44 to -5.25 | | | open |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.57 | | | open |
+| Start-up from en, worse network (us) | 30 | 2.31 | 1.59 | 1.91 | met |
+| RC read from the H period (%) | +-3 | 0.00 | 2.83 | -0.77 | met |
+| Worst phase margin (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
+| avdd current at code 16 (uA) | 150 | 116.8 | | | met |
+| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | 0.13 | | | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.27 | 0.84 | 0.39 | met |
+| Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
+| Model residual, model error, model agreement | | | | | open (no model yet) |
+| Flow violations and slack of the logic | | | | | open (no flow yet) |
+
+Design-review rows of the project, from the same run:
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0378 | | |
+| zn - vcm at DC (mV), DR2 | +-50 | -4.2 | -8.5 | 6.8 |
+| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.358 | 1.343 | 1.261 |
+| y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.27 | 0.85 | 1.29 |
+| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.308 | 0.305 | 0.280 |
+| Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.02 | -0.29 | 0.45 |
+| Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
+| Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
+
+The idd bench of the same run also prints the avdd current at the trim's end codes: 106 uA at code 0 and
+126.5 uA at code 31 (tt).
+
+The drawn core, the Verilog-A model and the rows that need them are not built yet and stand in
+`signoff/pending` with the other open items.
 
 ## Using it
 
@@ -88,7 +120,9 @@ On a fresh machine, two commands do everything:
 The temperature is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), where rho = count_h/count_g
 and K is fixed at 2330 x 2^-20 per C. It is taken from the kit's resistor coefficients until the
 model supplies it. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
-where k0 = 0.9512 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp).
+where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
+network. `python3 -m thermosensor.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
+tt (0.8954 at commit 3babf5b).
 
 ## Trim
 

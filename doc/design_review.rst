@@ -44,8 +44,10 @@ First review
      - A noiseless simulation gives no averaging, and one count exceeds the supply row.
      - Serious
      - One conversion per trim point, the supply row taken from interpolated edge times.
-     - ``trim.error_m40_c`` (counts) beside ``trim.error_m40_exact_c`` (interpolated edges), and the
-       supply bench. The clock-phase sweep test of the fast-corner periods is not built yet.
+     - ``trim.error_m40_c`` (counts) beside ``trim.error_m40_exact_c`` (interpolated edges), the
+       supply bench, and ``tests/test_quantisation.py``, which sweeps the clock phase in 32 steps at
+       the fast corner's periods and prints the worst trimmed reading at -40 C (0.75 C from the
+       phase-averaged reading).
    * - DR5
      - Losses take the loop gain below one at the worst corners and at trim code 0.
      - Serious

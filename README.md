@@ -40,11 +40,11 @@ fast = ff/res and cap low/1.98 V/125 C). Rows marked open are in `signoff/pendin
 |---|---|---|---|---|---|
 | Error at -40 C after the 27/125 C trim (C) | +-2.5 | -1.38 | -2.69 | -1.25 | open |
 | The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.44 to -5.25 | | | open |
-| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.57 | | | open |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.57 | 1.73 | -0.79 | open |
 | Start-up from en, worse network (us) | 30 | 2.31 | 1.59 | 1.91 | met |
 | RC read from the H period (%) | +-3 | 0.00 | 2.83 | -0.77 | met |
 | Worst phase margin (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
-| avdd current at code 16 (uA) | 150 | 116.8 | | | met |
+| avdd current at code 16 (uA) | 150 | 116.8 | 113.7 | 124.3 | met |
 | Whole circuit reads 27 C with the typical codes (C) | +-2.5 | 0.13 | | | met |
 | Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.27 | 0.84 | 0.39 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
@@ -64,7 +64,10 @@ Design-review rows of the project, from the same run:
 | Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
 | Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
 
-The idd bench of the same run also prints the avdd current at the trim's end codes: 106 uA at code 0 and
+The specification judges the supply change and the supply current at typical process alone. Their
+slow and fast figures above are printed by stretch rows and come from `signoff sim
+signoff/thermosensor.toml supply --corner slow` (and `--corner fast`, and the same for idd) on the
+circuit of commit 3babf5b. The idd bench of the sign-off run also prints the avdd current at the trim's end codes: 106 uA at code 0 and
 126.5 uA at code 31 (tt).
 
 The drawn core, the Verilog-A model and the rows that need them are not built yet and stand in

@@ -117,7 +117,7 @@ Supply change at the other corners
    Printed by the stretch row that runs the supply bench at every corner, the change is +1.73 C at
    the slow process corner and -0.79 C at the fast one. Most of it is at 125 C at slow (123.83 C at
    1.62 V against 125.56 C at 1.98 V), the same temperature at which the narrow-unit attempt above went
-   wrong, so something in the oscillator at 125 C and 1.62 V is short of headroom.
+   wrong. That points at headroom in the oscillator at 125 C and 1.62 V, which is not confirmed yet.
 
 Error at -40 C after the trim
    The errors from interpolated edge times (-1.35 C at tt, -2.71 C at slow, -1.27 C at fast) are as

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from . import counting, netlist, oscillator, tools, waveform
+from . import counting, netlist, oscillator, reference, tools, waveform
 from .rc_constant import K0
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -86,7 +86,7 @@ def main():
     rc_kit = math.sqrt(values["rz"] * values["rp"] * cs * cp)
 
     run = oscillator.run("rc_period", temp, supply, high_only=True)
-    period = run.high.count / (1 << 2) * counting.HALF_PERIOD_S / counting.MEASURE_PERIODS
+    period = run.high.count / (1 << reference.COUNT_FRACTION) * counting.HALF_PERIOD_S / counting.MEASURE_PERIODS
     exact_period = (run.high.last_time - run.high.first_time) / counting.MEASURE_PERIODS
     rc_read = period / (2 * math.pi * K0)
 

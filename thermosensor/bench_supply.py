@@ -2,7 +2,7 @@
 
 import sys
 
-from . import bench_trim, counting, kit, oscillator, reference, tools, trim, waveform
+from . import bench_trim, counting, kit, oscillator, tools, trim, waveform
 from .top_post import worst
 
 TRIM_SUPPLY_V = 1.8
@@ -10,21 +10,17 @@ SUPPLIES_V = (1.62, 1.98)
 TEMPS_C = (27.0, 125.0)
 
 
-def rho(run):
-    return run.high.exact_count / run.generic.exact_count
-
-
 def main():
     jobs = {(t, TRIM_SUPPLY_V): (f"supply_{t:.0f}_{TRIM_SUPPLY_V:.2f}", t, TRIM_SUPPLY_V) for t in TEMPS_C}
     jobs.update({(t, v): (f"supply_{t:.0f}_{v:.2f}", t, v) for t in TEMPS_C for v in SUPPLIES_V})
     runs = oscillator.run_all(jobs)
-    trimmed = {t: rho(runs[t, TRIM_SUPPLY_V]) for t in TEMPS_C}
-    k = kit.K_CODE / (1 << reference.K_FRACTION)
+    trimmed = {t: runs[t, TRIM_SUPPLY_V].exact_rho for t in TEMPS_C}
     errors, changes = [], []
     for t in TEMPS_C:
         readings = {}
         for supply in SUPPLIES_V:
-            readings[supply] = bench_trim.exact_reading(trimmed[TEMPS_C[0]], trimmed[TEMPS_C[1]], rho(runs[t, supply]), k)
+            readings[supply] = bench_trim.exact_reading(trimmed[TEMPS_C[0]], trimmed[TEMPS_C[1]], runs[t, supply].exact_rho,
+                                                       kit.K_PER_C)
             errors.append(readings[supply] - t)
             print(f"reading_{t:.0f}c_{supply * 100:.0f}_c = {readings[supply]:.4f}")
         changes.append(readings[SUPPLIES_V[1]] - readings[SUPPLIES_V[0]])

@@ -35,9 +35,8 @@ def main():
                        runs["high"].high.count, runs["high"].generic.count)
     reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, kit.K_CODE)
 
-    rho = {key: run.high.exact_count / run.generic.exact_count for key, run in runs.items()}
-    k = kit.K_CODE / (1 << reference.K_FRACTION)
-    exact = exact_reading(rho["low"], rho["high"], rho["read"], k)
+    rho = {key: run.exact_rho for key, run in runs.items()}
+    exact = exact_reading(rho["low"], rho["high"], rho["read"], kit.K_PER_C)
 
     # Slope of ln(rho) at 27 C from the parabola through the three points
     temps = np.array([27.0, 125.0, READ_C])

@@ -53,3 +53,4 @@ def kit_k():
 
 # Taken from the kit's body coefficients until the model supplies it (rtl/ts_convert.sv holds the same code)
 K_CODE = k_code(kit_k())
+K_PER_C = K_CODE / (1 << reference.K_FRACTION)

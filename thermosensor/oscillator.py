@@ -45,13 +45,13 @@ Xsel sel_l sel avdd avss bench_buffer
 Rdone done 0 1meg
 
 .control
-save v(comp) v(sel) v(done) {extra_save}
+save v(comp) v(sel) v(done)
 stop when v(done) > {half}
 {stop_sel}
 tran 1n {stop_us}u 0 2n
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} v(comp) v(sel) {extra_save}
+wrdata {wave} v(comp) v(sel)
 .endc
 .end
 """
@@ -68,6 +68,11 @@ class Conversion:
     folder: Path
     seconds: float = 0.0
     points: int = 0
+
+    @property
+    def exact_rho(self):
+        """count_h over count_g from interpolated edge times, without quantisation."""
+        return self.high.exact_count / self.generic.exact_count
 
 
 def environment():
@@ -96,7 +101,19 @@ def read_results(path):
     return found
 
 
-def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False, extra_save=""):
+def comparator_edges(path, supply_v):
+    """Rising comparator edges of a wrdata file, and its number of time points."""
+    times, vectors = waveform.read(path, ["v(comp)"])
+    edges = waveform.crossings(times, vectors["v(comp)"], supply_v / 2, hysteresis=0.1 * supply_v)
+    return list(edges), len(times)
+
+
+def enable_cycle(enable_time_ns, clock_start):
+    """The clock cycle whose register update raised en."""
+    return round((enable_time_ns * 1e-9 - clock_start) / counting.CLOCK_PERIOD_S)
+
+
+def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False):
     """One conversion in its own folder; counts formed by the count model from interpolated edges."""
     env = environment()
     if not LOGIC_VVP.is_file():
@@ -109,25 +126,23 @@ def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False, extra_s
                        header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], drivers=DRIVERS, **LEVELS,
                        temp=temp_c, supply=supply_v, trim=trim_lines(code), vvp=LOGIC_VVP, half=supply_v / 2,
                        stop_sel=f"stop when v(sel) > {supply_v / 2}" if high_only else "", stop_us=stop_us,
-                       wave="wave.txt", extra_save=extra_save)
+                       wave="wave.txt")
     (folder / "run.sp").write_text(deck)
     started = time.perf_counter()
     tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
     seconds = time.perf_counter() - started
 
     results = read_results(folder / "logic_results.txt")
-    times, vectors = waveform.read(folder / "wave.txt", ["v(comp)"])
-    points = len(times)
-    edges = waveform.crossings(times, vectors["v(comp)"], supply_v / 2, hysteresis=0.1 * supply_v)
+    edges, points = comparator_edges(folder / "wave.txt", supply_v)
     if "enable_time_ns" not in results:
         raise tools.RunError(f"{folder}: the logic never raised en")
-    enable_cycle = round((results["enable_time_ns"] * 1e-9 - CLOCK_START_S) / counting.CLOCK_PERIOD_S)
-    high = counting.window(list(edges), CLOCK_START_S, enable_cycle + counting.WAIT_CYCLES)
+    enabled = enable_cycle(results["enable_time_ns"], CLOCK_START_S)
     if high_only:
+        high = counting.window(edges, CLOCK_START_S, enabled + counting.WAIT_CYCLES)
         return Conversion(temp_c, supply_v, high, None, None, None, folder, seconds, points)
     if results.get("error", 1) != 0 or "count_g" not in results:
         raise tools.RunError(f"{folder}: the logic ended with error or without counts")
-    generic = counting.window(list(edges), CLOCK_START_S, high.end_cycle)
+    high, generic = counting.conversion(edges, CLOCK_START_S, enabled)
     return Conversion(temp_c, supply_v, high, generic, int(results["count_h"]), int(results["count_g"]), folder,
                       seconds, points)
 

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import counting, oscillator, tools, waveform
+from . import counting, oscillator, reference, tools, waveform
 
 
 def worst(values):
@@ -23,18 +23,16 @@ def figures(folder, supply_v, temp_c):
     if results["error"]:
         raise tools.RunError("the logic ended the conversion with error set")
 
-    time, vectors = waveform.read(folder / "wave.txt", ["v(comp)"])
-    edges = list(waveform.crossings(time, vectors["v(comp)"], supply_v / 2, hysteresis=0.1 * supply_v))
+    edges, _ = oscillator.comparator_edges(folder / "wave.txt", supply_v)
     clock_start = results["clock_start_ns"] * 1e-9
-    enable_cycle = round((results["enable_time_ns"] * 1e-9 - clock_start) / counting.CLOCK_PERIOD_S)
-    high, generic = counting.conversion(edges, clock_start, enable_cycle)
+    high, generic = counting.conversion(edges, clock_start, oscillator.enable_cycle(results["enable_time_ns"], clock_start))
 
-    quarter = 1 << 2
+    quarter = 1 << reference.COUNT_FRACTION
     errors = [results["count_h"] / quarter - high.exact_count / quarter,
               results["count_g"] / quarter - generic.exact_count / quarter]
     return {
         "temp_code": int(results["temp"]),
-        "temp_error_c": results["temp"] / 16 - temp_c,
+        "temp_error_c": reference.code_to_celsius(results["temp"]) - temp_c,
         "count_error": worst(errors),
         "count_h": int(results["count_h"]),
         "count_g": int(results["count_g"]),

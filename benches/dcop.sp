@@ -5,13 +5,22 @@ dcop: DC level of zn against vcm with the oscillator enabled, each network
 Vavdd avdd 0 {vdd}
 Vref reference 0 {vdd}
 Iref reference ibias 10u
-Ven en 0 {vdd}
-Vsel sel 0 0
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 {vdd}
+* en and sel held static through 1 kOhm
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+Vsel sel_source 0 0
+Rsel sel_source sel 1k
+* trim pins, static, through 1 kOhm like the other logic inputs
+Vtrim0 trim0_source 0 0
+Rtrim0 trim0_source trim0 1k
+Vtrim1 trim1_source 0 0
+Rtrim1 trim1_source trim1 1k
+Vtrim2 trim2_source 0 0
+Rtrim2 trim2_source trim2 1k
+Vtrim3 trim3_source 0 0
+Rtrim3 trim3_source trim3 1k
+Vtrim4 trim4_source 0 {vdd}
+Rtrim4 trim4_source trim4 1k
 Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
 
 .options num_threads=1

@@ -4,13 +4,22 @@ loopgain: small-signal loop gain of the oscillator at its zero-phase frequency, 
 Vavdd avdd 0 {vdd}
 Vref reference 0 {vdd}
 Iref reference ibias 10u
-Ven en 0 {vdd}
-Vsel sel 0 0
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 {vdd}
+* en and sel held static through 1 kOhm
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+Vsel sel_source 0 0
+Rsel sel_source sel 1k
+* trim pins, static, through 1 kOhm like the other logic inputs
+Vtrim0 trim0_source 0 0
+Rtrim0 trim0_source trim0 1k
+Vtrim1 trim1_source 0 0
+Rtrim1 trim1_source trim1 1k
+Vtrim2 trim2_source 0 0
+Rtrim2 trim2_source trim2 1k
+Vtrim3 trim3_source 0 0
+Rtrim3 trim3_source trim3 1k
+Vtrim4 trim4_source 0 {vdd}
+Rtrim4 trim4_source trim4 1k
 Xbias avdd 0 en ibias trim0 trim1 trim2 trim3 trim4 bias_ccii bias_vcm bias_comp bias_clamp ts_bias
 Xvcm avdd 0 en bias_vcm vcm xref ts_vcm
 Xccii avdd 0 en y_break x zn bias_ccii ts_ccii

@@ -6,11 +6,17 @@ startup: enable step as the only kick, each network, and the trim's end codes on
 Vavdd avdd 0 {vdd}
 Vref reference 0 {vdd}
 Iref reference ibias 10u
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 {vdd}
+* trim pins, static, through 1 kOhm like the other logic inputs
+Vtrim0 trim0_source 0 0
+Rtrim0 trim0_source trim0 1k
+Vtrim1 trim1_source 0 0
+Rtrim1 trim1_source trim1 1k
+Vtrim2 trim2_source 0 0
+Rtrim2 trim2_source trim2 1k
+Vtrim3 trim3_source 0 0
+Rtrim3 trim3_source trim3 1k
+Vtrim4 trim4_source 0 {vdd}
+Rtrim4 trim4_source trim4 1k
 Vsel sel_l 0 0
 Ven en_l 0 pwl(0 0 100n 0 100.1n {vdd})
 Xen en_l en avdd 0 bench_buffer

@@ -6,11 +6,17 @@ top: whole thermosensor with the logic in d_cosim, one conversion
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {vdd}
 Iref avdd ibias 10u
-Vtrim0 trim0 0 0
-Vtrim1 trim1 0 0
-Vtrim2 trim2 0 0
-Vtrim3 trim3 0 0
-Vtrim4 trim4 0 {vdd}
+* trim pins, static, through 1 kOhm like the other logic inputs
+Vtrim0 trim0_source 0 0
+Rtrim0 trim0_source trim0 1k
+Vtrim1 trim1_source 0 0
+Rtrim1 trim1_source trim1 1k
+Vtrim2 trim2_source 0 0
+Rtrim2 trim2_source trim2 1k
+Vtrim3 trim3_source 0 0
+Rtrim3 trim3_source trim3 1k
+Vtrim4 trim4_source 0 {vdd}
+Rtrim4 trim4_source trim4 1k
 Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
 Xload comp dvdd 0 bench_input
 

@@ -83,7 +83,8 @@ def test_bridge_capacitors():
 
 
 def test_trim_lines():
-    assert "Vtrim4 trim4 0 {supply*1}" in oscillator.trim_lines(16)
-    assert "Vtrim0 trim0 0 {supply*0}" in oscillator.trim_lines(16)
+    lines = oscillator.trim_lines(16)
+    assert "Vtrim4 trim4_source 0 {supply*1}" in lines and "Vtrim0 trim0_source 0 {supply*0}" in lines
+    assert "Rtrim4 trim4_source trim4 1k" in lines
     with pytest.raises(ValueError):
         oscillator.trim_lines(32)

@@ -43,6 +43,26 @@ def test_read_checks_columns(tmp_path):
         waveform.read(tmp_path / "none.txt", ["v(comp)"])
 
 
+def test_read_accepts_a_repeated_time_point(tmp_path):
+    # A breakpoint written twice, as ngspice does at the H-to-G switch
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(comp)\n0 0\n1e-9 0\n1e-9 0\n2e-9 1.8\n3e-9 1.8\n")
+    time, found = waveform.read(path, ["v(comp)"])
+    assert list(time) == [0, 1e-9, 2e-9, 3e-9]
+    assert list(found["v(comp)"]) == [0, 0, 1.8, 1.8]
+    assert abs(waveform.crossings(time, found["v(comp)"], 0.9)[0] - 1.5e-9) < 1e-15
+
+
+def test_read_refuses_time_that_goes_back(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time v(comp)\n0 0\n2e-9 0\n1e-9 1.8\n3e-9 1.8\n")
+    with pytest.raises(waveform.WaveformError, match="time goes back at 1e-09"):
+        waveform.read(path, ["v(comp)"])
+    path.write_text("time v(comp)\n1e-9 0\n1e-9 1.8\n")
+    with pytest.raises(waveform.WaveformError, match="two distinct"):
+        waveform.read(path, ["v(comp)"])
+
+
 def test_counts_from_edges_known_answer():
     # 1 us periods from 41.0023 us: 64 periods are exactly 12800 half-cycles, so the count is 51200
     edges = [41.0023e-6 + n * 1e-6 for n in range(200)]

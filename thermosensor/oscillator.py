@@ -86,7 +86,8 @@ def environment():
 def trim_lines(code):
     if not 0 <= code <= 31:
         raise ValueError(f"bias trim code {code} is outside 0..31")
-    return "\n".join(f"Vtrim{bit} trim{bit} 0 {{supply*{(code >> bit) & 1}}}" for bit in range(5))
+    return "\n".join(f"Vtrim{bit} trim{bit}_source 0 {{supply*{(code >> bit) & 1}}}\nRtrim{bit} trim{bit}_source trim{bit} 1k"
+                     for bit in range(5))
 
 
 def read_results(path):

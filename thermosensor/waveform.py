@@ -24,8 +24,14 @@ def read(path, columns):
         raise WaveformError(f"{path}: a line is not numeric ({error})") from None
     if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
         raise WaveformError(f"{path}: expected {len(names)} columns and two rows at least")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    # ngspice writes the point at a breakpoint twice, so a repeated time is dropped and only time
+    # that goes back is refused
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise WaveformError(f"{path}: time goes back at {data[1:, 0][step < 0][0]:.6g} s")
+    data = data[np.concatenate(([True], step > 0))]
+    if data.shape[0] < 2:
+        raise WaveformError(f"{path}: expected two distinct time points at least")
     found = {}
     for name in columns:
         if name not in names:

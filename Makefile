@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM  := build/cosim
 RTL    := $(wildcard rtl/*.sv)
 
-.PHONY: all deps build run test pytest signoff clean
+.PHONY: all deps build run test pytest signoff clean supply-corners
 
 all: build
 
@@ -33,6 +33,10 @@ test: build pytest
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run signoff/thermosensor.toml
+
+# Longer sweeps outside CI, each recorded in doc/records with the run that made it
+supply-corners: deps build
+	$(PYTHON) -m thermosensor.record supply_corners -- signoff sim signoff/thermosensor.toml supply --corner slow,fast -j 4 --out build/records/supply_corners
 
 clean:
 	rm -rf build

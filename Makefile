@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM  := build/cosim
 RTL    := $(wildcard rtl/*.sv)
 
-.PHONY: all deps build run test pytest signoff clean supply-corners
+.PHONY: all deps build run test pytest signoff clean supply-corners mismatch-32 curvature
 
 all: build
 
@@ -14,9 +14,9 @@ deps:
 
 build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp
 
-$(COSIM)/%.vvp: tb/%.sv $(RTL) tb/logic_results.svh tb/trim_codes.svh
+$(COSIM)/%.vvp: tb/%.sv $(RTL) rtl/ts_curvature.svh tb/logic_results.svh tb/trim_codes.svh
 	mkdir -p $(COSIM)
-	iverilog -g2012 -Wall -Itb -o $@ $(RTL) $<
+	iverilog -g2012 -Wall -Itb -Irtl -o $@ $(RTL) $<
 
 # One conversion of the whole circuit at typical, printing the temperature code
 run: deps build
@@ -37,6 +37,13 @@ test: build pytest
 # Longer sweeps outside CI, each recorded in doc/records with the run that made it
 supply-corners: deps build
 	$(PYTHON) -m thermosensor.record supply_corners -- signoff sim signoff/thermosensor.toml supply --corner slow,fast -j 4 --out build/records/supply_corners
+
+mismatch-32: deps build
+	$(PYTHON) -m thermosensor.record mismatch_32 -- $(PYTHON) -m thermosensor.mismatch 32 8
+
+# Rewrites the second-order term K (rtl/ts_curvature.svh, thermosensor/curvature_constant.py) from the circuit at tt
+curvature: deps
+	$(PYTHON) -m thermosensor.curvature
 
 clean:
 	rm -rf build

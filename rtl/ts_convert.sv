@@ -4,10 +4,11 @@
 // by fixed-point iteration from T1, sixteen steps of two cycles each. Work is in 1/256 C, with T1 held
 // within +-4096 C and the iterate within +-256 C, so a garbled ratio saturates instead of wrapping. The result is rounded to 1/16 C and
 // saturated to twelve bits. thermosensor/reference.py is the bit-exact model of this module.
+`include "ts_curvature.svh"
+
 module ts_convert #(
-    // Second-order term in 2^-20 per C. Taken from the kit's resistor body coefficients for now
-    // (thermosensor/kit.py derives the same code) until the model supplies it.
-    parameter logic signed [15:0] K = 16'sd2330
+    // Second-order term in 2^-20 per C, from the typical circuit's period ratio over temperature
+    parameter logic signed [15:0] K = `TS_CURVATURE_K
 ) (
     input  logic               clk,
     input  logic               rst_n,

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from thermosensor import bench_rc, bench_trim, kit, netlist, oscillator, reference, settle, tools, top_post
+from thermosensor import bench_rc, bench_trim, curvature_constant, netlist, oscillator, reference, settle, tools, top_post
 
 
 def test_worst_keeps_sign_in_both_orders():
@@ -38,7 +38,7 @@ def test_settle_time_without_oscillation():
 
 
 def test_exact_reading_known_answer():
-    k = kit.K_CODE / (1 << reference.K_FRACTION)
+    k = curvature_constant.K_CODE / (1 << reference.K_FRACTION)
     slope = -3.85e-4
     r2 = -k * slope / (1 + 98 * k)
 

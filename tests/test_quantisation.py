@@ -4,7 +4,7 @@ import itertools
 
 import numpy as np
 
-from thermosensor import counting, kit, reference, trim
+from thermosensor import counting, curvature_constant, reference, trim
 
 # Periods in ns at the fast corner: 27 C from the trim bench's counts at fast (count_h 44856,
 # count_g 45392), 125 and -40 C scaled from them with the kit's res_generic_po coefficients and the
@@ -36,9 +36,9 @@ def sweep():
     for choice in itertools.product(*extremes):
         counts = dict(zip(ranges, choice))
         codes = trim.solve(counts[27, "h"], counts[27, "g"], counts[125, "h"], counts[125, "g"])
-        errors.append(trim.read(counts[-40, "h"], counts[-40, "g"], codes, kit.K_CODE))
+        errors.append(trim.read(counts[-40, "h"], counts[-40, "g"], codes, curvature_constant.K_CODE))
     codes = trim.solve(*(round(exact[key]) for key in [(27, "h"), (27, "g"), (125, "h"), (125, "g")]))
-    centre = trim.read(round(exact[-40, "h"]), round(exact[-40, "g"]), codes, kit.K_CODE)
+    centre = trim.read(round(exact[-40, "h"]), round(exact[-40, "g"]), codes, curvature_constant.K_CODE)
     return max(abs(e - centre) for e in errors), ranges
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from thermosensor import kit, reference, trim
+from thermosensor import curvature_constant, kit, reference, trim
 from thermosensor.reference import TrimCodes
 
 
@@ -32,33 +32,33 @@ def test_known_answer():
 def test_correction_is_zero_at_trim_points():
     for t in (27, 125):
         t1 = t << reference.WORK_FRACTION
-        assert reference.correct(t1, kit.K_CODE) == t1
+        assert reference.correct(t1, curvature_constant.K_CODE) == t1
 
 
 def test_iteration_meets_exact_root():
-    k = kit.K_CODE / (1 << reference.K_FRACTION)
+    k = curvature_constant.K_CODE / (1 << reference.K_FRACTION)
     for target in np.arange(-55.0, 150.0 + 1e-9, 2.5):
         t1 = target - k * (target - 27) * (target - 125)
         t1_code = round(t1 * 256)
-        got = reference.correct(t1_code, kit.K_CODE) / 256
+        got = reference.correct(t1_code, curvature_constant.K_CODE) / 256
         assert abs(got - target) < 0.05, target
 
 
 @pytest.mark.parametrize("rho27", [0.95, 1.00, 1.01])
 def test_trimmed_reading_at_minus_40(rho27):
-    k = kit.K_CODE / (1 << reference.K_FRACTION)
+    k = curvature_constant.K_CODE / (1 << reference.K_FRACTION)
     codes = trim.solve(*counts_for(quadratic_rho(rho27, 27.0, k)), *counts_for(quadratic_rho(rho27, 125.0, k)))
     for t in (27.0, 125.0):
-        assert abs(trim.read(*counts_for(quadratic_rho(rho27, t, k)), codes, kit.K_CODE) - t) <= 0.1
-    assert abs(trim.read(*counts_for(quadratic_rho(rho27, -40.0, k)), codes, kit.K_CODE) + 40.0) <= 0.1
+        assert abs(trim.read(*counts_for(quadratic_rho(rho27, t, k)), codes, curvature_constant.K_CODE) - t) <= 0.1
+    assert abs(trim.read(*counts_for(quadratic_rho(rho27, -40.0, k)), codes, curvature_constant.K_CODE) + 40.0) <= 0.1
 
 
 def test_skewed_materials_trim():
     # res_high_po 10 % above res_generic_po, and the reverse
     for rho27 in (1.10, 0.90):
-        k = kit.K_CODE / (1 << reference.K_FRACTION)
+        k = curvature_constant.K_CODE / (1 << reference.K_FRACTION)
         codes = trim.solve(*counts_for(quadratic_rho(rho27, 27.0, k)), *counts_for(quadratic_rho(rho27, 125.0, k)))
-        assert abs(trim.read(*counts_for(quadratic_rho(rho27, -40.0, k)), codes, kit.K_CODE) + 40.0) <= 0.1
+        assert abs(trim.read(*counts_for(quadratic_rho(rho27, -40.0, k)), codes, curvature_constant.K_CODE) + 40.0) <= 0.1
 
 
 def test_swapped_counts_refused():
@@ -94,13 +94,14 @@ def test_codes_checked():
 
 
 def test_saturation():
-    assert reference.convert((1 << 18) - 1, 1, 0, -32768, kit.K_CODE) == -2048
-    assert reference.convert(1, (1 << 18) - 1, 0, -32768, kit.K_CODE) == 2047
+    assert reference.convert((1 << 18) - 1, 1, 0, -32768, curvature_constant.K_CODE) == -2048
+    assert reference.convert(1, (1 << 18) - 1, 0, -32768, curvature_constant.K_CODE) == 2047
 
 
 def test_rtl_holds_the_same_k():
     import re
     from pathlib import Path
-    text = (Path(__file__).resolve().parent.parent / "rtl" / "ts_convert.sv").read_text()
-    found = re.findall(r"parameter logic signed \[15:0\] K = 16'sd(\d+)", text)
-    assert found == [str(kit.K_CODE)]
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "ts_curvature.svh").read_text()
+    found = re.findall(r"^`define TS_CURVATURE_K (-?)16'sd(\d+)$", text, re.M)
+    assert [int(sign + digits) for sign, digits in found] == [curvature_constant.K_CODE]
+    assert curvature_constant.K_PER_C == curvature_constant.K_CODE / (1 << reference.K_FRACTION)

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import bench_trim, counting, kit, oscillator, tools, trim, waveform
+from . import bench_trim, counting, curvature_constant, oscillator, tools, trim, waveform
 from .top_post import worst
 
 TRIM_SUPPLY_V = 1.8
@@ -20,7 +20,7 @@ def main():
         readings = {}
         for supply in SUPPLIES_V:
             readings[supply] = bench_trim.exact_reading(trimmed[TEMPS_C[0]], trimmed[TEMPS_C[1]], runs[t, supply].exact_rho,
-                                                       kit.K_PER_C)
+                                                       curvature_constant.K_PER_C)
             errors.append(readings[supply] - t)
             print(f"reading_{t:.0f}c_{supply * 100:.0f}_c = {readings[supply]:.4f}")
         changes.append(readings[SUPPLIES_V[1]] - readings[SUPPLIES_V[0]])

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import counting, kit, oscillator, reference, tools, trim, waveform
+from . import counting, curvature_constant, oscillator, reference, tools, trim, waveform
 
 TRIM_SUPPLY_V = 1.8
 READ_C = -40.0
@@ -33,10 +33,10 @@ def main():
     })
     codes = trim.solve(runs["low"].high.count, runs["low"].generic.count,
                        runs["high"].high.count, runs["high"].generic.count)
-    reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, kit.K_CODE)
+    reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, curvature_constant.K_CODE)
 
     rho = {key: run.exact_rho for key, run in runs.items()}
-    exact = exact_reading(rho["low"], rho["high"], rho["read"], kit.K_PER_C)
+    exact = exact_reading(rho["low"], rho["high"], rho["read"], curvature_constant.K_PER_C)
 
     # Slope of ln(rho) at 27 C from the parabola through the three points
     temps = np.array([27.0, 125.0, READ_C])

@@ -50,7 +50,3 @@ def kit_k():
     _, r1, r2 = quadratic(SWEEP_C, rho(SWEEP_C))
     return k_from_quadratic(r1, r2)
 
-
-# Taken from the kit's body coefficients until the model supplies it (rtl/ts_convert.sv holds the same code)
-K_CODE = k_code(kit_k())
-K_PER_C = K_CODE / (1 << reference.K_FRACTION)

@@ -2,7 +2,7 @@
 
 import sys
 
-from . import counting, kit, reference, tools, vectors
+from . import counting, curvature_constant, reference, tools, vectors
 
 RTL = ["ts_edge_sampler.sv", "ts_period.sv", "ts_sequencer.sv", "ts_divider.sv", "ts_convert.sv", "ts_logic.sv"]
 
@@ -19,8 +19,8 @@ SCENARIOS = [
 
 
 def compile_bench(folder, top, extra):
-    argv = ["iverilog", "-g2012", "-Wall", "-o", f"{top}.vvp", *[str(tools.ROOT / "rtl" / f) for f in RTL],
-            str(tools.ROOT / "tb" / extra)]
+    argv = ["iverilog", "-g2012", "-Wall", f"-I{tools.ROOT / 'rtl'}", "-o", f"{top}.vvp",
+            *[str(tools.ROOT / "rtl" / f) for f in RTL], str(tools.ROOT / "tb" / extra)]
     tools.run(argv, folder, f"{top}.compile.log")
 
 
@@ -52,7 +52,7 @@ def conversions(folder):
             expected = {"error": 1, "done": 1}
         else:
             high, generic = counting.conversion(edges, 5e-9, enable_cycle)
-            temp = reference.convert(high.count, generic.count, codes.offset, codes.gain, kit.K_CODE)
+            temp = reference.convert(high.count, generic.count, codes.offset, codes.gain, curvature_constant.K_CODE)
             expected = {"count_h": high.count, "count_g": generic.count, "temp": temp & 0xFFF, "error": 0, "done": 1}
         for name, value in expected.items():
             seen = int(got[name]) & 0xFFF if name == "temp" else int(got[name])

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, oscillator, reference, tools, waveform
+from . import curvature_constant, oscillator, reference, tools, waveform
 
 SETTLE_US = 8.0
 WINDOW_US = 16.0
@@ -156,7 +156,7 @@ def ratio(point):
     return point["h"].period_s / point["g"].period_s
 
 
-def reading(rho_low, rho_high, rho, k=kit.K_PER_C):
+def reading(rho_low, rho_high, rho, k=curvature_constant.K_PER_C):
     """Temperature read from rho after a trim at 27 and 125 C, exact arithmetic with the fixed K."""
     if rho_low == rho_high:
         raise SweepError("equal ratios at the two trim points")

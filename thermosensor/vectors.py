@@ -2,7 +2,7 @@
 
 import random
 
-from . import counting, kit, reference
+from . import counting, curvature_constant, reference
 
 SEED = 20261222
 
@@ -31,7 +31,7 @@ def arithmetic(count=1200, seed=SEED):
         edges.append((rng.randint(1, (1 << 18) - 1), rng.randint(1, (1 << 18) - 1),
                       rng.randint(-32768, 32767), rng.randint(-32768, 32767)))
     rows += edges
-    return [(h, g, o, k, reference.divide(h, g), reference.convert(h, g, o, k, kit.K_CODE)) for h, g, o, k in rows]
+    return [(h, g, o, k, reference.divide(h, g), reference.convert(h, g, o, k, curvature_constant.K_CODE)) for h, g, o, k in rows]
 
 
 def write_arithmetic(path, rows):

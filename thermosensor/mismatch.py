@@ -1,0 +1,71 @@
+"""The trim bench on many mismatch samples at tt, with the mean, spread and worst reading at -40 C."""
+
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+from . import tools
+
+CONFIG = "signoff/thermosensor.toml"
+LIMIT_C = 2.5
+FIGURES = ("error_m40_c", "error_m40_exact_c", "slope_27_pct_per_k", "rho_27")
+
+
+def sample_figures(log):
+    found = {}
+    for name in FIGURES:
+        values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.M)
+        if len(values) != 1:
+            raise tools.RunError(f"{log} printed {name} {len(values)} times")
+        found[name] = float(values[0])
+    return found
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise tools.RunError("usage: python3 -m thermosensor.mismatch SAMPLES JOBS")
+    samples, jobs = int(argv[0]), int(argv[1])
+    out = tools.ROOT / "build" / "records" / f"mismatch_{samples}"
+    command = ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", str(samples), "-j", str(jobs),
+               "--out", str(out)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=tools.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(result.stdout)
+
+    # Every sample must have printed its figures, or the record says which did not
+    rows, missing = [], []
+    for sample in range(1, samples + 1):
+        log = next(Path(out).glob(f"**/trim/tt_sample_{sample}/run.log"), None)
+        try:
+            if log is None:
+                raise tools.RunError("no run folder")
+            rows.append((sample, sample_figures(log)))
+        except tools.RunError as error:
+            missing.append(f"sample {sample}: {error}")
+
+    print(f"{'sample':>6} {'error_m40_c':>12} {'exact_c':>9} {'slope_%/K':>10} {'rho_27':>9}")
+    for sample, figures in rows:
+        print(f"{sample:>6} {figures['error_m40_c']:>12.3f} {figures['error_m40_exact_c']:>9.3f} "
+              f"{figures['slope_27_pct_per_k']:>10.5f} {figures['rho_27']:>9.6f}")
+    for line in missing:
+        print(f"missing {line}")
+    errors = [figures["error_m40_c"] for _, figures in rows]
+    if len(errors) >= 2:
+        worst = max(errors, key=abs)
+        outside = sum(abs(error) > LIMIT_C for error in errors)
+        print(f"samples_read = {len(errors)} of {samples}")
+        print(f"mean_c = {statistics.fmean(errors):.3f}")
+        print(f"sd_c = {statistics.stdev(errors):.3f}")
+        print(f"worst_c = {worst:.3f}")
+        print(f"outside_limit = {outside} (limit +-{LIMIT_C} C)")
+    return 1 if missing or len(errors) < 2 or result.returncode not in (0, 1) else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (tools.RunError, ValueError) as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -17,8 +17,20 @@ XMNS sn nref avss avss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 nf=3 ad=0.87 as=0.87 
 * offset resistors
 * About 0.85 uA flows from sp through vcm into sn, putting both about 0.22 V off vcm.
 * The two currents cancel in vcm to within 0.1 uA.
-XROP sp vcm avss sky130_fd_pr__res_high_po w=0.69 l=540
-XRON vcm sn avss sky130_fd_pr__res_high_po w=0.69 l=540
+* Each is six 89.07 um pieces in series, interleaved in the layout. Each piece carries its own
+* head, so the pieces are shorter than 540/6 and give the 254.85 kOhm of one 540 um bar at tt.
+XROP1 sp op1 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP2 op1 op2 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP3 op2 op3 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP4 op3 op4 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP5 op4 op5 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP6 op5 vcm avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON1 vcm on1 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON2 on1 on2 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON3 on2 on3 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON4 on3 on4 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON5 on4 on5 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON6 on5 sn avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 
 * threshold replicas, 0.43 uA each
 * Their sources sit where the clamp sources are at onset, so the body effect matches too.

@@ -122,6 +122,8 @@ def rect(layer, x0, y0, x1, y1, net=None):
 
 
 def square(layer, xc, yc, side, net=None):
+    # Snap the centre, not the edges, so that a cut keeps its exact side.
+    xc, yc = snap(xc), snap(yc)
     return rect(layer, xc - side / 2, yc - side / 2, xc + side / 2, yc + side / 2, net)
 
 
@@ -284,9 +286,9 @@ def hbar(xc, y, width, length, bottom_net, top_net, rpm=True):
         for offset in slots:
             rect(LICON, xc + offset - 0.095, edge, xc + offset + 0.095, edge + 2.0 * outward)
         rect(LI, xc - max(half, 0.17), edge - 0.08 * outward, xc + max(half, 0.17), far, net)
-        cuts(MCON, xc - half + 0.08, min(edge, far) + 0.05, xc + half - 0.08, max(edge, far) - 0.05, 0.17, 0.36)
         metal = max(half - 0.05, 0.16)
-        rect(M1, xc - metal, edge - 0.055 * outward, xc + metal, far - 0.03 * outward, net)
+        head = rect(M1, xc - metal, edge - 0.055 * outward, xc + metal, far - 0.03 * outward, net)
+        cuts(MCON, head.left + 0.065, head.bottom + 0.065, head.right - 0.065, head.top - 0.065, 0.17, 0.36)
         pins.append(via1_landing(net, xc, edge + 1.04 * outward))
     return pins
 
@@ -402,7 +404,8 @@ pins += found
 right, _, found = mim(right + 2.0, 0, CL_SIDE, "xl", "avss")
 pins += found
 mim_pins = [pin.x for pin in pins]
-y = channel("caps", pins, cap_top)
+# The tracks keep 1.34 um from the plates (capm.11).
+y = channel("caps", pins, cap_top + 0.8)
 y = max(y, cap_top + 5.0)
 
 # Substrate nfets, conveyor sinks and clamp

@@ -131,8 +131,8 @@ def cuts(layer, x0, y0, x1, y1, side, pitch):
     """A centred grid of square cuts inside a box."""
     columns = max(1, int((x1 - x0 - side) / pitch + 1e-6) + 1)
     rows = max(1, int((y1 - y0 - side) / pitch + 1e-6) + 1)
-    left = (x0 + x1 - (columns - 1) * pitch) / 2
-    bottom = (y0 + y1 - (rows - 1) * pitch) / 2
+    left = snap((x0 + x1 - (columns - 1) * pitch) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch) / 2)
     for i in range(columns):
         for j in range(rows):
             square(layer, left + i * pitch, bottom + j * pitch, side)
@@ -267,8 +267,9 @@ def group(x, y, devices, kind, body):
     return outer, pins
 
 
-def hbar(xc, y, width, length, bottom_net, top_net, rpm=True):
-    """A res_high_po bar standing on y, its body between two 2.08 um heads."""
+def hbar(xc, y, width, length, bottom_net, top_net, rpm=True, bottom_reach=0.0):
+    """A res_high_po bar standing on y, its body between two 2.08 um heads. A bottom_reach moves the
+    bottom landing sideways, so that its stub can pass the bar to a track above."""
     half = width / 2
     body_bottom, body_top = y + 2.08, y + 2.08 + length
     rect(POLY, xc - half, y, xc + half, body_top + 2.08)
@@ -289,7 +290,10 @@ def hbar(xc, y, width, length, bottom_net, top_net, rpm=True):
         metal = max(half - 0.05, 0.16)
         head = rect(M1, xc - metal, edge - 0.055 * outward, xc + metal, far - 0.03 * outward, net)
         cuts(MCON, head.left + 0.065, head.bottom + 0.065, head.right - 0.065, head.top - 0.065, 0.17, 0.36)
-        pins.append(via1_landing(net, xc, edge + 1.04 * outward))
+        landing = xc + (bottom_reach if outward < 0 else 0)
+        if landing != xc:
+            rect(M1, xc, edge + 1.04 * outward - 0.16, landing, edge + 1.04 * outward + 0.16, net)
+        pins.append(via1_landing(net, landing, edge + 1.04 * outward))
     return pins
 
 
@@ -404,6 +408,11 @@ pins += found
 right, _, found = mim(right + 2.0, 0, CL_SIDE, "xl", "avss")
 pins += found
 mim_pins = [pin.x for pin in pins]
+
+# Rl stands beside Cl, so that xl stays short and x needs no track above the array
+lead_x = right + 2.0
+pins += hbar(lead_x, 0, RL_W, RL_L, "xl", "x", bottom_reach=1.5)
+cap_top = max(cap_top, RL_L + 4.16)
 # The tracks keep 1.34 um from the plates (capm.11).
 y = channel("caps", pins, cap_top + 0.8)
 y = max(y, cap_top + 5.0)
@@ -486,7 +495,8 @@ for role in BLOCKS:
     middle = first + 1.6 + 0.5 + 1.2 + H_W / 2
     third = middle + H_W / 2 + 1.2 + 0.5
     g_unit([first, first + 1.6, third, third + 1.6], g_nets[k], g_nets[k + 1], f"{g_nets[k]}_{role}{k}")
-    h_unit(middle, h_nets[k], h_nets[k + 1], k % 2 == 1)
+    # Rx turns its x end down, so x needs no track above the array.
+    h_unit(middle, h_nets[k], h_nets[k + 1], k % 2 == 1 or role == "X")
     cursor = third + 1.6 + 0.5
 cursor += 1.2
 h_unit(cursor + H_W / 2, "avss", "avss", False)
@@ -515,10 +525,7 @@ for role in "D" + CLAMP_ORDER + "D":
     bottom_pins.append(lower)
     top_pins.append(upper)
     x += 2.0
-lower, upper = hbar(x + 1.0, array_bottom + (g_height - (RL_L + 4.16)) / 2, RL_W, RL_L, "xl", "x", rpm=False)
-bottom_pins.append(lower)
-top_pins.append(upper)
-rect(RPM, clamp_left, array_bottom + min(clamp_offset, 0) - 0.3, x + 2.0, array_bottom + g_height + 0.3)
+rect(RPM, clamp_left, array_bottom + min(clamp_offset, 0) - 0.3, x - 1.0, array_bottom + g_height + 0.3)
 array_top = array_bottom + g_height
 
 if channel("array_bottom", bottom_pins, y) > array_bottom - 0.5:

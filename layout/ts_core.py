@@ -102,6 +102,7 @@ PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii"
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
 ARRAY_CHANNEL = 24.0   # room for the tracks under the resistor array
+QUIET = {"x"}          # nets that keep a free track and spine place on each side
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -336,8 +337,13 @@ channels = []
 def channel(name, pins, y0):
     """Give every net of the pins its own track, from y0 up, and draw each pin's stub to it. Returns the top edge."""
     nets = sorted({pin.net for pin in pins}, key=lambda net: min(pin.x for pin in pins if pin.net == net))
-    for index, net in enumerate(nets):
-        tracks[(name, net)] = [y0 + 0.8 + index * TRACK, 1e9, -1e9]
+    # x carries the conveyor's second pole, so its tracks get free neighbours.
+    slot = 0
+    for net in nets:
+        if net in QUIET and slot > 0:
+            slot += 1
+        tracks[(name, net)] = [y0 + 0.8 + slot * TRACK, 1e9, -1e9]
+        slot += 2 if net in QUIET else 1
     channels.append(name)
     for pin in pins:
         track = tracks[(name, pin.net)]
@@ -350,7 +356,7 @@ def channel(name, pins, y0):
         else:
             rect(M4, pin.x - 0.2, pin.y, pin.x + 0.2, end, pin.net)
             square(VIA3, pin.x, track[0], 0.2)
-    return y0 + 0.8 + len(nets) * TRACK + 0.4
+    return y0 + 0.8 + slot * TRACK + 0.4
 
 
 def spines(x_first, keep_out):
@@ -358,14 +364,15 @@ def spines(x_first, keep_out):
     nets = {}
     for (name, net), track in tracks.items():
         nets.setdefault(net, []).append(track)
-    taken = list(keep_out)
-    for net, found in sorted(nets.items()):
+    taken = [(x, False) for x in keep_out]
+    for net, found in sorted(nets.items(), key=lambda item: (item[0] not in QUIET, item[0])):
         if len(found) < 2:
             continue
         middle = sum((track[1] + track[2]) / 2 for track in found) / len(found)
         places = sorted((x_first + 0.8 * k for k in range(400)), key=lambda x: abs(x - middle))
-        x = next(place for place in places if all(abs(place - other) >= 0.8 for other in taken))
-        taken.append(x)
+        x = next(place for place in places
+                 if all(abs(place - other) >= (1.6 if quiet or net in QUIET else 0.8) for other, quiet in taken))
+        taken.append((x, net in QUIET))
         low, high = min(track[0] for track in found), max(track[0] for track in found)
         rect(M4, x - 0.2, low - 0.25, x + 0.2, high + 0.25, net)
         for track in found:

@@ -104,7 +104,8 @@ PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii"
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
 ARRAY_CHANNEL = 24.0   # room for the tracks under the resistor array
-QUIET = {"x"}          # nets that keep a free track and spine place on each side
+QUIET = {"x"}          # nets that keep free tracks and spine places on each side
+QUIET_SLOTS = 1
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -244,6 +245,8 @@ def group(x, y, devices, kind, body):
     """Devices in a row inside their guard ring. kind: 'sub' (nfets on the substrate), 'well' (pfets in an
     n-well tied to body) or 'deep' (nfets in an isolated p-well tied to body, in deep n-well at avdd)."""
     margin = {"sub": 0.7, "well": 0.7, "deep": 2.9}[kind]
+    # An isolated p-well is drawn tight, because its junction to the deep n-well loads its body net.
+    pad = 0.4 if kind == "deep" else 0.7
     left = x + margin + 0.7
     bottom = y + margin + 0.7
     pins, height, cursor = [], 0, left
@@ -252,13 +255,14 @@ def group(x, y, devices, kind, body):
         pins += device_pins
         height = max(height, top_edge - bottom)
         cursor = right + 0.6
-    inner = db.DBox(left - 0.7, bottom - 0.7, cursor + 0.1, bottom + height + 0.7)
+    right_edge = cursor - 0.3 if kind == "deep" else cursor + 0.1
+    inner = db.DBox(left - pad, bottom - pad, right_edge, bottom + height + pad)
     outer, pin = ring(inner, "n" if kind == "well" else "p", body)
     pins.append(pin)
     if kind == "well":
         outer = rect(NWELL, outer.left - 0.3, outer.bottom - 0.3, outer.right + 0.3, outer.top + 0.3)
     elif kind == "deep":
-        hole = outer.enlarged(0.5, 0.5)
+        hole = outer.enlarged(0.35, 0.35)
         band = hole.enlarged(1.6, 1.6)
         for a, b, c, d in [(band.left, band.bottom, band.right, hole.bottom), (band.left, hole.top, band.right, band.top),
                            (band.left, hole.bottom, hole.left, hole.top), (hole.right, hole.bottom, band.right, hole.top)]:
@@ -339,13 +343,17 @@ channels = []
 def channel(name, pins, y0):
     """Give every net of the pins its own track, from y0 up, and draw each pin's stub to it. Returns the top edge."""
     nets = sorted({pin.net for pin in pins}, key=lambda net: min(pin.x for pin in pins if pin.net == net))
+    # A quiet net takes the track nearest its pins, so that its stubs cross no other track.
+    below = [net for net in nets if net in QUIET and all(pin.y < y0 for pin in pins if pin.net == net)]
+    above = [net for net in nets if net in QUIET and net not in below]
+    nets = below + [net for net in nets if net not in QUIET] + above
     # x carries the conveyor's second pole, so its tracks get free neighbours.
     slot = 0
     for net in nets:
         if net in QUIET and slot > 0:
-            slot += 1
+            slot += QUIET_SLOTS
         tracks[(name, net)] = [y0 + 0.8 + slot * TRACK, 1e9, -1e9]
-        slot += 2 if net in QUIET else 1
+        slot += 1 + QUIET_SLOTS if net in QUIET else 1
     channels.append(name)
     for pin in pins:
         track = tracks[(name, pin.net)]
@@ -373,7 +381,8 @@ def spines(x_first, keep_out):
         middle = sum((track[1] + track[2]) / 2 for track in found) / len(found)
         places = sorted((x_first + 0.8 * k for k in range(400)), key=lambda x: abs(x - middle))
         x = next(place for place in places
-                 if all(abs(place - other) >= (1.6 if quiet or net in QUIET else 0.8) for other, quiet in taken))
+                 if all(abs(place - other) >= (0.8 * (1 + QUIET_SLOTS) if quiet or net in QUIET else 0.8)
+                        for other, quiet in taken))
         taken.append((x, net in QUIET))
         low, high = min(track[0] for track in found), max(track[0] for track in found)
         rect(M4, x - 0.2, low - 0.25, x + 0.2, high + 0.25, net)

@@ -104,7 +104,7 @@ PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii"
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
 ARRAY_CHANNEL = 24.0   # room for the tracks under the resistor array
-QUIET = {"x"}          # nets that keep free tracks and spine places on each side
+QUIET = {"x", "s2"}    # the conveyor's fast nodes: free tracks and spine places on each side
 QUIET_SLOTS = 1
 
 layout = db.Layout()

@@ -3,6 +3,8 @@
 PYTHON ?= python3
 COSIM  := build/cosim
 RTL    := $(wildcard rtl/*.sv)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/layout/ts_core.gds
 
 .PHONY: all deps build run test pytest signoff clean supply-corners
 
@@ -12,11 +14,15 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp
+build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp $(CORE_GDS)
 
 $(COSIM)/%.vvp: tb/%.sv $(RTL) tb/logic_results.svh tb/trim_codes.svh
 	mkdir -p $(COSIM)
 	iverilog -g2012 -Wall -Itb -o $@ $(RTL) $<
+
+# The drawn core, from its klayout.db script
+$(CORE_GDS): layout/ts_core.py
+	$(KLAYOUT_PYTHON) layout/ts_core.py $@
 
 # One conversion of the whole circuit at typical, printing the temperature code
 run: deps build

@@ -103,7 +103,7 @@ M3_LABEL = (70, 5)
 PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii", "bias_clamp"]
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
-ARRAY_CHANNEL = 24.0   # room for the tracks under the resistor array
+ARRAY_CHANNEL = 25.5   # room for the tracks under the resistor array
 QUIET = {"x", "s2"}    # the conveyor's fast nodes: free tracks and spine places on each side
 QUIET_SLOTS = 1
 
@@ -546,9 +546,13 @@ for role in "D" + CLAMP_ORDER + "D":
 rect(RPM, clamp_left, array_bottom + min(clamp_offset, 0) - 0.3, x - 1.0, array_bottom + g_height + 0.3)
 array_top = array_bottom + g_height
 
-if channel("array_bottom", bottom_pins, y) > array_bottom - 0.5:
+# Substrate ring around both resistor arrays
+_, pin = ring(db.DBox(-0.6, array_bottom - 1.0, x, array_top + 1.0), "p", "avss")
+top_pins.append(pin)
+
+if channel("array_bottom", bottom_pins, y) > array_bottom - 1.9:
     sys.exit("the tracks under the resistor array need a larger ARRAY_CHANNEL")
-channel("array_top", top_pins, array_top + 1.0)
+channel("array_top", top_pins, array_top + 1.9)
 
 spines(2.0, mim_pins)
 draw_tracks()

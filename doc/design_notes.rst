@@ -126,3 +126,109 @@ Error at -40 C after the trim
    has no temperature coefficient, and the conveyor and the clamp add their own drift, so the circuit's
    curvature differs from the kit's. Mismatch moves the slope of ln(rho) at 27 C from -0.0381 to
    -0.0416 %/K over the eight samples, and the worst sample reads -5.25 C.
+
+Drawn core
+----------
+
+ts_core (the conveyor, both switched networks and the clamp) is drawn by ``layout/ts_core.py``
+with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It measures 197.5 by
+291.3 um (printed by the script). The rows stand from bottom to top as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - Capacitors
+     - Cs and Cp side by side, then Cc, Cl and Rl
+   * - nfets
+     - clamp sinks, select drivers, conveyor bias and x sinks on the substrate; M1 pair and Mszc in
+       isolated p-wells
+   * - pfets
+     - conveyor mirrors with each cascode beside its mirror device, clamp pfets, all in n-well
+   * - Switches
+     - Rz and Rp switch nfets (p-well at vcm), Rx switch nfets (p-well at xref), their pfets in
+       n-wells at vcm and xref
+   * - Resistors
+     - both Wien networks, then the clamp's offset resistors, in one substrate ring
+
+Every net has one met3 track in the channel above each row it reaches, and met4 spines join the
+channels. x and s2 (the conveyor's fast nodes) keep a free track on each side, take the track
+nearest their pins and keep 1.6 um between their spine and any other.
+
+The network array holds ten blocks in the order Z P Z P X Z P Z P Z. A block is one unit of both
+sets, the H bar in the middle and two of the four G pieces on each side, so H and G of every unit
+share a centroid and a gradient acts on both sets alike. Across the row the Rp centroid is at the
+centre, Rz is 0.1 block off it and Rx 0.5 block. Five Rz units and one Rx unit cannot all be
+centred in one row. A G piece and an H bar stand as dummies at each end, tied to avss. The six
+pieces of each offset resistor of the clamp stand in the order P N N P P N N P P N N P, with one
+dummy bar at each end.
+
+Every device whose body is tied to its source (M1, M1b, Mszc and the six switch nfets) sits in a
+p-well inside deep n-well, ringed by an n-well band at avdd. The p-wells are drawn tight, because
+their junction to the deep n-well (0.12 fF/um2) loads the body net. Each device group has its own
+tap ring.
+
+The G units and the clamp's offset resistors are split into series pieces in the schematic too, so
+LVS matches piece by piece. Four 97.925 um pieces of res_generic_po make one 391.7 um unit, because
+its model has no head resistance. Each res_high_po piece carries its own heads, so the six pieces of
+an offset resistor are 89.07 um long rather than 90 um.
+
+.. figure:: ts_core_layout.png
+
+   ts_core as drawn, capacitors at the bottom and the resistor array at the top, from
+   ``$PYTHON_EXE layout/plot_ts_core.py build/layout/ts_core.gds doc/ts_core_layout.png``.
+
+.. list-table:: Conveyor phase margin on the extracted core
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - slow
+     - fast
+   * - First cut, DRC clean
+     - 58.02 deg
+     - 58.12 deg
+     - 62.43 deg
+   * - As drawn now
+     - 60.84 deg
+     - 61.00 deg
+     - 64.82 deg
+
+Both rows come from ``signoff run signoff/ts_core.toml`` (the first one from ``signoff sim
+signoff/ts_core.toml stability --corner NAME`` at commit be3ea16). The figure is the worse of H and G.
+
+Cuts 5 nm short
+   KLayout found 324 mcon cuts under 0.17 um (ct.1_a). Every edge was snapped to the 5 nm grid
+   alone, so a cut centred between grid points lost 5 nm. Cuts are now placed by their snapped
+   centre, and a grid of cuts by its snapped origin, which also cleared 29 mcon spacings of 0.185 um
+   that appeared once the array moved.
+
+Resistor head contacts outside met1
+   The mcon cuts of the res_high_po heads reached 0.025 um past the head's met1 at its far end (m1.4,
+   m1.5). The cuts are now laid inside the head's met1 with 65 nm to spare.
+
+Tracks near the MIM plates
+   The first track above the capacitors ran 0.6 um from the bottom plates (capm.2b_a, capm.11 in
+   Magic). The channel now starts 0.8 um higher.
+
+Phase margin 58 degree on the extracted core
+   The conveyor loop missed 60 degrees at tt and slow once the core was extracted. Taking the
+   wiring capacitance off one net at a time showed the pole at x. At commit be3ea16, x carried
+   123 fF of wiring and the margin at tt was 58.02 degrees, 63.61 without the wiring on x and 59.84
+   without the 27 fF on s2. Wiring on node a helps the margin (55.01 degrees without it), so Cc was
+   left alone. Rl moved beside Cl and the Rx bar was turned, so x no longer runs above the array.
+   The x sinks now stand next to the follower, M2 and its cascodes next to each other, and x and
+   s2 keep their own tracks as described above. x is down to 79 fF and s2 to 11 fF, and the margin
+   is 60.84 degrees (64.64 without x's wiring, 61.64 without s2's). The margin at tt is only 0.84
+   degree above the row, so any added load on x needs a new run. These figures come from
+   ``python3 layout/wiring_sensitivity.py RUN x s2 a`` on the folder of ``signoff sim
+   signoff/ts_core.toml stability --corner tt``.
+
+Magic's parasitics on the MIM pair
+   The extraction adds 115.5 fF from zn to y and 105.5 fF from y to vcm on top of the two
+   cap_mim_m3_1 devices (``signoff extract signoff/ts_core.toml ts_core``). Nearly all of it is
+   Magic's met4-over-met3 area term (84 aF/um2) across the plates, about 98 fF for each capacitor,
+   which the capm layer between the plates should shield in silicon. It acts on both networks
+   alike, so the ratio keeps it out, but it adds 4 to 5 % to Cs and Cp and so lowers the
+   oscillation frequency on the extracted core. That shift has not been simulated yet.

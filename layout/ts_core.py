@@ -347,7 +347,7 @@ def channel(name, pins, y0):
     below = [net for net in nets if net in QUIET and all(pin.y < y0 for pin in pins if pin.net == net)]
     above = [net for net in nets if net in QUIET and net not in below]
     nets = below + [net for net in nets if net not in QUIET] + above
-    # x carries the conveyor's second pole, so its tracks get free neighbours.
+    # The conveyor's fast nodes get free neighbours.
     slot = 0
     for net in nets:
         if net in QUIET and slot > 0:
@@ -525,7 +525,7 @@ top_pins.append(via1_landing("avss", cursor + 0.5, heads[1].center().y))
 x = cursor + 0.5
 array_right = x + 0.5
 
-# Offset resistors of the clamp and the lead resistor, beside the network
+# Offset resistors of the clamp, beside the network
 clamp_chains = {"P": ["sp", "rop1", "rop2", "rop3", "rop4", "rop5", "vcm"], "N": ["vcm", "ron1", "ron2", "ron3", "ron4", "ron5", "snc"]}
 clamp_used = {"P": 0, "N": 0}
 x = array_right + 3.0

@@ -1,10 +1,9 @@
 """Phase margin of the conveyor loop in the drawn core, opened at the follower drain in its extracted netlist.
 
-The extracted ts_core is flat, so the follower drain (M1 and M1b) and the node it drives (a) are one net.
-We copy the netlist with those two drains moved to a net of their own, bring both nets out as ports, and
-break the loop between them as benches/stability.sp does on the schematic. Everything else stays as
-extracted, including the wiring capacitance of a. The deck is analysis-only and feeds vcm, xref and
-both biases from ideal sources.
+The extracted ts_core is flat, so the drains of M1 and M1b and the node they drive (a) are one net. We
+copy the netlist with those drains moved to a net of their own and break the loop between the two as
+benches/stability.sp does on the schematic, keeping every extracted capacitance. The deck is
+analysis-only and feeds vcm, xref and both biases from ideal sources.
 """
 
 import re
@@ -63,37 +62,66 @@ echo "pm_deg = $&margin"
 """
 
 
-def split_follower(text):
-    """The core's subcircuit with the follower drains on drain_split and a brought out as a_split."""
-    lines = netlist.subcircuit(text, CORE)
-    header = next(line for line in netlist.logical_lines(text)
-                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == CORE)
-    ports = header.split()[2:]
-    for port in ("y", "x"):
-        if port not in ports:
-            raise netlist.NetlistError(f"{CORE} has no port {port}")
+def ports_of(text, name):
+    header = next((line for line in netlist.logical_lines(text)
+                   if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name), None)
+    if header is None:
+        raise netlist.NetlistError(f"no subcircuit {name}")
+    return header.split()[2:]
 
+
+def split_extracted(text, lines, ports):
+    """The flat core with the follower drains on drain_split, and a brought out beside it."""
     followers = [(name, nodes, parameters) for name, nodes, parameters in netlist.instances(lines, FOLLOWER_MODEL)
                  if nodes[1] == "y" and "x" in (nodes[0], nodes[2])]
-    if not followers:
-        raise netlist.NetlistError(f"no {FOLLOWER_MODEL} with its gate on y and its source on x")
     drains = {nodes[2] if nodes[0] == "x" else nodes[0] for _, nodes, _ in followers}
     if len(drains) != 1:
-        raise netlist.NetlistError(f"the follower drains are on several nets: {sorted(drains)}")
+        raise netlist.NetlistError(f"the follower drains are on {len(drains)} nets: {sorted(drains)}")
     drain = drains.pop()
     width = sum(float(parameters["w"]) * float(parameters.get("m", 1)) for _, _, parameters in followers)
     if abs(width - FOLLOWER_WIDTH_UM) > 0.01:
         raise netlist.NetlistError(f"the follower devices add up to {width} um, not {FOLLOWER_WIDTH_UM} um")
 
     names = {name for name, _, _ in followers}
-    body = []
+    body = [" ".join("drain_split" if word == drain else word for word in line.split())
+            if line.split()[0] in names else line for line in lines]
+    return [f".subckt {CORE}_split {' '.join(ports)} drain_split {drain}", *body, f".ends {CORE}_split"], len(followers)
+
+
+def split_schematic(text, lines, ports):
+    """The hierarchical core with ts_ccii's follower instance given its own drain net."""
+    conveyor = netlist.subcircuit(text, "ts_ccii")
+    follower = [line for line in conveyor if line.split()[-1].lower() == "ts_ccii_follower"]
+    if len(follower) != 1:
+        raise netlist.NetlistError("ts_ccii holds no single ts_ccii_follower")
+    words = follower[0].split()
+    if words[6] != words[7]:
+        raise netlist.NetlistError("the follower's a and d are not one net in ts_ccii")
+    split_follower = " ".join(words[:7] + ["drain_split"] + words[8:])
+    conveyor_split = [f".subckt ts_ccii_split {' '.join(ports_of(text, 'ts_ccii'))} drain_split {words[6]}",
+                      *[split_follower if line == follower[0] else line for line in conveyor], ".ends ts_ccii_split"]
+    core = []
     for line in lines:
         words = line.split()
-        if words[0] in names:
-            words = [("drain_split" if word == drain else word) for word in words]
-        body.append(" ".join(words))
-    split = [f".subckt {CORE}_split {' '.join(ports)} drain_split {drain}", *body, f".ends {CORE}_split"]
-    return "\n".join(split) + "\n", len(followers)
+        if words[-1].lower() == "ts_ccii":
+            line = " ".join(words[:-1] + ["drain_split", "a_split", "ts_ccii_split"])
+        core.append(line)
+    if core == lines:
+        raise netlist.NetlistError(f"{CORE} holds no ts_ccii")
+    return conveyor_split + [f".subckt {CORE}_split {' '.join(ports)} drain_split a_split", *core,
+                             f".ends {CORE}_split"], 2
+
+
+def split_follower(text):
+    """A copy of the core whose last two ports are the follower drain and the node a it drives."""
+    lines = netlist.subcircuit(text, CORE)
+    ports = ports_of(text, CORE)
+    for port in ("y", "x"):
+        if port not in ports:
+            raise netlist.NetlistError(f"{CORE} has no port {port}")
+    flat = any(nodes[1] == "y" for _, nodes, _ in netlist.instances(lines, FOLLOWER_MODEL))
+    split, count = (split_extracted if flat else split_schematic)(text, lines, ports)
+    return "\n".join(split) + "\n", count
 
 
 def main():

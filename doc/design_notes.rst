@@ -186,6 +186,10 @@ an offset resistor are 89.07 um long rather than 90 um.
      - tt
      - slow
      - fast
+   * - Schematic
+     - 61.29 deg
+     - 61.38 deg
+     - 62.81 deg
    * - First cut, DRC clean
      - 58.02 deg
      - 58.12 deg
@@ -195,8 +199,9 @@ an offset resistor are 89.07 um long rather than 90 um.
      - 61.00 deg
      - 64.82 deg
 
-Both rows come from ``signoff run signoff/ts_core.toml`` (the first one from ``signoff sim
-signoff/ts_core.toml stability --corner NAME`` at commit be3ea16). The figure is the worse of H and G.
+The last row comes from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
+signoff/ts_core.toml stability --corner NAME``, with ``--schematic`` for the first and at commit
+be3ea16 for the second. The figure is the worse of H and G.
 
 Cuts 5 nm short
    KLayout found 324 mcon cuts under 0.17 um (ct.1_a). Every edge was snapped to the 5 nm grid

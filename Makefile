@@ -32,12 +32,14 @@ pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
+	signoff run signoff/ts_core.toml
 	signoff run signoff/thermosensor.toml
 
 # The README's test command: ends on the sign-off verdict
 test: build pytest
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/ts_core.toml
 	signoff run signoff/thermosensor.toml
 
 # Longer sweeps outside CI, each recorded in doc/records with the run that made it

@@ -28,7 +28,7 @@ Xclamp avdd 0 zn vcm bias_clamp ts_clamp
 Xcomp avdd 0 en zn vcm bias_comp comp ts_comp
 Xload comp avdd 0 bench_input
 
-* The same estimated wire loads as ts_analog
+* Estimated wire loads: this bench is built of the schematic blocks, not the extracted core
 Cwire_zn zn 0 20f
 Cwire_y y 0 15f
 Cwire_x x 0 15f

@@ -1,6 +1,8 @@
 // Thermosensor logic: sequencer, period counter, divider and conversion
 `timescale 1ns/1ps
-module ts_logic (
+module ts_logic #(
+    parameter int WAIT_CYCLES = 4096      // settling time after en, in clock cycles
+) (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               start,
@@ -39,7 +41,7 @@ module ts_logic (
         .saturated (window_saturated)
     );
 
-    ts_sequencer sequencer (
+    ts_sequencer #(.WAIT_CYCLES(WAIT_CYCLES)) sequencer (
         .clk, .rst_n, .start,
         .window_complete, .window_missing, .window_saturated,
         .divide_ready, .divide_by_zero, .convert_ready,

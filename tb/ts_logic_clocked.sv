@@ -2,7 +2,10 @@
 `timescale 1ns/1ps
 module ts_logic_clocked #(
     parameter real CLOCK_PHASE_NS = 2.5,
-    parameter real START_NS = 40.0
+    parameter real START_NS = 40.0,
+    // The period settles within 6 us of en, so the conversion benches wait 1,024 cycles instead of
+    // the product's 4,096 (Simulation time, section Settling before the window)
+    parameter int  WAIT_CYCLES = 1024
 ) (
     input  logic [0:0] pins_in,       // comp
     output logic [2:0] pins_out       // {en, sel, done}
@@ -28,7 +31,7 @@ module ts_logic_clocked #(
     end
 
     // Codes are not applied here: the benches trim from the counts
-    ts_logic logic_core (
+    ts_logic #(.WAIT_CYCLES(WAIT_CYCLES)) logic_core (
         .clk, .rst_n, .start,
         .comp   (pins_in[0]),
         .gain   (16'sd0),

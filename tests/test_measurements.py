@@ -88,3 +88,10 @@ def test_trim_lines():
     assert "Rtrim4 trim4_source trim4 1k" in lines
     with pytest.raises(ValueError):
         oscillator.trim_lines(32)
+
+
+def test_bench_logic_waits_as_the_count_model_does():
+    import re
+    text = (tools.ROOT / "tb" / "ts_logic_clocked.sv").read_text()
+    found = re.findall(r"parameter int\s+WAIT_CYCLES = (\d+)", text)
+    assert [int(value) for value in found] == [oscillator.WAIT_CYCLES]

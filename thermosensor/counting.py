@@ -66,14 +66,14 @@ def cycle_of(time, clock_start):
     return math.ceil((time - clock_start) / CLOCK_PERIOD_S - 1e-9)
 
 
-def conversion(edge_times, clock_start, enable_cycle, select_time=None):
+def conversion(edge_times, clock_start, enable_cycle, select_time=None, wait_cycles=WAIT_CYCLES):
     """count_h and count_g of one conversion.
 
     enable_cycle is the cycle whose register update raises en. The logic switches sel after edge 80 of H;
     a bench that switches it at a fixed time passes select_time, and the G window then opens at the
     first clock edge after it.
     """
-    high = window(edge_times, clock_start, enable_cycle + WAIT_CYCLES)
+    high = window(edge_times, clock_start, enable_cycle + wait_cycles)
     if select_time is None:
         open_g = high.end_cycle
     else:

@@ -11,15 +11,15 @@ from . import counting, tools, waveform
 
 LOGIC_VVP = tools.ROOT / "build" / "cosim" / "ts_logic_clocked.vvp"
 DRIVERS = tools.ROOT / "benches" / "common" / "drivers.spice"
-LEVELS = {"core": tools.ROOT / "spice" / "ts_core.spice", "analog": tools.ROOT / "spice" / "ts_analog.spice"}
+LEVELS = {"analog": tools.ROOT / "spice" / "ts_analog.spice"}
 
-# ts_logic_clocked: first rising clock edge at CLOCK_PHASE_NS + 5 ns
+# ts_logic_clocked: first rising clock edge at CLOCK_PHASE_NS + 5 ns, and its settling wait
 CLOCK_START_S = 7.5e-9
+WAIT_CYCLES = 1024
 
 DECK = """* {title}
 .include {header}
 .include {netlist}
-.include {core}
 .include {analog}
 .include {drivers}
 .temp {temp}
@@ -81,6 +81,9 @@ def environment():
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise tools.RunError(f"not run by signoff: {', '.join(missing)} unset")
+    # The core comes from signoff's netlist (extracted where it has a layout), never from spice/
+    if not re.search(r"^\s*\.subckt\s+ts_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
+        raise tools.RunError("signoff's netlist has no ts_core: the bench's cell list must name it")
     return {name: os.environ[name] for name in names}
 
 
@@ -140,11 +143,11 @@ def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False):
         raise tools.RunError(f"{folder}: the logic never raised en")
     enabled = enable_cycle(results["enable_time_ns"], CLOCK_START_S)
     if high_only:
-        high = counting.window(edges, CLOCK_START_S, enabled + counting.WAIT_CYCLES)
+        high = counting.window(edges, CLOCK_START_S, enabled + WAIT_CYCLES)
         return Conversion(temp_c, supply_v, high, None, None, None, folder, seconds, points)
     if results.get("error", 1) != 0 or "count_g" not in results:
         raise tools.RunError(f"{folder}: the logic ended with error or without counts")
-    high, generic = counting.conversion(edges, CLOCK_START_S, enabled)
+    high, generic = counting.conversion(edges, CLOCK_START_S, enabled, wait_cycles=WAIT_CYCLES)
     return Conversion(temp_c, supply_v, high, generic, int(results["count_h"]), int(results["count_g"]), folder,
                       seconds, points)
 

@@ -23,7 +23,6 @@ POINTS_PER_PERIOD = 128
 DECK = """* {title}
 .include {header}
 .include {netlist}
-.include {core}
 .include {analog}
 .include {drivers}
 .temp {temp}
@@ -118,8 +117,7 @@ def run(folder, header, netlist, temp_c, supply_v, network, code=16, settle_us=S
         levels=None, extra=""):
     """One network at one temperature, in its own folder.
 
-    levels replaces the ts_core and ts_analog files, and extra adds deck lines, for edited copies of the
-    blocks.
+    levels replaces the ts_analog file, and extra adds deck lines, for edited copies of the blocks.
     """
     if network not in NETWORKS:
         raise SweepError(f"network {network!r} is neither h nor g")

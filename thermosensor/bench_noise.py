@@ -18,7 +18,7 @@ PARALLEL_RUNS = 2
 SWEEP_HZ = (200e3, 2.5e6, 461)
 PROBE_OHM = 200e3
 OPEN_OHM = 1e12
-SETTLE_US = 24.0
+SETTLE_US = 30.0
 MEASURE_FROM_US = 10.0
 
 NETWORKS = {"h": 0, "g": 1}
@@ -98,14 +98,40 @@ Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
 Xload comp avdd 0 bench_input
 
 .control
-save v(xanalog.y)
+save v(xanalog.y) v(xanalog.zn) v(xanalog.vcm)
 tran 1n {stop}u 0 2n
+let zn_swing = v(xanalog.zn) - v(xanalog.vcm)
 set wr_singlescale
 set wr_vecnames
-wrdata settled.txt v(xanalog.y)
+wrdata settled.txt v(xanalog.y) zn_swing
 .endc
 .end
 """
+
+# The comparator alone, balanced, where its latch sits at the trip point. Input noise below the
+# window's rate shifts both edges of a window alike, and the cell is far slower than 100 MHz.
+COMPARATOR = """* {title}
+.include {header}
+.include {netlist}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+
+Vavdd avdd 0 {{supply}}
+Ven en 0 {{supply}}
+Ibias bias 0 5u
+Vinn inn 0 {{supply/2}}
+Vinp inp 0 {{supply/2}} ac 1
+Xcomp avdd 0 en inp inn bias comp ts_comp
+Cload comp 0 10f
+
+.control
+noise v(xcomp.nega, xcomp.negb) vinp dec 20 {low} {high}
+echo comparator_input_rms = $&inoise_total
+.endc
+.end
+"""
+COMPARATOR_BAND_HZ = (10e3, 100e6)
 
 
 def deck(template, folder, title, temp_c, supply_v, network, **fields):
@@ -147,14 +173,17 @@ def point(name, temp_c, supply_v, network):
 
     # Settled amplitude and period
     settled = deck(SETTLED, base / "settled", title, temp_c, supply_v, network, stop=SETTLE_US)
-    times, vectors = waveform.read(settled / "settled.txt", ["v(xanalog.y)"])
+    times, vectors = waveform.read(settled / "settled.txt", ["v(xanalog.y)", "zn_swing"])
     amplitude, period = jitter.fundamental(times, vectors["v(xanalog.y)"], MEASURE_FROM_US * 1e-6)
     late, _ = jitter.fundamental(times, vectors["v(xanalog.y)"], (SETTLE_US + MEASURE_FROM_US) / 2 * 1e-6)
     if abs(late / amplitude - 1) > 0.02:
         raise jitter.JitterError(f"{title}: the amplitude at y still moves ({amplitude:.4f} then {late:.4f} V)")
 
+    swing, _ = jitter.fundamental(times, vectors["zn_swing"], MEASURE_FROM_US * 1e-6)
+
     window = jitter.WINDOW_PERIODS * period
     return {
+        "slew": 2 * math.pi * swing / period,
         "jitter": jitter.window_jitter(density, amplitude, linear.phase_slope, window),
         "window": window,
         "period": period,
@@ -165,6 +194,22 @@ def point(name, temp_c, supply_v, network):
         "clamp_ohm": 1 / linear.conductance,
         "shares": shares,
     }
+
+
+def comparator(name, temp_c, supply_v):
+    """Input-referred RMS noise of ts_comp at its trip point over COMPARATOR_BAND_HZ."""
+    env = oscillator.environment()
+    folder = tools.work_dir() / "noise" / f"{name}_comp"
+    folder.mkdir(parents=True, exist_ok=True)
+    low, high = COMPARATOR_BAND_HZ
+    (folder / "run.sp").write_text(COMPARATOR.format(title=f"{name} comparator: {temp_c} C, {supply_v} V",
+                                                     header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"],
+                                                     temp=temp_c, supply=supply_v, low=low, high=high))
+    log = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    rms = tools.figures(log, ["comparator_input_rms"])["comparator_input_rms"]
+    if not (math.isfinite(rms) and rms > 0):
+        raise jitter.JitterError(f"{name}: comparator input noise is {rms!r}")
+    return rms
 
 
 def noise_table(path):
@@ -195,7 +240,9 @@ def main():
     started = time.perf_counter()
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         futures = {key: pool.submit(point, *args) for key, args in jobs.items()}
+        comparators = {key: pool.submit(comparator, key, *condition) for key, condition in conditions.items()}
         results = {key: future.result() for key, future in futures.items()}
+        comparators = {key: future.result() for key, future in comparators.items()}
 
     rho = {key: results[key, "h"]["period"] / results[key, "g"]["period"] for key in conditions}
     relative = {key: jitter.ratio_sigma(results[key, "h"]["jitter"], results[key, "h"]["window"],
@@ -220,6 +267,14 @@ def main():
     for block, share in sorted(results["m40", "h"]["shares"].items(), key=lambda item: -item[1]):
         if share >= 0.01:
             print(f"share_{block}_pct = {100 * share:.1f}")
+    # Two edges a window, each moved by the comparator's noise over the slew of zn
+    for (key, network), result in results.items():
+        edges = math.sqrt(2) * comparators[key] / result["slew"]
+        share = edges ** 2 / (edges ** 2 + result["jitter"] ** 2)
+        print(f"comparator_window_{network}_{key}_ns = {edges * 1e9:.4f}")
+        print(f"comparator_share_{network}_{key}_pct = {100 * share:.3f}")
+    for key in conditions:
+        print(f"comparator_input_{key}_uv = {comparators[key] * 1e6:.1f}")
     for key in conditions:
         print(f"ratio_sigma_{key}_ppm = {1e6 * relative[key]:.1f}")
     print(f"spread_read_3sigma_c = {3 * read_only:.3f}")

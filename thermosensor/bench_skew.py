@@ -1,9 +1,4 @@
-"""Skewed materials bench: the trim bench with res_high_po and res_generic_po at opposite corners of the kit.
-
-A signoff corner picks one of the kit's res parameter files for every resistor, so this bench writes its
-own header in which the two materials' sheet parameters come from different files, and runs the trim
-with it (27 and 125 C at 1.8 V, the reading at -40 C at the corner's supply).
-"""
+"""Skewed materials bench: the trim with res_high_po and res_generic_po at opposite res corners of the kit."""
 
 import math
 import os
@@ -40,7 +35,11 @@ def parameter_lines(path):
 
 
 def skewed_header(header_text, corners, folder):
-    """The corner's header with each material's sheet parameters taken from its own res file."""
+    """The corner's header with each material's sheet parameters taken from its own res file.
+
+    A .param of our own, before or after the header, did not override the kit's sheet parameters
+    (ngspice reorders parameters by their dependencies), so we replace the included res file instead.
+    """
     found = RES_INCLUDE.findall(header_text)
     if len(found) != 1:
         raise tools.RunError(f"the header includes {len(found)} res parameter files, expected one")

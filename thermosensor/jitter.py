@@ -1,11 +1,8 @@
 """Period jitter of the oscillator estimated from the small-signal noise of its broken loop.
 
-ngspice has no periodic noise analysis, so we break the loop at the conveyor's y input, stand a
-resistor in for the clamp's conductance at the settled amplitude (the value that makes the loop gain
-exactly one at its zero-phase frequency) and take .noise of the network node y. The noise is treated as
-white and stationary near the oscillation frequency, its quadrature half turns into phase, and the
-phase diffuses over the 64-period window. Flicker noise folded up by the clamp, the cyclostationary
-noise of the large swing and the comparator's own noise at each edge are not in the estimate.
+ngspice has no periodic noise analysis, so we stand a resistor in for the clamp at the settled
+amplitude, treat the noise at the break as white and stationary, and let its quadrature half diffuse
+the phase over the window.
 """
 
 import math

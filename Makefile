@@ -4,7 +4,7 @@ PYTHON ?= python3
 COSIM  := build/cosim
 RTL    := $(wildcard rtl/*.sv)
 
-.PHONY: all deps build run test pytest signoff clean supply-corners
+.PHONY: all deps build run test pytest signoff clean supply-corners crossings
 
 all: build
 
@@ -37,6 +37,21 @@ test: build pytest
 # Longer sweeps outside CI, each recorded in doc/records with the run that made it
 supply-corners: deps build
 	$(PYTHON) -m thermosensor.record supply_corners -- signoff sim signoff/thermosensor.toml supply --corner slow,fast -j 4 --out build/records/supply_corners
+
+# Each block's short benches at three crossings of process with the res, cap and supply corners.
+# The corners live in a configuration under build that includes ours, because a corner in
+# signoff/thermosensor.toml would hold every row of the specification there.
+CROSSINGS := build/crossings/crossings.toml
+CROSSING_BENCHES := bias_dc vcm_zout ccii_ac ccii_dc bridge_gate clamp_dc comp_hyst dcop loopgain stability startup
+
+crossings: deps build
+	mkdir -p $(dir $(CROSSINGS))
+	printf '%s\n' 'include = "signoff/thermosensor.toml"' 'name = "thermosensor-crossings"' \
+	  '[[corner]]' 'name = "ff_1v62"' 'process = "ff"' 'vdd = 1.62' 'temp = 125' 'res = "low"' 'cap = "low"' \
+	  '[[corner]]' 'name = "ss_low"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "low"' 'cap = "low"' \
+	  '[[corner]]' 'name = "ff_high"' 'process = "ff"' 'vdd = 1.98' 'temp = 125' 'res = "high"' 'cap = "high"' \
+	  > $(CROSSINGS)
+	$(PYTHON) -m thermosensor.record crossings -- signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_1v62,ss_low,ff_high -j 2 --out build/records/crossings
 
 clean:
 	rm -rf build

@@ -74,12 +74,15 @@ def trim_case(name, header, corner_supply):
         futures = {key: pool.submit(oscillator.run, *args) for key, args in jobs.items()}
         runs = {key: future.result() for key, future in futures.items()}
 
-    codes = trim.solve(runs["low"].high.count, runs["low"].generic.count,
-                       runs["high"].high.count, runs["high"].generic.count)
-    reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, kit.K_CODE)
     rho = {key: run.exact_rho for key, run in runs.items()}
-    exact = bench_trim.exact_reading(rho["low"], rho["high"], rho["read"], kit.K_PER_C)
-    return reading - bench_trim.READ_C, exact - bench_trim.READ_C, rho
+    exact = bench_trim.exact_reading(rho["low"], rho["high"], rho["read"], kit.K_PER_C) - bench_trim.READ_C
+    try:
+        codes = trim.solve(runs["low"].high.count, runs["low"].generic.count,
+                           runs["high"].high.count, runs["high"].generic.count)
+    except trim.TrimError as error:
+        return None, exact, rho, f"{name}: {error}"
+    reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, kit.K_CODE)
+    return reading - bench_trim.READ_C, exact, rho, None
 
 
 def main():
@@ -95,13 +98,20 @@ def main():
         results[name] = trim_case(name, header, corner_supply)
 
     # Both cases under one name, so that the row judges each
-    for name, (error, exact, rho) in results.items():
-        print(f"error_m40_c = {error:.4f}")
-        print(f"error_m40_{name}_c = {error:.4f}")
+    for name, (error, exact, rho, _) in results.items():
+        if error is not None:
+            print(f"error_m40_c = {error:.4f}")
+            print(f"error_m40_{name}_c = {error:.4f}")
         print(f"error_m40_exact_{name}_c = {exact:.4f}")
         print(f"rho_27_{name} = {rho['low']:.6f}")
         print(f"rho_125_{name} = {rho['high']:.6f}")
         print(f"rho_m40_{name} = {rho['read']:.6f}")
+        print(f"trim_gain_{name}_c = {98.0 / (rho['high'] - rho['low']):.1f}")
+
+    # A case the logic cannot trim has no reading, and the bench fails
+    failed = [message for *_, message in results.values() if message]
+    if failed:
+        raise tools.RunError("; ".join(failed))
 
 
 if __name__ == "__main__":

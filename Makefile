@@ -5,6 +5,7 @@ COSIM  := build/cosim
 RTL    := $(wildcard rtl/*.sv)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/ts_core.gds
+CORE_NETLIST := build/core/ts_core.spice
 
 .PHONY: all deps build run test pytest signoff clean supply-corners mismatch-32 curvature crossings
 
@@ -14,7 +15,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp $(CORE_GDS)
+build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp $(CORE_GDS) $(CORE_NETLIST)
 
 $(COSIM)/%.vvp: tb/%.sv $(RTL) rtl/ts_curvature.svh tb/logic_results.svh tb/trim_codes.svh
 	mkdir -p $(COSIM)
@@ -23,6 +24,11 @@ $(COSIM)/%.vvp: tb/%.sv $(RTL) rtl/ts_curvature.svh tb/logic_results.svh tb/trim
 # The drawn core, from its klayout.db script
 $(CORE_GDS): layout/ts_core.py
 	$(KLAYOUT_PYTHON) layout/ts_core.py $@
+
+# Magic's extraction of the core with its parallel fingers merged, which the benches simulate
+$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py
+	signoff extract signoff/ts_core.toml ts_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ts_core.spice $@
 
 # One conversion of the whole circuit at typical, printing the temperature code
 run: deps build

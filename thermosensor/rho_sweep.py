@@ -142,12 +142,12 @@ def run(folder, header, netlist, temp_c, supply_v, network, code=16, settle_us=S
     return read(wave, supply_v, settle_us * 1e-6, window_us * 1e-6)
 
 
-def sweep(folder, header, netlist, temps_c, supply_v, code=16, jobs=3):
+def sweep(folder, header, netlist, temps_c, supply_v, code=16, jobs=3, levels=None, extra=""):
     """Both networks at every temperature; returns {temp: {network: Oscillation}}."""
     tasks = {(temp, network): (Path(folder) / f"{network}_{temp:g}", header, netlist, temp, supply_v, network, code)
              for temp in temps_c for network in NETWORKS}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(run, *args) for key, args in tasks.items()}
+        futures = {key: pool.submit(run, *args, levels=levels, extra=extra) for key, args in tasks.items()}
         done = {key: future.result() for key, future in futures.items()}
     return {temp: {network: done[temp, network] for network in NETWORKS} for temp in temps_c}
 

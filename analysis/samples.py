@@ -99,7 +99,11 @@ def probe(folder, header, netlist, temp, supply, frequencies):
         for key, value in tools.figures(text, ["zn_dc_mv", "x_offset_mv", "vcm_v", "alpha", "lag_deg",
                                                "rx_ohm"]).items():
             found[f"{key}_{network}"] = value
-    text = probe_deck(folder, "clamp", header, netlist, temp, supply, "h", CLAMP, CLAMP_EXTRA)
+    extra = CLAMP_EXTRA
+    if "ts_clamp_servo" in Path(netlist).read_text():
+        # The servo's output shares the clamp's pin, so its input is held at vcm to keep it still
+        extra += "\nVhold xanalog.xcore.xclamp.xservo.zf2 xanalog.vcm 0"
+    text = probe_deck(folder, "clamp", header, netlist, temp, supply, "h", CLAMP, extra)
     found |= tools.figures(text, ["onset_high_v", "onset_low_v"])
     return found
 

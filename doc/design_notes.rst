@@ -52,6 +52,22 @@ Loop gain at the fast corner
    1.34 at slow. The zn amplitude at slow rose to 0.30 V, still inside 0.35 V, and the trimmed
    error at -40 C at fast fell from -1.56 C to -0.56 C.
 
+zn offset from the conveyor's standing currents
+   The z output forms Ix as the difference of three copies (Mz of the shunt device, Mpz of the input
+   device's bias and Ms2 of the x sink), about 41 uA of standing current in all. Their mismatch, about
+   0.6 uA (sigma), sits on the 100 kOhm of Rz, and the eight mismatch samples of the dcop bench put zn
+   between -82 and +67 mV from vcm (sigma 60 mV). The clamp then clips one side harder than the other.
+   On sample 1 (-74 mV) zn's second harmonic rose to -13 dB and the trimmed reading at -40 C from the
+   sel-held ratios was -5.58 C. An analysis-only current source that cancelled the error at each
+   temperature (``python3 -m analysis.nulled``) brought the same die to -1.19 C, so the offset is the
+   cause. Larger mirror devices were not an option, because the gate capacitance of the shunt device
+   and its copy sets rx and the lag at 1 MHz. A DC servo in ts_clamp now holds the mean of zn at vcm.
+   Two RC sections (2 MOhm with 8 pF, then 2 MOhm with 0.5 pF) feed a five-transistor transconductor
+   with an 8 uA tail, whose output goes straight to zn. Its DC loop gain with Rz is 4.8 to 6.9, it crosses
+   over near 46 kHz with 74 to 85 degrees of phase margin over the three corners, and its gain at
+   1 MHz is 1e-2 to 1.7e-2 of the loop's (``python3 -m analysis.servo_loop``). The dcop offset at tt is
+   now +1.6 mV and sample 1 sits at -14 mV.
+
 Lopsided clamp thresholds
    The clamp first conducted at +0.21 V and -0.33 V, with 0.5 uA flowing into vcm. The lvt
    narrow-width shift between single-finger mirror devices of different width caused it. Every
@@ -99,6 +115,82 @@ Second-order coefficient
 Iteration count
    Twelve fixed-point steps left 0.05 C at -55 C, where the contraction factor is 0.58. Sixteen
    steps keep every temperature from -55 to 150 C within 0.01 C of the exact root.
+
+Period accounting
+-----------------
+
+At tt and 27 C the settled H period is 1208.0 ns and the G period 1232.5 ns, with sel held on each
+network, against 985.0 ns from 2 pi C sqrt(Rs Rp) with C = 2.4 pF, Rp = 80 kOhm and Rs = 53.3 kOhm.
+We split the gap into causes with a ladder of runs. Each rung makes one more part of the oscillator
+ideal and keeps the rungs before it, so the steps add up to the whole gap. The ideal parts are
+analysis-only stand-ins under ``analysis/period/`` and never enter the product.
+
+.. list-table:: Period steps at tt, 27 C
+   :header-rows: 1
+
+   * - Cause (rung)
+     - H (ns)
+     - H (%)
+     - G (ns)
+     - G (%)
+   * - Off network's load on zn, y and x (detached)
+     - -2.2
+     - -0.2
+     - 34.6
+     - 2.8
+   * - res_high_po's own substrate capacitance (ideal_r)
+     - 12.4
+     - 1.0
+     - 0.0
+     - 0.0
+   * - Harmonic pull of the clamp (linear_clamp)
+     - 151.7
+     - 12.6
+     - 151.7
+     - 12.3
+   * - Output impedance of vcm and xref (ideal_returns)
+     - 13.7
+     - 1.1
+     - 13.7
+     - 1.1
+   * - Conveyor alpha, rx and lag at the oscillation frequency (ideal_conveyor)
+     - 8.5
+     - 0.7
+     - 8.5
+     - 0.7
+   * - Capacitance at zn, y and x: wire loads, pins, clamp, comparator (no_node_caps)
+     - 35.4
+     - 2.9
+     - 35.4
+     - 2.9
+   * - MIM value, unit values and switch resistance (exact)
+     - 0.2
+     - 0.0
+     - 0.2
+     - 0.0
+   * - Left against the formula
+     - 3.3
+     - 0.3
+     - 3.3
+     - 0.3
+
+Percentages are of the real period of each network. The rungs replace, in turn: the bridge by the on
+network alone, its resistors by ideal ones of the same value at 27 C, the clamp by a linear
+conductance that a slow amplitude loop holds at the same amplitude (0.310 V), vcm and xref by ideal
+sources at their operating points, the conveyor by an ideal one with its pin capacitances, then every
+capacitance at zn, y and x is removed, and last the units are exactly 20 kOhm and the MIM pair exactly
+2.4 pF. The ideal conveyor's amplitude loop had not settled in the 20 us allowed (0.23 to 0.26 V instead
+of 0.31 V), which the linear rungs do not care about. The residual 3.3 ns is of that order.
+
+The clamp is by far the largest share. It clips hard (zn's third harmonic at -16 dB), and the
+harmonics that it puts into zn shift the phase balance of the loop, so about an eighth of the period
+is set by the clamp's shape rather than by the resistors. Both networks see the same share only while
+R_H equals R_G. The off H network's substrate capacitance adds 2.8 % to the G period and gives most of
+the 0.980 ratio at equal resistors.
+
+The table comes from ``python3 -m analysis.period HEADER SPICEINIT`` with the tt header and
+``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt --samples 8 -j 3 --out
+build/dcop8``, on the circuit before the zn servo below.
 
 Accuracy rows still open
 ------------------------

@@ -12,7 +12,8 @@ HOME = tools.ROOT / "build" / "analysis" / "home"
 def use_spiceinit(path):
     """Run every later ngspice with the .spiceinit that signoff wrote for its own runs.
 
-    Its ngbehavior setting changes how a mismatch seed is drawn, so without it a seed gives another die.
+    Without it a mismatch seed draws another die than in signoff's runs (most likely through its
+    ngbehavior line).
     """
     path = Path(path)
     if not path.is_file():

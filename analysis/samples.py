@@ -5,7 +5,8 @@ Run from the repository root as `python3 -m analysis.samples --spiceinit=FILE --
 HEADER the model header of one run that signoff wrote (a deck's lines up to its `.include cells.spice`),
 FILE the .spiceinit of those runs and CELLS the blocks in signoff's order. The probe decks hold the instances of a conversion in the same
 order and add only sensors and an ideal loop break, so a seed draws the same die as the trim bench.
-`python3 -m analysis.samples --table` prints the correlation of each figure with the reading error.
+`python3 -m analysis.samples --table[=PREFIX]` prints the correlation of each figure with the reading error
+over the dies PREFIXs1, PREFIXs2 and so on.
 """
 
 import json
@@ -149,9 +150,13 @@ FIGURES = ["zn_dc_mv_h", "x_offset_mv_h", "dc_v_h", "h2_db_h", "h3_db_h", "ampli
            "onset_high_v", "onset_low_v", "alpha_h", "rx_ohm_h", "lag_deg_h", "alpha_g", "rx_ohm_g", "lag_deg_g"]
 
 
-def table(folder=WORK):
-    """Mean, spread and correlation with the reading error of every figure at every temperature."""
-    dies = {path.stem: json.loads(path.read_text()) for path in sorted(folder.glob("*.json"))}
+def table(prefix="", folder=WORK):
+    """Mean, spread and correlation with the reading error of every figure at every temperature.
+
+    The dies are the mismatch samples PREFIXsN of the folder.
+    """
+    dies = {path.stem: json.loads(path.read_text()) for path in sorted(folder.glob(f"{prefix}s*.json"))
+            if path.stem[len(prefix) + 1:].isdigit()}
     if len(dies) < 3:
         raise tools.RunError(f"{len(dies)} dies in {folder}, three at least are needed")
     errors = np.array([die["error_m40_c"] for die in dies.values()])
@@ -172,8 +177,8 @@ def table(folder=WORK):
 
 
 def main(argv):
-    if argv == ["--table"]:
-        table()
+    if len(argv) == 1 and argv[0].startswith("--table"):
+        table(argv[0].partition("=")[2])
         return
     supply = 1.8
     jobs = 3

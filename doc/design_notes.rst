@@ -56,17 +56,59 @@ zn offset from the conveyor's standing currents
    The z output forms Ix as the difference of three copies (Mz of the shunt device, Mpz of the input
    device's bias and Ms2 of the x sink), about 41 uA of standing current in all. Their mismatch, about
    0.6 uA (sigma), sits on the 100 kOhm of Rz, and the eight mismatch samples of the dcop bench put zn
-   between -82 and +67 mV from vcm (sigma 60 mV). The clamp then clips one side harder than the other.
-   On sample 1 (-74 mV) zn's second harmonic rose to -13 dB and the trimmed reading at -40 C from the
-   sel-held ratios was -5.58 C. An analysis-only current source that cancelled the error at each
-   temperature (``python3 -m analysis.nulled``) brought the same die to -1.19 C, so the offset is the
-   cause. Larger mirror devices were not an option, because the gate capacitance of the shunt device
-   and its copy sets rx and the lag at 1 MHz. A DC servo in ts_clamp now holds the mean of zn at vcm.
-   Two RC sections (2 MOhm with 8 pF, then 2 MOhm with 0.5 pF) feed a five-transistor transconductor
-   with an 8 uA tail, whose output goes straight to zn. Its DC loop gain with Rz is 4.8 to 6.9, it crosses
-   over near 46 kHz with 74 to 85 degrees of phase margin over the three corners, and its gain at
-   1 MHz is 1e-2 to 1.7e-2 of the loop's (``python3 -m analysis.servo_loop``). The dcop offset at tt is
-   now +1.6 mV and sample 1 sits at -14 mV.
+   between -82 and +67 mV from vcm (sigma 60 mV). The clamp then clips one side harder than the other,
+   and the trimmed reading at -40 C follows the offset (correlation +0.83 over the eight samples, far
+   ahead of x - xref, rx, alpha or the clamp onsets). On sample 1 (-74 mV) zn's second harmonic rose
+   to -13 dB and the reading from the sel-held ratios was -5.58 C. An analysis-only current source
+   that cancelled the error at each temperature brought the same die to -1.19 C, so the offset is the
+   cause and not a bystander. Larger mirror devices were not an option, because the gate capacitance
+   of the shunt device and its copy sets rx and the lag at 1 MHz.
+
+   A DC servo in ts_clamp now holds the mean of zn at vcm. Two RC sections (2 MOhm with 8 pF, then
+   2 MOhm with 0.5 pF) feed a five-transistor transconductor with an 8 uA tail, whose output goes
+   straight to zn. Its DC loop gain with Rz is 4.8 to 6.9 and it crosses over near 46 kHz with 74 to 85
+   degrees of phase margin over the three corners. At 1 MHz its loop gain is 1e-2 to 1.7e-2. The dcop
+   offset over the eight samples is now -11 to +13 mV (sigma 9.5 mV), and the sel-held readings at
+   -40 C lie between -0.94 and +0.99 C. The cost is 8 uA (124.8 uA at tt), about 4,200 um2 of MIM and
+   8.4 mm of narrow res_high_po, and the smallest loop gain falls from 1.26 to 1.22 (fast, code 0),
+   because the first filter section hangs 0.5 uS and some substrate capacitance on zn.
+
+   .. list-table:: Mismatch samples at tt, before and after the servo
+      :header-rows: 1
+
+      * - Sample
+        - zn - vcm at 27 C (mV)
+        - Reading error at -40 C (C)
+      * - 1
+        - -74.3 / -6.4
+        - -5.58 / +0.44
+      * - 2
+        - -7.3 / +3.0
+        - -2.01 / -0.93
+      * - 3
+        - +56.7 / +12.9
+        - -0.58 / +0.99
+      * - 4
+        - +52.8 / +12.7
+        - -1.12 / -0.82
+      * - 5
+        - +66.6 / +10.4
+        - -2.74 / -0.79
+      * - 6
+        - +32.1 / +9.0
+        - -1.42 / -0.19
+      * - 7
+        - -81.9 / -11.3
+        - -4.71 / +0.24
+      * - 8
+        - -36.7 / -4.8
+        - -2.53 / +0.51
+
+   The readings are the exact trim arithmetic on sel-held periods (``python3 -m analysis.samples``
+   with the headers and ``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt
+   --samples 8``), not counts. The offsets are the operating point with the oscillator enabled.
+   ``python3 -m analysis.nulled`` is the cancelling run, and ``python3 -m analysis.servo_loop`` the
+   servo's loop gain with the oscillator's loop broken at y.
 
 Lopsided clamp thresholds
    The clamp first conducted at +0.21 V and -0.33 V, with 0.5 uA flowing into vcm. The lvt
@@ -191,6 +233,13 @@ the 0.980 ratio at equal resistors.
 The table comes from ``python3 -m analysis.period HEADER SPICEINIT`` with the tt header and
 ``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt --samples 8 -j 3 --out
 build/dcop8``, on the circuit before the zn servo below.
+
+Mismatch seeds in runs outside signoff
+   A seed drew another die when the same deck ran outside signoff (sample 7 gave -1.9 mV at zn instead
+   of -81.9 mV). The cause is the ``.spiceinit`` that signoff writes for its runs, most likely its
+   ngbehavior=hsa line (not isolated further). The analysis scripts take that file and run with it. Note
+   also that every device added ahead of ts_comp in the netlist order moves the comparator's draw for a
+   given seed.
 
 Accuracy rows still open
 ------------------------

@@ -108,7 +108,13 @@ zn offset from the conveyor's standing currents
    with the headers and ``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt
    --samples 8``), not counts. The offsets are the operating point with the oscillator enabled.
    ``python3 -m analysis.nulled`` is the cancelling run, and ``python3 -m analysis.servo_loop`` the
-   servo's loop gain with the oscillator's loop broken at y.
+   servo's loop gain with the oscillator's loop broken at y. From counts,
+   ``signoff sim signoff/thermosensor.toml trim --corner tt --samples 8 -j 1`` reads -0.31 C at tt and
+   -1.63 to +0.69 C over the eight samples (-5.25 C worst before).
+
+   The servo does not mend the supply row. From sel-held periods of the typical die, trimmed at 1.8 V
+   (``python3 -m analysis.supply``), 27 C reads +0.16 C at 1.62 V and -0.37 C at 1.98 V without it, and
+   +0.49 C and -0.28 C with it. The cause of the supply dependence is still open.
 
 Lopsided clamp thresholds
    The clamp first conducted at +0.21 V and -0.33 V, with 0.5 uA flowing into vcm. The lvt

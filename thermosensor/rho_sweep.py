@@ -23,7 +23,7 @@ POINTS_PER_PERIOD = 128
 DECK = """* {title}
 .include {header}
 .include {netlist}
-.include {analog}
+{core_include}.include {analog}
 .include {drivers}
 .temp {temp}
 .param supply={supply}
@@ -117,7 +117,8 @@ def run(folder, header, netlist, temp_c, supply_v, network, code=16, settle_us=S
         levels=None, extra=""):
     """One network at one temperature, in its own folder.
 
-    levels replaces the ts_analog file, and extra adds deck lines, for edited copies of the blocks.
+    levels replaces the ts_analog file (and with a "core" entry includes that core file first), and
+    extra adds deck lines, for edited copies of the blocks.
     """
     if network not in NETWORKS:
         raise SweepError(f"network {network!r} is neither h nor g")
@@ -129,9 +130,11 @@ def run(folder, header, netlist, temp_c, supply_v, network, code=16, settle_us=S
     folder.mkdir(parents=True, exist_ok=True)
     wave = folder / "wave.txt"
     wave.unlink(missing_ok=True)
+    levels = dict(levels or oscillator.LEVELS)
+    core = levels.pop("core", None)
     deck = DECK.format(title=f"rho sweep: {network} held at {temp_c} C, {supply_v} V, code {code}",
                        header=header, netlist=netlist, drivers=oscillator.DRIVERS,
-                       **(levels or oscillator.LEVELS), extra=extra,
+                       core_include=f".include {core}\n" if core else "", **levels, extra=extra,
                        temp=temp_c, supply=supply_v, trim=oscillator.trim_lines(code),
                        select=f"{{supply*{NETWORKS[network]}}}", stop_us=settle_us + window_us + 0.5,
                        wave=wave.name)
@@ -140,12 +143,12 @@ def run(folder, header, netlist, temp_c, supply_v, network, code=16, settle_us=S
     return read(wave, supply_v, settle_us * 1e-6, window_us * 1e-6)
 
 
-def sweep(folder, header, netlist, temps_c, supply_v, code=16, jobs=3):
+def sweep(folder, header, netlist, temps_c, supply_v, code=16, jobs=3, levels=None, extra=""):
     """Both networks at every temperature; returns {temp: {network: Oscillation}}."""
     tasks = {(temp, network): (Path(folder) / f"{network}_{temp:g}", header, netlist, temp, supply_v, network, code)
              for temp in temps_c for network in NETWORKS}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(run, *args) for key, args in tasks.items()}
+        futures = {key: pool.submit(run, *args, levels=levels, extra=extra) for key, args in tasks.items()}
         done = {key: future.result() for key, future in futures.items()}
     return {temp: {network: done[temp, network] for network in NETWORKS} for temp in temps_c}
 

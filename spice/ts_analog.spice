@@ -4,4 +4,5 @@ Xbias avdd avss en ibias trim0 trim1 trim2 trim3 trim4 bias_ccii bias_vcm bias_c
 Xvcm avdd avss en bias_vcm vcm xref ts_vcm
 Xcore avdd avss en sel zn y x vcm xref bias_ccii bias_clamp ts_core
 Xcomp avdd avss en zn vcm bias_comp comp ts_comp
+Xservo avdd avss zn vcm bias_clamp ts_servo
 .ends ts_analog

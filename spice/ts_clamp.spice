@@ -42,40 +42,9 @@ XMRP gp gp sp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 XMCN vcm gn zn avss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
 XMCP vcm gp zn avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
-* DC servo on zn, 8 uA tail from nref
-Xservo avdd avss zn vcm nref ts_clamp_servo
-
 * gate decoupling, about 0.2 pF each
 * It holds the clamp gates still against the zn swing that Cgs couples in.
 XMDN avss gn avss avss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMDP avdd gp avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends ts_clamp
-
-* DC servo: holds the mean of zn at vcm against the conveyor's standing-current error
-* Without it a mismatch of about 0.6 uA (sigma) between the z copies and their originals sits on
-* the 100 kOhm of Rz as a 60 mV offset, and the clamp clips one side harder than the other.
-.subckt ts_clamp_servo avdd avss zn vcm nref
-
-* two-section low-pass, corners near 40 and 80 kHz
-* 2 MOhm keeps the first section's conductance at zn to 5 % of Rz's. The ripple at the
-* oscillation frequency is about 1 mV at the pair, so it sees the mean of zn only.
-XRF1A zn f1a avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF1B f1a f1b avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF1C f1b f1c avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF1D f1c zf1 avss sky130_fd_pr__res_high_po w=0.35 l=528
-XCF1 zf1 vcm sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-XRF2A zf1 f2a avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2B f2a f2b avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2C f2b f2c avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2D f2c zf2 avss sky130_fd_pr__res_high_po w=0.35 l=528
-XCF2 zf2 vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-
-* transconductor, output straight into zn
-* 4 uA a side near weak inversion, a DC loop gain near 5 with Rz
-XMST tail nref avss avss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-XMSI zn zf2 tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSR mirror vcm tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSD mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-XMSO zn mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-.ends ts_clamp_servo

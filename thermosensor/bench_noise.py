@@ -54,6 +54,7 @@ Xvcm avdd 0 en bias_vcm vcm xref ts_vcm
 Xccii avdd 0 en y_break x zn bias_ccii ts_ccii
 Xbridge avdd 0 zn y x vcm xref sel ts_bridge
 Xclamp avdd 0 zn vcm bias_clamp ts_clamp
+Xservo avdd 0 zn vcm bias_clamp ts_servo
 Xcomp avdd 0 en zn vcm bias_comp comp ts_comp
 Xload comp avdd 0 bench_input
 Cwire_zn zn 0 20f

@@ -64,7 +64,7 @@ zn offset from the conveyor's standing currents
    cause and not a bystander. Larger mirror devices were not an option, because the gate capacitance
    of the shunt device and its copy sets rx and the lag at 1 MHz.
 
-   A DC servo in ts_clamp now holds the mean of zn at vcm. Two RC sections (2 MOhm with 8 pF, then
+   A DC servo now holds the mean of zn at vcm. Two RC sections (2 MOhm with 8 pF, then
    2 MOhm with 0.5 pF) feed a five-transistor transconductor with an 8 uA tail, whose output goes
    straight to zn. Its DC loop gain with Rz is 4.8 to 6.9 and it crosses over near 46 kHz with 74 to 85
    degrees of phase margin over the three corners. At 1 MHz its loop gain is 1e-2 to 1.7e-2. The dcop
@@ -116,6 +116,16 @@ zn offset from the conveyor's standing currents
    (``python3 -m analysis.supply``), 27 C reads +0.16 C at 1.62 V and -0.37 C at 1.98 V without it, and
    +0.49 C and -0.28 C with it. The cause of the supply dependence is still open.
 
+Servo inside the drawn core
+   The first cut (commit c4132ce, where the figures above were taken, on the schematic core) put the
+   servo inside ts_clamp, which is part of the drawn core. The layout holds no servo, so LVS of ts_core
+   would have refused it and every bench on the extracted core would have run without it. The servo
+   is now a block of its own, ts_servo, placed in ts_analog beside the comparator. Its tail is mirrored
+   from the clamp's pfet gate line through one more 1/4 um finger on each side (0.5 uA), as the clamp's
+   own nref is. On the extracted core with ts_servo, the eight dcop samples put zn between -4.7 and
+   +16.9 mV from vcm (sigma 7.9 mV), from ``signoff sim signoff/thermosensor.toml dcop --corner tt
+   --samples 8`` at commit 0d11ea0.
+
 Lopsided clamp thresholds
    The clamp first conducted at +0.21 V and -0.33 V, with 0.5 uA flowing into vcm. The lvt
    narrow-width shift between single-finger mirror devices of different width caused it. Every
@@ -159,6 +169,17 @@ Second-order coefficient
    The plan quoted K near 1.9e-3 per C, which is the curvature of rho over its tangent slope at
    27 C. The inversion divides by the chord slope between 27 and 125 C, because T1 is the chord
    reading, and the kit's body coefficients then give K = 2.22e-3 per C (code 2330 in 2^-20 per C).
+
+Second-order coefficient from the circuit
+   The kit's coefficients miss the circuit's own curvature, because the res_high_po head has no
+   temperature coefficient and the clamp and the conveyor drift too. ``make curvature`` runs the
+   curvature bench at tt, which holds sel on each network at eight temperatures from -40 to 125 C,
+   fits rho with a quadratic and writes K to ``rtl/ts_curvature.svh`` and
+   ``thermosensor/curvature_constant.py``. On the schematic core with estimated wire loads (commit
+   d144eec) the bench gave code 2543 at tt, 2685 at slow and 2428 at fast, with the quadratic within
+   0.06, 0.21 and 0.07 C. The spread between the corners is curvature that one fixed K cannot follow.
+   The 142 codes between tt and slow are 1.5 C at -40 C. The slow and fast figures are from
+   ``signoff sim signoff/thermosensor.toml curvature --corner slow`` (and ``fast``).
 
 Iteration count
    Twelve fixed-point steps left 0.05 C at -55 C, where the contraction factor is 0.58. Sixteen
@@ -246,6 +267,57 @@ Mismatch seeds in runs outside signoff
    ngbehavior=hsa line (not isolated further). The analysis scripts take that file and run with it. Note
    also that every device added ahead of ts_comp in the netlist order moves the comparator's draw for a
    given seed.
+
+Benches on the drawn core
+-------------------------
+
+Command benches on the schematic core
+   Once ts_core had its layout key, the deck benches ran on its extraction, but the command benches
+   (trim, supply, rc, curvature, skew) still included ``spice/ts_core.spice`` and so simulated the
+   schematic core. With the estimated wire loads gone from ts_analog they ran with no wiring load at
+   all. Each of them now takes ts_core from signoff's netlist and refuses a netlist without it. On the
+   extracted core the H period at tt and 27 C is 1335.4 ns against 1184.6 ns for the schematic core
+   without wire loads (sel held on H, ``thermosensor.rho_sweep`` on the two netlists of commit 1fd9232).
+   Magic puts 218 fF on zn, 301 fF on y and 79 fF on x. About 115 fF of it lies between zn and y and
+   105 fF between y and vcm, mostly as met4 over the met3 plates of the MIM pair. We have not checked
+   whether the MIM's top plate shields that area in silicon. Both networks see it alike, so it moves
+   the periods and k0 and not, to first order, the ratio.
+
+Extracted fingers
+   Magic writes every finger as a device of its own, 145 MOS devices in the core against 51 groups of
+   parallel fingers, and the same held run took 61.8 s of CPU against 36.6 s on the schematic core.
+   ``layout/merge_fingers.py`` writes each group as m copies of one finger with mult = m, so each copy
+   is evaluated as Magic's fingers are, and the kit's mismatch term, which scales with
+   1/sqrt(l w mult), gives the group's mean threshold the spread of m independent fingers. The merged
+   netlist gives 1335.4243 ns against 1335.4186 ns from Magic's own, in 35.6 s. A first merge into one
+   device of nf fingers gave 1324.7 ns and a zn amplitude of 0.270 V instead of 0.299 V, because the
+   kit's threshold shift depends on the instance's whole width (the 0.017 x 7/w term of delvto), so it
+   was dropped.
+
+Step limit of the conversions
+   In the conversion benches a 5 ns step limit gives counts within 1.0e-4 and rho within 3.1e-6
+   (0.01 C) of a 2 ns limit, with 60,322 time points against 118,515 and 130.5 s against 225.0 s
+   (one conversion at tt and 27 C through ``oscillator.run``, schematic core of commit 914e789). In the
+   whole-circuit bench, whose 100 MHz clock is a source in the netlist, the same change moved the H
+   period from 1208.0 to 1194.1 ns (1.2 %) with about the same number of points (640,359 against
+   647,933), so that bench keeps 2 ns. Every clock edge there is a breakpoint, and the cause of the
+   shift is not isolated further. The runs were the top deck of ``signoff sim
+   signoff/thermosensor.toml top --corner tt`` at commit 3375ebb, run again with only the step limit
+   changed.
+
+Settling wait of the conversion benches
+   The logic waits 4,096 cycles (41 us) after en, and the conversion benches' copy of it waits 1,024.
+   With sel held on H, the period over blocks of eight periods was within 1e-5 of its final value from
+   6 us after en at slow (-40 C, 1.62 V, ss with res and cap high, schematic core before the servo),
+   and within 4e-5 from 11 us on two tt mismatch samples with the servo (seeds 1 and 7, extracted
+   core, commit 0d11ea0). The window then discards 16 more periods before it counts, so the shorter
+   wait changes no settled count, and it saves about a sixth of every conversion.
+
+Planted Rx fault on the extracted core
+   The fault ``rx_return_to_vcm`` patched only the schematic, so on the extracted core it left zn at
+   -4.08 mV and the row it must fail passed. It now makes the same slip in the layout script's device
+   table, with the switch wells left at xref so that LVS still matches, and zn sits 387 mV from vcm at
+   tt.
 
 Accuracy rows still open
 ------------------------

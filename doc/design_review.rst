@@ -8,6 +8,9 @@ of ``signoff run signoff/thermosensor.toml`` in CI unless a row says otherwise. 
 schematic with estimated wire loads. The drawn core, the model and the extracted runs come later
 and are listed in ``signoff/pending``.
 
+A review of the first whole circuit followed (DR12 to DR17), and a fresh reviewer then worked the
+failing cases through the zn servo that DR14 led to (R1 onwards).
+
 First review
 ------------
 
@@ -129,3 +132,59 @@ Second review
      - The trim bench takes the 27 and 125 C conversions at 1.8 V at every corner and the -40 C
        reading at the corner's supply.
      - ``trim.error_m40_c`` at slow and fast.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - With equal resistors rho is 0.980 at tt and 27 C. The off network hangs on zn, y and x, and
+       only res_high_po carries substrate capacitance in the kit's model.
+     - Serious
+     - Not fixed. The period accounting puts 34.6 ns (2.8 %) of the G period on the off H network's
+       load and -2.2 ns on the off G network's.
+     - The rung ``detached`` of ``python3 -m analysis.period`` (Period accounting in the design
+       notes), and ``trim.rho_27`` in every run.
+   * - DR13
+     - A fifth of the period is not set by the resistors.
+     - Serious
+     - Accounted cause by cause. The clamp's harmonic pull is 12.6 % of the H period, node
+       capacitance 2.9 %, vcm and xref 1.1 %, the conveyor 0.7 %. Not yet shrunk.
+     - The table in Period accounting, one rung a run. The model's agreement row comes with the model.
+   * - DR14
+     - The clamp clips hard and mismatch bends ln(rho) one way.
+     - Serious
+     - The cause is zn's DC offset from the conveyor's standing-current mismatch (correlation +0.83
+       with the reading error, against 0.07 for x - xref). A DC servo, the block ts_servo, holds zn's
+       mean at vcm.
+     - ``trim.error_m40_c`` on eight samples in CI (row ``temp_error_trimmed_mismatch``), the dcop
+       offsets on eight samples, ``python3 -m analysis.samples`` and ``make mismatch-32``.
+   * - DR15
+     - rc_corner and stability had little margin before extraction.
+     - Minor
+     - Both judged on the extracted core. The core's phase margin is 60.84, 61.00 and 64.82 degrees
+       after the wiring on x and s2 was cut.
+     - Row ``stability`` of ``signoff/ts_core.toml`` and row ``rc_corner`` at every corner. The
+       loop-gain and block benches still use the schematic blocks (``core_rows_on_schematic`` in
+       ``signoff/pending``).
+   * - DR16
+     - CI time doubles between machines.
+     - Serious
+     - A 5 ns step limit in the conversions, a 1,024-cycle settling wait in the benches' copy of the
+       logic, the supply change at slow and fast moved to ``make supply-corners``, and parallel
+       extracted fingers merged.
+     - CPU and wall time of the clean-clone run in Simulation time.
+   * - DR17
+     - The waveform reader refused a repeated time point.
+     - Minor
+     - A repeated point is dropped, and time that goes back is refused.
+     - ``tests/test_waveform.py``: ``test_read_accepts_a_repeated_time_point`` and
+       ``test_read_refuses_time_that_goes_back``.

@@ -49,9 +49,10 @@ def test_rising_edges_only():
 
 
 def test_reading_of_the_kit_ratio():
-    # The kit's own quadratic ratio, trimmed at 27 and 125 C, reads -40 C within the curvature left by the fixed K
+    # The kit's own quadratic ratio, trimmed at 27 and 125 C, reads -40 C within the curvature left by the kit's K
     rho = {temp: float(kit.rho(temp)) for temp in (27.0, 125.0, -40.0)}
-    assert abs(rho_sweep.reading(rho[27.0], rho[125.0], rho[-40.0]) + 40.0) < 0.1
+    k = kit.k_code(kit.kit_k()) / 2 ** 20
+    assert abs(rho_sweep.reading(rho[27.0], rho[125.0], rho[-40.0], k) + 40.0) < 0.1
     assert abs(rho_sweep.reading(rho[27.0], rho[125.0], rho[125.0]) - 125.0) < 1e-9
     with pytest.raises(rho_sweep.SweepError, match="equal"):
         rho_sweep.reading(1.0, 1.0, 0.98)

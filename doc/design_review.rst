@@ -188,3 +188,55 @@ Review of the first circuit
      - A repeated point is dropped, and time that goes back is refused.
      - ``tests/test_waveform.py``: ``test_read_accepts_a_repeated_time_point`` and
        ``test_read_refuses_time_that_goes_back``.
+
+Review of the zn servo
+----------------------
+
+The servo of DR14 changed the architecture, so a fresh reviewer, who read only the specification,
+the plan and the change, worked the failing cases through it by hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The servo is proportional, with a DC loop gain of 4.8 to 6.9, so about a sixth of the offset
+       stays (9.5 mV sigma at tt). At about 0.05 C per mV that is 0.45 to 0.5 C sigma of reading
+       error, and with the other terms a 3-sigma die reads near -2.8 C. Code 31 and the lowest loop
+       gain make it worse. Eight samples do not show it.
+     - Serious
+     - Not fixed yet. An integrating servo (the transconductor onto a capacitor, driving zn through
+       a small second transconductor) would leave only the servo's own offset.
+     - ``make mismatch-32`` (32 samples at tt), and ``servo_integration`` in ``signoff/pending``.
+       The runs at code 31 and at slow are not built.
+   * - R2
+     - The stated filter corners (40 and 80 kHz) do not match the parts, whose poles sit near 9 and
+       170 kHz. The simulated loop figures fit the parts.
+     - Minor
+     - The comment in ts_servo now gives the poles.
+     - The servo's loop gain from ``python3 -m analysis.servo_loop``. A bench row for the servo
+       loop is not built (``servo_loop`` in ``signoff/pending``).
+   * - R3
+     - The servo's 4 MOhm of res_high_po and 8.5 pF of MIM take about 0.012 mm2.
+     - Minor
+     - Not changed. res_xhigh_po would cut the strips about sixfold, and the MIMs can sit over the
+       resistors.
+     - The area of the servo's layout, which is not drawn yet.
+   * - R4
+     - A bench that runs the drawn core without ts_servo brings the offset back.
+     - Minor
+     - ts_servo sits in ts_analog, and the loop-gain and noise benches, which build the loop from
+       blocks, include it.
+     - The cells list of every bench in ``signoff/thermosensor.toml``, and the dcop offsets on eight
+       samples.
+
+The reviewer found no failing case for the servo's stability and start-up, its leak at the
+oscillation frequency (a net loss of 3 to 5 % of loop gain), its resistor's substrate capacitance
+(the same in both states), its own offset, its settling against either wait and the H-to-G switch,
+its noise (about +0.03 to 0.05 C rms a conversion by the reviewer's estimate), the supply row, its
+headroom at slow, or the supply current (about 125 uA against 150 uA).

@@ -8,7 +8,7 @@
 XMPR nref bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR nref nref avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* two-section low-pass, corners near 40 and 80 kHz
+* two-section low-pass, poles near 9 and 170 kHz
 * 2 MOhm keeps the first section's conductance at zn to 5 % of Rz's. The ripple at the
 * oscillation frequency is about 1 mV at the pair, so it sees the mean of zn only.
 XRF1A zn f1a avss sky130_fd_pr__res_high_po w=0.35 l=528

@@ -1,25 +1,15 @@
 """Writes the second-order term K from the curvature bench at tt, for the logic and the reference arithmetic."""
 
-import re
-import subprocess
 import sys
 
-from . import tools
+from . import tools, typical
 
-CONFIG = "signoff/thermosensor.toml"
 RTL_CONSTANT = tools.ROOT / "rtl" / "ts_curvature.svh"
 PYTHON_CONSTANT = tools.ROOT / "thermosensor" / "curvature_constant.py"
 
 
 def main():
-    result = subprocess.run(["signoff", "sim", CONFIG, "curvature", "--corner", "tt", "--samples", "0"],
-                            cwd=tools.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    print(result.stdout)
-    codes = re.findall(r"\bk_code\s*=\s*(-?\d+)\b", result.stdout)
-    if result.returncode != 0 or len(codes) != 1:
-        raise tools.RunError(f"the curvature bench ended with exit {result.returncode} and printed k_code "
-                             f"{len(codes)} times")
-    code = int(codes[0])
+    code = int(typical.bench("curvature", ["k_code"])["k_code"])
     if not -(1 << 15) <= code < (1 << 15):
         raise tools.RunError(f"k_code {code} does not fit sixteen signed bits")
     literal = f"16'sd{code}" if code >= 0 else f"-16'sd{-code}"

@@ -22,12 +22,13 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
  +--+--------+---------+-----+              | vcm,   | +---^----+       (counters, divider,
     | zn     | y       | x                  | xref   |     | zn, vcm     inversion, codes)
  +--v--------v---------v--+                 +--------+
- | ts_ccii  y->x, Iz=+Ix  |      ts_core = ts_ccii + ts_bridge + ts_clamp (the core to be drawn)
+ | ts_ccii  y->x, Iz=+Ix  |      ts_core = ts_ccii + ts_bridge + ts_clamp, drawn in layout/ts_core.py
  +--+---------------------+      ts_analog = every analog block
     | zn
- +--v-------+
- | ts_clamp | replica-biased MOS clamp to vcm
- +----------+
+ +--v-------+   +----------+
+ | ts_clamp |   | ts_servo | DC servo that holds the mean of zn at vcm
+ +----------+   +----------+
+   replica-biased MOS clamp to vcm
 ```
 
 ## Results
@@ -76,24 +77,31 @@ The drawn core, the Verilog-A model and the rows that need them are not built ye
 ## Using it
 
 The project needs the `signoff` command of this machine, ngspice 45 with Icarus co-simulation
-(`ivlng`), Icarus Verilog, Python 3 with the packages of `requirements.txt` and the sky130A kit under
-`$PDK_ROOT`. Only a run of `signoff run signoff/thermosensor.toml` whose last line is `SIGNOFF PASS`
-is signed off. Until every open item is closed it ends `SIGNOFF OPEN`.
+(`ivlng`), Icarus Verilog, Python 3 with the packages of `requirements.txt`, the sky130A kit under
+`$PDK_ROOT`, and in `$PYTHON_EXE` a Python with the klayout module for the layout script. `signoff`
+is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. The
+drawn core, `signoff run signoff/ts_core.toml`, passes. The whole circuit, `signoff run
+signoff/thermosensor.toml`, ends `SIGNOFF OPEN` until every open item is closed.
 
 On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
 | `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical, printing the temperature code (`temp_code`, in 1/16 C) and its error |
-| `make test` | builds everything, runs the Python tests and then `signoff run signoff/thermosensor.toml`, printing `signoff/pending` first |
+| `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
-`.ci/run` installs what these use and calls `make test`.
+`.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
+their output in `doc/records`: `make mismatch-32` (the trim bench on 32 mismatch samples at tt),
+`make supply-corners` (the supply bench at slow and fast) and `make crossings` (each block's short
+benches at three crossing cases). `make curvature` rewrites K.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, with the reason for each size beside the device |
+| `layout/` | the klayout.db script of the drawn core, its picture, and the merge of Magic's parallel fingers |
+| `analysis/` | analysis-only runs behind the design notes: the period accounting and the per-die figures |
 | `rtl/` | the logic, synthesisable SystemVerilog |
 | `tb/` | the Icarus benches and the co-simulation wrappers of the logic |
 | `benches/` | ngspice decks of the sign-off and block benches |
@@ -121,11 +129,13 @@ On a fresh machine, two commands do everything:
 | error | output | a period was missing for 1,024 cycles, a window saturated, or count_g was zero |
 
 The temperature is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), where rho = count_h/count_g
-and K is fixed at 2330 x 2^-20 per C. It is taken from the kit's resistor coefficients until the
-model supplies it. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
+and K is fixed at 2309 x 2^-20 per C. `make curvature` takes it from the typical circuit: the
+curvature bench holds sel on each network at eight temperatures, fits the period ratio with a
+quadratic and writes `rtl/ts_curvature.svh` for the logic and `thermosensor/curvature_constant.py`
+for the reference arithmetic. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
 where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
 network. `python3 -m thermosensor.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
-tt (0.8954 at commit 3babf5b).
+tt (0.9642 on the extracted core at commit 0d11ea0).
 
 ## Trim
 

@@ -333,18 +333,26 @@ Supply change of the reading, first attempt
    commit 3babf5b with the H units changed. The cause of the 125 C dependence is not isolated yet.
 
 Supply change at the other corners
-   Printed by the stretch row that runs the supply bench at every corner, the change is +1.73 C at
-   the slow process corner and -0.79 C at the fast one. Most of it is at 125 C at slow (123.83 C at
-   1.62 V against 125.56 C at 1.98 V), the same temperature at which the narrow-unit attempt above went
-   wrong. That points at headroom in the oscillator at 125 C and 1.62 V, which is not confirmed yet.
+   The stretch rows that ran the supply bench at every corner printed +1.73 C at the slow process
+   corner and -0.79 C at the fast one on the schematic of commit 3babf5b. Most of it was at 125 C at
+   slow (123.83 C at 1.62 V against 125.56 C at 1.98 V), which points at headroom in the oscillator at
+   125 C and 1.62 V, not confirmed yet. The rows gated nothing, so they are now the recorded sweep
+   ``make supply-corners``.
+
+Supply change with the servo
+   On the extracted core the change at tt was -0.55 C before the servo and is -0.81 C with it (27.37
+   to 26.72 C at 27 C, 125.63 to 124.82 C at 125 C), from ``signoff sim signoff/thermosensor.toml
+   supply --corner tt`` at commits 1fd9232 and 3e4fe5a. The held-period analysis of the first cut
+   showed the same direction. The cause is still not isolated.
 
 Error at -40 C after the trim
-   The errors from interpolated edge times (-1.35 C at tt, -2.71 C at slow, -1.27 C at fast) are as
-   large as those from the counts, so the curvature left after the fixed K is what misses, not the
-   quantisation. K comes from the kit's body coefficients for now. The head of each res_high_po unit
-   has no temperature coefficient, and the conveyor and the clamp add their own drift, so the circuit's
-   curvature differs from the kit's. Mismatch moves the slope of ln(rho) at 27 C from -0.0381 to
-   -0.0416 %/K over the eight samples, and the worst sample reads -5.25 C.
+   With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,
+   -2.71 C at slow, -1.27 C at fast) were as large as those from the counts, so the curvature left
+   after the fixed K missed, not the quantisation. With K from the circuit (code 2309), the servo and
+   the extracted core, the trim bench reads -0.44 C at tt, 0.00 C at slow and -0.94 C at fast
+   (+0.01, -0.30 and -1.08 C from interpolated edges), and the eight mismatch samples at tt read
+   -0.81 to +0.81 C (+0.06, -0.69, +0.31, -0.38, +0.13, +0.81, +0.44 and -0.81 C), from ``signoff
+   sim signoff/thermosensor.toml trim --corner tt,slow,fast --samples 8`` at commit 3e4fe5a.
 
 Drawn core
 ----------

@@ -6,7 +6,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import bench_trim, jitter, kit, oscillator, tools, waveform
+from . import bench_trim, curvature_constant, jitter, oscillator, tools, waveform
 
 TRIM_SUPPLY_V = 1.8
 READ_C = -40.0
@@ -139,7 +139,7 @@ COMPARATOR_BAND_HZ = (10e3, 100e6)
 
 
 def deck(template, folder, title, temp_c, supply_v, network, **fields):
-    env = oscillator.environment()
+    env = oscillator.environment(core=False)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("*.txt"):
         stale.unlink()
@@ -202,7 +202,7 @@ def point(name, temp_c, supply_v, network):
 
 def comparator(name, temp_c, supply_v):
     """Input-referred RMS noise of ts_comp at its trip point over COMPARATOR_BAND_HZ."""
-    env = oscillator.environment()
+    env = oscillator.environment(core=False)
     folder = tools.work_dir() / "noise" / f"{name}_comp"
     folder.mkdir(parents=True, exist_ok=True)
     low, high = COMPARATOR_BAND_HZ
@@ -252,7 +252,7 @@ def main():
     relative = {key: jitter.ratio_sigma(results[key, "h"]["jitter"], results[key, "h"]["window"],
                                         results[key, "g"]["jitter"], results[key, "g"]["window"])
                 for key in conditions}
-    sensitivity = jitter.reading_sensitivity(rho["27"], rho["125"], rho["m40"], kit.K_PER_C)
+    sensitivity = jitter.reading_sensitivity(rho["27"], rho["125"], rho["m40"], curvature_constant.K_PER_C)
     sigmas = [relative["27"], relative["125"], relative["m40"]]
     total = jitter.reading_sigma(sensitivity, sigmas)
     read_only = abs(sensitivity[2] * sigmas[2])

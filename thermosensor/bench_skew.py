@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench_trim, counting, kit, oscillator, tools, trim, waveform
+from . import bench_trim, counting, curvature_constant, oscillator, tools, trim, waveform
 
 # Sheet parameters of each material in libs.tech/combined/continuous/parameters_res_*.spice
 MATERIALS = {
@@ -75,13 +75,13 @@ def trim_case(name, header, corner_supply):
         runs = {key: future.result() for key, future in futures.items()}
 
     rho = {key: run.exact_rho for key, run in runs.items()}
-    exact = bench_trim.exact_reading(rho["low"], rho["high"], rho["read"], kit.K_PER_C) - bench_trim.READ_C
+    exact = bench_trim.exact_reading(rho["low"], rho["high"], rho["read"], curvature_constant.K_PER_C) - bench_trim.READ_C
     try:
         codes = trim.solve(runs["low"].high.count, runs["low"].generic.count,
                            runs["high"].high.count, runs["high"].generic.count)
     except trim.TrimError as error:
         return None, exact, rho, f"{name}: {error}"
-    reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, kit.K_CODE)
+    reading = trim.read(runs["read"].high.count, runs["read"].generic.count, codes, curvature_constant.K_CODE)
     return reading - bench_trim.READ_C, exact, rho, None
 
 

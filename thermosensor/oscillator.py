@@ -76,13 +76,14 @@ class Conversion:
         return self.high.exact_count / self.generic.exact_count
 
 
-def environment():
+def environment(core=True):
+    """signoff's variables; core=False for a bench that builds its loop from the schematic blocks."""
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise tools.RunError(f"not run by signoff: {', '.join(missing)} unset")
     # The core comes from signoff's netlist (extracted where it has a layout), never from spice/
-    if not re.search(r"^\s*\.subckt\s+ts_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
+    if core and not re.search(r"^\s*\.subckt\s+ts_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
         raise tools.RunError("signoff's netlist has no ts_core: the bench's cell list must name it")
     return {name: os.environ[name] for name in names}
 

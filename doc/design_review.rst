@@ -240,3 +240,9 @@ oscillation frequency (a net loss of 3 to 5 % of loop gain), its resistor's subs
 (the same in both states), its own offset, its settling against either wait and the H-to-G switch,
 its noise (about +0.03 to 0.05 C rms a conversion by the reviewer's estimate), the supply row, its
 headroom at slow, or the supply current (about 125 uA against 150 uA).
+
+The noise bench disagrees with the reviewer's noise estimate. With ts_servo in its broken loop the
+servo gives 15 % of the noise power at y at tt, and the bench's 3-sigma spread at -40 C rises from
+4.00 to 4.81 C at tt (``signoff sim signoff/thermosensor.toml noise --corner tt,slow,fast`` at commit
+46f03ca, against the same bench before the servo). Both are estimates from ``.noise``, and the row
+``noise_jitter`` misses either way.

@@ -180,7 +180,8 @@ Review of the first circuit
      - Serious
      - A 5 ns step limit in the conversions, a 1,024-cycle settling wait in the benches' copy of the
        logic, the supply change at slow and fast moved to ``make supply-corners``, and parallel
-       extracted fingers merged.
+       extracted fingers merged. Not met: the run took 407 CPU-minutes and 80 minutes of wall time,
+       because the extracted core and the new benches cost more than these changes saved.
      - CPU and wall time of the clean-clone run in Simulation time.
    * - DR17
      - The waveform reader refused a repeated time point.

@@ -42,7 +42,29 @@ three corners, the skewed-materials trim (six conversions at tt) and the drawn c
 The clean-clone run
 -------------------
 
-RUN_RECORD
+A clean clone of commit 468a8ea ran ``bash .ci/run`` with an empty HOME under ``/usr/bin/time
+-v`` on an eight-core machine of the same kind. It took 80 minutes of wall time and 407 minutes of
+user CPU time (24,400 s, with 302 s of system time) and ended ``SIGNOFF OPEN``. The specification
+check alone took 4,742 s. Two sweeps of our own (``make mismatch-32`` and ``make crossings``) shared
+the machine at nice 19, below the run's own processes, which numbered up to 19 ngspice runs on the
+eight cores.
+
+The CPU time is not halved. The run at 651f4f7 recorded no CPU time, and its 76 minutes of wall
+time on eight cores bound it by 608 CPU-minutes, so the target was at most about 300. Three things
+went the other way.
+
+- Every conversion now simulates the extracted core, whose parallel fingers alone made a held run
+  70 % slower until they were merged.
+- The noise bench at three corners, the skewed-materials trim and the drawn core's sign-off are new.
+  In this run the noise and skew benches stopped early on two faults of their own (fixed since),
+  so a full run costs more than this one.
+- A conversion's CPU time grows with the load on the machine. The trim bench's conversions took 818
+  to 1,353 s of wall time each here. Outside CI one conversion at tt took 130.5 s with one other run
+  beside it and 312.6 s with about ten.
+
+The three whole-circuit runs start last and set the tail, at about 45 minutes each with their 2 ns
+step limit. Ordering them first, fewer samples running at once, or a cheaper clock in that bench
+are the next steps, none of them built.
 
 Longer sweeps
 -------------

@@ -33,46 +33,52 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from `signoff run signoff/thermosensor.toml` on commit 3babf5b (schematic with
-estimated wire loads, corners tt = tt/1.8 V/27 C, slow = ss/res and cap high/1.62 V/-40 C and
-fast = ff/res and cap low/1.98 V/125 C). Rows marked open are in `signoff/pending` with their reason.
+The figures below come from the clean-clone run of `.ci/run` at commit 468a8ea (`signoff run
+signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
+schematics, at the corners tt = tt/1.8 V/27 C, slow = ss/res and cap high/1.62 V/-40 C and
+fast = ff/res and cap low/1.98 V/125 C. Rows marked open are in `signoff/pending` with their reason.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -1.38 | -2.69 | -1.25 | open |
-| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.44 to -5.25 | | | open |
-| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.57 | 1.73 | -0.79 | open |
-| Start-up from en, worse network (us) | 30 | 2.31 | 1.59 | 1.91 | met |
-| RC read from the H period (%) | +-3 | 0.00 | 2.83 | -0.77 | met |
-| Worst phase margin (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
-| avdd current at code 16 (uA) | 150 | 116.8 | 113.7 | 124.3 | met |
-| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | 0.13 | | | met |
-| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.27 | 0.84 | 0.39 | met |
+| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -0.44 | 0.00 | -0.94 | met |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.81 to +0.81 | | | met |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.81 | | | open |
+| Start-up from en, worse network (us) | 30 | 1.89 | 1.60 | 1.85 | met |
+| RC read from the H period (%) | +-3 | -0.01 | 0.07 | 3.66 | open |
+| Worst phase margin, schematic blocks (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
+| Conveyor phase margin, extracted core (deg) | 60 min | 60.8 | 61.0 | 64.8 | met |
+| avdd current at code 16 (uA) | 150 | 125.5 | 122.1 | 133.0 | met |
+| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | -0.13 | | | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.24 | 0.15 | 0.30 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
+| 3-sigma reading spread from oscillator noise, an estimate (C) | 0.65 | 4.81 | 4.60 | 5.30 | open |
+| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +5.31, and no trim | | | open |
 | Model residual, model error, model agreement | | | | | open (no model yet) |
 | Flow violations and slack of the logic | | | | | open (no flow yet) |
+
+In that run the noise and skew benches stopped on two faults of their own, since fixed (commit
+46f03ca). Their figures above are from `signoff sim signoff/thermosensor.toml noise --corner
+tt,slow,fast` and `skew --corner tt` at that commit. The drawn core's phase margin is from
+`signoff run signoff/ts_core.toml` in the same CI run.
 
 Design-review rows of the project, from the same run:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0378 | | |
-| zn - vcm at DC (mV), DR2 | +-50 | -4.2 | -8.5 | 6.8 |
-| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.358 | 1.343 | 1.261 |
+| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0367 | | |
+| zn - vcm at DC (mV), DR2 | +-50 | 2.4 | -0.8 | 7.2 |
+| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.257 | 1.213 | 1.217 |
 | y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.27 | 0.85 | 1.29 |
-| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.308 | 0.305 | 0.280 |
-| Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.02 | -0.29 | 0.45 |
+| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.284 | 0.281 | 0.252 |
+| Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.02 | -0.29 | 0.44 |
 | Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
 | Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
 
-The specification judges the supply change and the supply current at typical process alone. Their
-slow and fast figures above are printed by stretch rows and come from `signoff sim
-signoff/thermosensor.toml supply --corner slow` (and `--corner fast`, and the same for idd) on the
-circuit of commit 3babf5b. The idd bench of the sign-off run also prints the avdd current at the trim's end codes: 106 uA at code 0 and
-126.5 uA at code 31 (tt).
-
-The drawn core, the Verilog-A model and the rows that need them are not built yet and stand in
-`signoff/pending` with the other open items.
+The loop gain, follower, lag, switch and stability rows come from benches built of the schematic
+blocks (`core_rows_on_schematic` in `signoff/pending`). The specification judges the supply change
+and the supply current at typical process alone, and the supply current's slow and fast figures
+are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
+`make supply-corners`, not run in this round.
 
 ## Using it
 

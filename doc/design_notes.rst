@@ -354,6 +354,45 @@ Error at -40 C after the trim
    -0.81 to +0.81 C (+0.06, -0.69, +0.31, -0.38, +0.13, +0.81, +0.44 and -0.81 C), from ``signoff
    sim signoff/thermosensor.toml trim --corner tt,slow,fast --samples 8`` at commit 3e4fe5a.
 
+RC read at the fast corner
+   On the extracted core with the servo the RC read is -0.01 % at tt and 0.07 % at slow but 3.66 % at
+   fast, against 3 %. k0, the simulated H period over 2 pi sqrt(Rz Rp Cs Cp), is 0.964 at tt and slow
+   and 0.9995 at fast, so a share of the period that the instances' R and C do not scale moves at
+   fast. The clamp's harmonic pull (12.6 % of the period at tt) and Magic's 220 fF over the MIM
+   plates, which does not follow the MIM's corner, are the suspects. Neither is isolated. The figures
+   are from the clean-clone run at commit 468a8ea.
+
+Noise and skewed materials
+--------------------------
+
+Noise settling check
+   The noise bench first checked the settled amplitude from 13.5 us on, which saw fewer than four
+   periods at slow. The transient now runs 30 us, measured from 10 us, with the check from 20 us.
+
+Linearised loop on an ideal tank
+   The first ``jitter.linearise`` divided by the imaginary part of the probe's effect, which is zero
+   for a plain tank. It now solves for the complex conductance that makes the loop gain one and takes
+   the frequency where that conductance is real and positive. ``tests/test_jitter.py`` checks it on a
+   parallel RLC tank.
+
+Sheet parameters of one material
+   A ``.param`` of our own for res_generic_po's sheet parameter, before or after the header, did not
+   change the kit's resistors, because ngspice orders parameters by their dependencies. The skew bench
+   replaces the included res parameter file instead.
+
+Skewed materials
+   With the materials 13 to 14 % apart, the circuit's errors that cancel at equal networks no longer
+   do. res_high_po high and res_generic_po low reads +5.31 C at -40 C, and the reverse case needs a
+   gain of -5014 C per unit of rho, beyond the gain code's range, so it cannot be trimmed. Not
+   redesigned (``signoff sim signoff/thermosensor.toml skew --corner tt`` at commit 46f03ca).
+
+Benches that broke in the sign-off run
+   The clean-clone run of commit 468a8ea stopped the skew bench on a constant that had moved from the
+   kit module to the circuit's, and the noise bench on the new check that a bench's netlist holds the
+   extracted core, although that bench builds its loop from the schematic blocks. Neither bench is
+   run by the Python tests. Both are fixed, and ``tests/test_modules.py`` now checks that every name a
+   module takes from another module of the project exists.
+
 Drawn core
 ----------
 

@@ -37,121 +37,76 @@ specification at it. The target records its output in doc/records as the crossin
 Results
 -------
 
-The figures below are from ``make crossings`` at commit 7442177, which ran
-``signoff sim build/crossings/crossings.toml bias_dc vcm_zout ccii_ac ccii_dc bridge_gate clamp_dc
-comp_hyst dcop loopgain stability startup --corner ff_1v62,ss_low,ff_high -j 2`` on the schematic
-with its estimated wire loads. Where a bench has no row, its main figure is given for reference.
+The figures below are from ``make crossings`` at commit 89a3137 (the record names the run), with
+ts_core extracted where a bench instantiates it, ts_servo in place, and the other blocks from their
+schematics. Each row gives its worst value over the three cases.
 
-.. list-table:: Block benches at the crossing cases
+.. list-table:: Rows at the crossing cases
    :header-rows: 1
 
-   * - Block
-     - Bench
-     - Figure
-     - ff_1v62
-     - ss_low
-     - ff_high
-     - Row and limit
+   * - Row
+     - Worst value
+     - At
+     - Range over the cases
+     - Limit
      - Result
-   * - ts_bias
-     - bias_dc
-     - dev_pct (%)
-     - 1.29
-     - 1.15
-     - 1.76
-     - none
-     -
-   * - ts_vcm
-     - vcm_zout
-     - zout_ohm (Ohm)
-     - 233
-     - 71
-     - 298
-     - none
-     -
-   * - ts_ccii
-     - ccii_ac
-     - lag_deg (deg)
-     - 0.415
-     - -0.073
-     - 0.255
-     - conveyor_lag, at most 0.5
+   * - startup (us)
+     - 3.027
+     - ff_1v62
+     - 1.4 to 3.027
+     - 30 max
      - met
-   * - ts_ccii
-     - ccii_dc
-     - gain_dev_pct (%)
+   * - stability (deg)
+     - 60.394
+     - ss_low
+     - 60.394 to 65.156
+     - 60 min
+     - met
+   * - core_offset (mV)
+     - 7.83
+     - ff_high
+     - -0.87 to 7.83
+     - +-50
+     - met
+   * - loop_gain
+     - 1.193
+     - ff_1v62
+     - 1.193 to 1.235
+     - 1.15 min
+     - met
+   * - follower_window (%)
      - 1.82
-     - 0.85
-     - 1.30
-     - follower_window, at most 2
+     - ff_1v62
+     - 0.85 to 1.82
+     - 2 max
      - met
-   * - ts_ccii, ts_vcm
-     - stability
-     - phase_margin_deg (deg)
-     - 64.3
-     - 60.4
-     - 65.2
-     - stability, at least 60
+   * - clamp_amplitude (V)
+     - 0.3286
+     - ff_high
+     - 0.2268 to 0.3286
+     - 0.15 to 0.35
      - met
-   * - ts_bridge
-     - bridge_gate
-     - gate_pct (%)
-     - 0.066
-     - 0.096
-     - 0.030
-     - gate_resistance, at most 0.1
+   * - conveyor_lag (deg)
+     - 0.413
+     - ff_1v62
+     - -0.074 to 0.413
+     - 0.5 max
      - met
-   * - ts_clamp
-     - clamp_dc
-     - v_on_pos_5u (V)
-     - 0.312
-     - 0.280
-     - 0.384
-     - none
-     -
-   * - ts_clamp
-     - startup
-     - zn_amp_h_v (V)
-     - 0.260
-     - 0.251
-     - 0.355
-     - clamp_amplitude, 0.15 to 0.35
-     - missed at ff_high
-   * - oscillator
-     - startup
-     - t_settle_us (us)
-     - 1.88
-     - 2.20
-     - 1.16
-     - startup, at most 30
+   * - gate_resistance (%)
+     - 0.0958
+     - ss_low
+     - 0.030 to 0.0958
+     - 0.1 max
      - met
-   * - ts_comp
-     - comp_hyst
-     - hyst_mv (mV)
-     - 7.2
-     - 17.7
-     - 7.5
-     - hysteresis, at most 30
-     - met
-   * - ts_core
-     - dcop
-     - zn_offset_mv (mV)
-     - 5.0
-     - -7.3
-     - 11.5
-     - core_offset, -50 to 50
-     - met
-   * - ts_core
-     - loopgain
-     - gain_min
-     - 1.233
-     - 1.326
-     - 1.331
-     - loop_gain, at least 1.15
+   * - hysteresis (mV)
+     - 17.67
+     - ss_low
+     - 7.25 to 17.67
+     - 30 max
      - met
 
-Every bench ran at the three cases. The one miss is the settled zn amplitude at ff_high, 0.355 V
-on H (and 0.3503 V on G, which the row does not judge) against 0.35 V, while the other two cases
-settle near 0.25 V. Its cause is not isolated yet. Three rows come close to their limits at a
-crossing: the gate resistance at ss_low (0.096 %), the follower window at ff_1v62 (1.82 %) and the
-replica's phase margin at ss_low (60.4 deg).
+Every row is met at the three cases. The thinnest margins are the replica's phase margin at ss_low,
+the switch resistance at ss_low and the follower window at ff_1v62. The first run of the target, at
+commit 7442177 before the zn servo and on the schematic core, had one miss: the settled zn amplitude
+at ff_high read 0.355 V against 0.35 V. The loop-gain, follower, lag, switch and stability rows come
+from benches built of the schematic blocks.

@@ -24,20 +24,28 @@ def sample_figures(log):
 
 
 def main(argv):
+    reuse = "--reuse" in argv
+    argv = [arg for arg in argv if arg != "--reuse"]
     if len(argv) != 2:
-        raise tools.RunError("usage: python3 -m thermosensor.mismatch SAMPLES JOBS")
+        raise tools.RunError("usage: python3 -m thermosensor.mismatch SAMPLES JOBS [--reuse]")
     samples, jobs = int(argv[0]), int(argv[1])
     out = tools.ROOT / "build" / "records" / f"mismatch_{samples}"
     command = ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", str(samples), "-j", str(jobs),
                "--out", str(out)]
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=tools.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    print(result.stdout)
+    if reuse:
+        # Only the summary: the runs under out were made earlier by the command printed here
+        print(f"reading the runs of an earlier {' '.join(command)}", flush=True)
+        status = 0
+    else:
+        print(" ".join(command), flush=True)
+        result = subprocess.run(command, cwd=tools.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        print(result.stdout)
+        status = result.returncode
 
     # Every sample must have printed its figures, or the record says which did not
     rows, missing = [], []
     for sample in range(1, samples + 1):
-        log = next(Path(out).glob(f"**/trim/tt_sample_{sample}/run.log"), None)
+        log = next(Path(out).glob(f"**/trim/tt_sample_{sample}/command.log"), None)
         try:
             if log is None:
                 raise tools.RunError("no run folder")
@@ -60,7 +68,7 @@ def main(argv):
         print(f"sd_c = {statistics.stdev(errors):.3f}")
         print(f"worst_c = {worst:.3f}")
         print(f"outside_limit = {outside} (limit +-{LIMIT_C} C)")
-    return 1 if missing or len(errors) < 2 or result.returncode not in (0, 1) else 0
+    return 1 if missing or len(errors) < 2 or status not in (0, 1) else 0
 
 
 if __name__ == "__main__":

@@ -354,6 +354,16 @@ Error at -40 C after the trim
    -0.81 to +0.81 C (+0.06, -0.69, +0.31, -0.38, +0.13, +0.81, +0.44 and -0.81 C), from ``signoff
    sim signoff/thermosensor.toml trim --corner tt,slow,fast --samples 8`` at commit 3e4fe5a.
 
+Mismatch beyond the eight samples
+   ``make mismatch-32`` ran the trim bench on 32 samples at tt (``signoff sim signoff/thermosensor.toml
+   trim --corner tt --samples 32 -j 8``, started at commit 97c694c, whose circuit is that of the CI
+   run). It shared the machine with the CI run at nice 19, seeds 1 to 7 and 21 timed out after 3,600 s
+   of ngspice, and 32 was cut off unstarted at the end of the session, so 23 of the 32 samples were
+   read. They average -0.19 C with a standard deviation of 0.82 C, and one of them (seed 22) reads
+   -3.25 C (-3.03 C from interpolated edges), outside the limit. The eight samples of CI (seeds 1 to
+   8, -0.81 to +0.81 C) do not show it. This is the case of review finding R1, a proportional servo
+   that leaves about a sixth of the offset. The summary is ``doc/records/mismatch_32.txt``.
+
 RC read at the fast corner
    On the extracted core with the servo the RC read is -0.01 % at tt and 0.07 % at slow but 3.66 % at
    fast, against 3 %. k0, the simulated H period over 2 pi sqrt(Rz Rp Cs Cp), is 0.964 at tt and slow

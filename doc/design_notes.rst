@@ -357,9 +357,9 @@ Error at -40 C after the trim
 Mismatch beyond the eight samples
    ``make mismatch-32`` ran the trim bench on 32 samples at tt (``signoff sim signoff/thermosensor.toml
    trim --corner tt --samples 32 -j 8``, started at commit 97c694c, whose circuit is that of the CI
-   run). It shared the machine with the CI run at nice 19, seeds 1 to 7 and 21 timed out after 3,600 s
-   of ngspice, and 32 was cut off unstarted at the end of the session, so 23 of the 32 samples were
-   read. They average -0.19 C with a standard deviation of 0.82 C, and one of them (seed 22) reads
+   run). It shared the machine with the CI run at nice 19, seeds 1 to 7 timed out after 3,600 s of
+   ngspice, and seeds 28 and 32 were stopped unfinished at the end of the session, so 23 of the 32
+   samples were read. They average -0.19 C with a standard deviation of 0.82 C, and one of them (seed 22) reads
    -3.25 C (-3.03 C from interpolated edges), outside the limit. The eight samples of CI (seeds 1 to
    8, -0.81 to +0.81 C) do not show it. This is the case of review finding R1, a proportional servo
    that leaves about a sixth of the offset. The summary is ``doc/records/mismatch_32.txt``.

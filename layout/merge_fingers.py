@@ -8,7 +8,6 @@ draw, so mult = N gives the group's mean threshold the spread of N independent f
 other line, the parasitic capacitors among them, is kept as Magic wrote it.
 """
 
-import re
 import sys
 from pathlib import Path
 
@@ -17,12 +16,8 @@ def parameters(words):
     return dict(word.split("=", 1) for word in words)
 
 
-def number(text):
-    return float(text)
-
-
 def merge(lines):
-    groups, order, kept = {}, [], []
+    groups, kept = {}, []
     for line in lines:
         words = line.split()
         model = next((word for word in words if word.startswith("sky130_fd_pr__") and "fet" in word), None)
@@ -42,13 +37,12 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "count": 0,
                            "area": {}, "perimeter": {}}
-            order.append(key)
             kept.append(("device", key))
         group = groups[key]
         group["count"] += 1
         for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
-            group["area"][net] = group["area"].get(net, 0.0) + number(values.get(area, "0"))
-            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + number(values.get(perimeter, "0"))
+            group["area"][net] = group["area"].get(net, 0.0) + float(values.get(area, "0"))
+            group["perimeter"][net] = group["perimeter"].get(net, 0.0) + float(values.get(perimeter, "0"))
 
     out = []
     for kind, item in kept:

@@ -1,6 +1,5 @@
 """The trim bench on many mismatch samples at tt, with the mean, spread and worst reading at -40 C."""
 
-import re
 import statistics
 import subprocess
 import sys
@@ -11,16 +10,6 @@ from . import tools
 CONFIG = "signoff/thermosensor.toml"
 LIMIT_C = 2.5
 FIGURES = ("error_m40_c", "error_m40_exact_c", "slope_27_pct_per_k", "rho_27")
-
-
-def sample_figures(log):
-    found = {}
-    for name in FIGURES:
-        values = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.M)
-        if len(values) != 1:
-            raise tools.RunError(f"{log} printed {name} {len(values)} times")
-        found[name] = float(values[0])
-    return found
 
 
 def main(argv):
@@ -49,7 +38,7 @@ def main(argv):
         try:
             if log is None:
                 raise tools.RunError("no run folder")
-            rows.append((sample, sample_figures(log)))
+            rows.append((sample, tools.figures(log.read_text(), FIGURES)))
         except tools.RunError as error:
             missing.append(f"sample {sample}: {error}")
 

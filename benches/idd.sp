@@ -25,18 +25,19 @@ Xsel sel_l sel avdd 0 bench_buffer
 Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
 Xload comp avdd 0 bench_input
 
-.options num_threads=1
+* 5 ns steps and KLU, as in the start-up bench
+.options num_threads=1 klu
 .control
 save v(avdd) i(vavdd)
 op
 let supply = v(avdd)
 set supply_v = "$&supply"
 
-tran 1n 30u 0 2n
+tran 1n 30u 0 5n
 meas tran mean avg i(vavdd) from=20u to=30u
 set mean16 = "$&mean"
 alter vtrim4 dc = 0
-tran 1n 30u 0 2n
+tran 1n 30u 0 5n
 meas tran mean avg i(vavdd) from=20u to=30u
 set mean0 = "$&mean"
 alter vtrim0 dc = $supply_v
@@ -44,7 +45,7 @@ alter vtrim1 dc = $supply_v
 alter vtrim2 dc = $supply_v
 alter vtrim3 dc = $supply_v
 alter vtrim4 dc = $supply_v
-tran 1n 30u 0 2n
+tran 1n 30u 0 5n
 meas tran mean avg i(vavdd) from=20u to=30u
 set mean31 = "$&mean"
 

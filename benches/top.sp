@@ -20,11 +20,12 @@ Rtrim4 trim4_source trim4 1k
 Xanalog avdd 0 en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
 Xload comp dvdd 0 bench_input
 
-* 100 MHz clock, 100 ps edges, 50 Ohm source
-* No pin capacitance on clk: 20 fF behind 50 Ohm is a 1 ps pole that changes no edge time but
-* doubles the time points of the run.
-Vclk clk_source 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 4.9n 10n)
-Rclk clk_source clk 50
+* The 100 MHz clock runs inside the co-simulated logic (tb/ts_logic_top.sv), edges at 7.5 ns + k 5 ns.
+* This triangle drives nothing. Its corners put a breakpoint on every clock edge, where the logic's
+* outputs change, so the analog step never passes one and ngspice never backs up behind Icarus
+* (which prints "time reversal in Icarus Shim VPI").
+Vedges edges 0 pulse(0 1 2.5n 5n 5n 0 10n)
+Redges edges 0 1meg
 Vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
 Rreset reset_source rst_n 1k
 Creset rst_n 0 20f
@@ -35,8 +36,8 @@ Cstart start 0 20f
 .model logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/ts_logic_top.vvp"]
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
-Ain [clk rst_n start comp] [clk_d rst_d start_d comp_d] to_digital
-Alogic [clk_d rst_d start_d comp_d] [en_d sel_d done_d error_d] logic_core
+Ain [rst_n start comp] [rst_d start_d comp_d] to_digital
+Alogic [rst_d start_d comp_d] [en_d sel_d done_d error_d] logic_core
 Aout [en_d sel_d done_d error_d] [en_l sel_l done error] to_analog
 Xen en_l en dvdd 0 bench_buffer
 Xsel sel_l sel dvdd 0 bench_buffer

@@ -1,7 +1,9 @@
 // ts_logic inside d_cosim for the whole-circuit bench, with the typical die's trim codes
 `timescale 1ns/1ps
-module ts_logic_top (
-    input  logic [3:0]  pins_in,      // {clk, rst_n, start, comp}
+module ts_logic_top #(
+    parameter real CLOCK_PHASE_NS = 2.5
+) (
+    input  logic [2:0]  pins_in,      // {rst_n, start, comp}
     output logic [3:0]  pins_out      // {en, sel, done, error}
 );
 
@@ -12,9 +14,17 @@ module ts_logic_top (
     logic [17:0]        count_h, count_g;
     integer             results;
     logic               clock_seen = 1'b0;
+    logic               clk = 1'b0;
+
+    // The 100 MHz clock runs here. As a source in the netlist with 100 ps edges it made four
+    // breakpoints a cycle and five times the time points of this run.
+    initial begin
+        #(CLOCK_PHASE_NS);
+        forever #5 clk = ~clk;
+    end
 
     ts_logic logic_core (
-        .clk    (pins_in[3]),
+        .clk,
         .rst_n  (pins_in[2]),
         .start  (pins_in[1]),
         .comp   (pins_in[0]),
@@ -26,7 +36,7 @@ module ts_logic_top (
     assign pins_out = {en, sel, done, error};
 
     // First rising clock edge after reset, as the count model's time origin
-    always @(posedge pins_in[3])
+    always @(posedge clk)
         if (pins_in[2] && !clock_seen) begin
             clock_seen = 1'b1;
             $fdisplay(results, "clock_start_ns %0.4f", $realtime);

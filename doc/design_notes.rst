@@ -283,6 +283,21 @@ Command benches on the schematic core
    whether the MIM's top plate shields that area in silicon. Both networks see it alike, so it moves
    the periods and k0 and not, to first order, the ratio.
 
+Clock of the whole-circuit bench
+   The whole-circuit bench drove the logic's clock from a pulse source with 100 ps edges. Every edge
+   was two breakpoints, and ngspice restarted with small steps after each, so one conversion took
+   690,387 time points and 36 to 44 minutes in the sign-off run. The clock now runs inside the
+   co-simulated logic, as in the conversion benches. Without breakpoints the analog step can pass a
+   clock edge at which the logic's outputs change, ngspice then backs up behind Icarus, and the
+   co-simulation prints "time reversal in Icarus Shim VPI" (once at 2 ns, eight times at 5 ns). A
+   10 ns triangle source that drives nothing now puts a breakpoint on every clock edge. The run at tt
+   then takes 145,659 points, 5.4 CPU-minutes and no time reversal, with the same counts as without
+   the triangle (66,596 and 67,868). The slow and fast runs read count errors of -0.26 and +0.44
+   half-cycles (``signoff sim signoff/thermosensor.toml top --corner slow,fast``, commit ac0ba58). The
+   conversion benches still print zero to four such messages a run at their 5 ns step. Their figures
+   come from the comparator's interpolated edge times, not from the logic's counts, so a late
+   sample of comp in the logic does not reach them.
+
 Extracted fingers
    Magic writes every finger as a device of its own, 145 MOS devices in the core against 51 groups of
    parallel fingers, and the same held run took 61.8 s of CPU against 36.6 s on the schematic core.

@@ -12,7 +12,7 @@ Where the time went
 A clean-clone run of commit 651f4f7 took 76 minutes of wall time on an eight-core machine, and CI
 stops a run at 120 minutes. That run recorded no CPU time. Its trim conversions took 1,040 to 1,440 s
 each with 24 ngspice runs sharing the cores, and each of the three whole-circuit runs took 20 to 30
-CPU-minutes. Four changes cut the cost of a conversion and the number of them.
+CPU-minutes. The changes below cut the cost of a run and the number of runs.
 
 .. list-table:: Changes to the run's cost
    :header-rows: 1
@@ -34,9 +34,22 @@ CPU-minutes. Four changes cut the cost of a conversion and the number of them.
    * - Parallel fingers of the extracted core merged into m copies
      - 35.6 s of CPU instead of 61.8 s for a held run
      - Periods within 4e-6 of Magic's own netlist, in the design notes (Extracted fingers)
+   * - The whole-circuit bench's 100 MHz clock inside the co-simulated logic instead of a pulse
+       source with 100 ps edges
+     - 145,659 time points instead of 690,387 for the conversion at tt, 5.4 CPU-minutes instead of
+       36 to 44 minutes of wall time in the sign-off run
+     - Counts 66,596 and 67,868 in both forms of the run at tt (design notes, Clock of the whole-circuit
+       bench)
+   * - KLU as the solver of the conversions
+     - 155 s of CPU instead of 174 s for one conversion at tt
+     - Edge counts equal to 4e-8
+   * - Start-up and supply-current benches at a 5 ns step limit with KLU
+     - 81 s instead of 208 s for the start-up bench at tt, 52 s for the supply-current bench
+     - Settling times and amplitudes equal to 1 ns and 0.1 mV at the three corners, supply current
+       125.479 against 125.476 uA
 
-The whole-circuit bench keeps its 2 ns limit, because its clock source makes a breakpoint of every
-edge and a 5 ns limit moved its period by 1.2 %. Three benches were added in this round: noise at
+The whole-circuit bench keeps its 2 ns limit. At 5 ns, without the triangle source, it took 3.5
+CPU-minutes but backed up behind the co-simulated logic eight times in one run. Three benches were added in this round: noise at
 three corners, the skewed-materials trim (six conversions at tt) and the drawn core's own sign-off.
 
 The clean-clone run

@@ -81,6 +81,37 @@ def test_reading_spread_of_a_straight_line():
     spread = jitter.reading_sigma(sensitivity, [relative] * 3)
     assert spread == pytest.approx(relative * math.sqrt(sum(s * s for s in expected)), rel=1e-6)
 
+    # Four trim conversions a point halve the trim terms and leave the reading's own
+    averaged = jitter.reading_sigma(sensitivity, [relative] * 3, 4)
+    halved = [expected[0] / 2, expected[1] / 2, expected[2]]
+    assert averaged == pytest.approx(relative * math.sqrt(sum(s * s for s in halved)), rel=1e-6)
+    with pytest.raises(jitter.JitterError, match="at least one conversion"):
+        jitter.reading_sigma(sensitivity, [relative] * 3, 0)
+    with pytest.raises(jitter.JitterError, match="at least one conversion"):
+        jitter.reading_sigma(sensitivity, [relative] * 3, 2.0)
+
+
+def test_device_shares_by_kind():
+    names = ["onoise.m.xccii.xms2.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xccii.xms2.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xccii.xms2.msky130_fd_pr__nfet_01v8.1overf",
+             "onoise.m.xccii.xms2.msky130_fd_pr__nfet_01v8.rd",
+             "onoise_r.xbridge.xrxh1.rsky130_fd_pr__res_high_po",
+             "onoise_r.xbridge.xrxh1.rsky130_fd_pr__res_high_po_thermal",
+             "onoise_r.xbridge.xrxh1.rsky130_fd_pr__res_high_po_1overf",
+             "onoise_spectrum"]
+    # Device totals and the spectrum are left out, so only the generators add up
+    densities = [5.0, 3.0, 2.0, 0.0, 1.0, 1.0, 0.0, 9.0]
+    shares = jitter.device_shares(names, densities)
+    assert shares[("xccii.xms2", "thermal")] == pytest.approx(9 / 14)
+    assert shares[("xccii.xms2", "flicker")] == pytest.approx(4 / 14)
+    assert shares[("xbridge.xrxh1", "thermal")] == pytest.approx(1 / 14)
+    assert shares[("xccii.xms2", "other")] == 0
+    with pytest.raises(jitter.JitterError, match="not finite|is nan"):
+        jitter.device_shares(names[1:2], [float("nan")])
+    with pytest.raises(jitter.JitterError, match="no device noise"):
+        jitter.device_shares(names[:1], [1.0])
+
 
 def test_bad_inputs_raise():
     with pytest.raises(jitter.JitterError):

@@ -105,3 +105,31 @@ def test_rtl_holds_the_same_k():
     found = re.findall(r"^`define TS_CURVATURE_K (-?)16'sd(\d+)$", text, re.M)
     assert [int(sign + digits) for sign, digits in found] == [curvature_constant.K_CODE]
     assert curvature_constant.K_PER_C == curvature_constant.K_CODE / (1 << reference.K_FRACTION)
+
+
+def test_trim_averages_conversions():
+    low = counts_for(quadratic_rho(1.0, 27.0))
+    high = counts_for(quadratic_rho(1.0, 125.0))
+    single = trim.solve(*low, *high)
+
+    # Counts 40 apart on either side of the single conversion average back to it, in either order
+    spread_low = ([low[0] - 40, low[0] + 40], [low[1]] * 2)
+    assert trim.solve(*spread_low, *high) == single
+    assert trim.solve([low[0] + 40, low[0] - 40], [low[1]] * 2, *high) == single
+
+    # Sixteen identical conversions trim as one of them does
+    shifted = trim.solve(low[0] + 16, low[1], *high)
+    assert shifted != single
+    assert trim.solve([low[0] + 16] * 16, [low[1]] * 16, [high[0]] * 16, [high[1]] * 16) == shifted
+    assert trim.TRIM_CONVERSIONS >= 1
+
+
+@pytest.mark.parametrize("bad, message", [
+    (([], [], 50000, 51200), "no conversion"),
+    (([51200, 51201], [51200], 50000, 51200), "2 count_h against 1 count_g"),
+    (([51200, "x"], [51200, 51200], 50000, 51200), "conversion 2 is not a number"),
+    (([51200, None], [51200, 51200], 50000, 51200), "conversion 2 is missing"),
+])
+def test_garbled_trim_conversions_refused(bad, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.solve(*bad)

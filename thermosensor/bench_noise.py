@@ -6,7 +6,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import bench_trim, curvature_constant, jitter, oscillator, tools, waveform
+from . import bench_trim, curvature_constant, jitter, oscillator, tools, trim, waveform
 
 TRIM_SUPPLY_V = 1.8
 READ_C = -40.0
@@ -174,6 +174,7 @@ def point(name, temp_c, supply_v, network):
     names, columns = noise_table(noise / "noise.txt")
     density = float(math.sqrt(sum(d ** 2 for d in columns["onoise_spectrum"]) / len(columns["onoise_spectrum"])))
     shares = jitter.block_shares(names, [columns[n][1] for n in names])
+    devices = jitter.device_shares(names, [columns[n][1] for n in names])
 
     # Settled amplitude and period
     settled = deck(SETTLED, base / "settled", title, temp_c, supply_v, network, stop=SETTLE_US)
@@ -197,6 +198,7 @@ def point(name, temp_c, supply_v, network):
         "linear_frequency": linear.frequency,
         "clamp_ohm": 1 / linear.conductance,
         "shares": shares,
+        "devices": devices,
     }
 
 
@@ -254,12 +256,16 @@ def main():
                 for key in conditions}
     sensitivity = jitter.reading_sensitivity(rho["27"], rho["125"], rho["m40"], curvature_constant.K_PER_C)
     sigmas = [relative["27"], relative["125"], relative["m40"]]
-    total = jitter.reading_sigma(sensitivity, sigmas)
+    conversions = trim.TRIM_CONVERSIONS
+    total = jitter.reading_sigma(sensitivity, sigmas, conversions)
+    one_conversion = jitter.reading_sigma(sensitivity, sigmas)
     read_only = abs(sensitivity[2] * sigmas[2])
     trim_only = math.hypot(sensitivity[0] * sigmas[0], sensitivity[1] * sigmas[1])
 
     print("Estimate from .noise of the broken loop with the clamp linearised, which leaves out flicker noise "
-          "folded up by the clamp, the cyclostationary noise of the large swing and the comparator's noise at its edges")
+          "folded up by the clamp, the cyclostationary noise of the large swing and the comparator's noise at its edges. "
+          f"spread_3sigma_c averages the trim procedure's {trim.TRIM_CONVERSIONS} conversions at each trim point "
+          "and takes one conversion at -40 C")
     for (key, network), result in results.items():
         print(f"jitter_{network}_{key}_ns = {result['jitter'] * 1e9:.3f}")
     for (key, network), result in results.items():
@@ -271,6 +277,13 @@ def main():
     for block, share in sorted(results["m40", "h"]["shares"].items(), key=lambda item: -item[1]):
         if share >= 0.01:
             print(f"share_{block}_pct = {100 * share:.1f}")
+
+    # Noise kinds and the largest devices, H at -40 C
+    devices = results["m40", "h"]["devices"]
+    for kind in ("thermal", "flicker", "other"):
+        print(f"share_{kind}_pct = {100 * sum(v for (_, k), v in devices.items() if k == kind):.1f}")
+    for (device, kind), share in sorted(devices.items(), key=lambda item: -item[1])[:8]:
+        print(f"share_{device.replace('.', '_')}_{kind}_pct = {100 * share:.2f}")
     # Two edges a window, each moved by the comparator's noise over the slew of zn
     for (key, network), result in results.items():
         edges = math.sqrt(2) * comparators[key] / result["slew"]
@@ -282,7 +295,10 @@ def main():
     for key in conditions:
         print(f"ratio_sigma_{key}_ppm = {1e6 * relative[key]:.1f}")
     print(f"spread_read_3sigma_c = {3 * read_only:.3f}")
-    print(f"spread_trim_3sigma_c = {3 * trim_only:.3f}")
+    print(f"spread_trim_one_conversion_3sigma_c = {3 * trim_only:.3f}")
+    print(f"spread_trim_3sigma_c = {3 * trim_only / math.sqrt(conversions):.3f}")
+    print(f"spread_one_conversion_3sigma_c = {3 * one_conversion:.3f}")
+    print(f"trim_conversions = {conversions}")
     print(f"spread_3sigma_c = {3 * total:.3f}")
     print(f"noise_seconds = {time.perf_counter() - started:.1f}")
 

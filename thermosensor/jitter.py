@@ -166,11 +166,46 @@ def reading_sensitivity(rho_low, rho_high, rho_read, k):
     return sensitivity
 
 
-def reading_sigma(sensitivity, relative_sigmas):
-    """RMS spread of the reading from independent relative errors of the three ratios."""
+def reading_sigma(sensitivity, relative_sigmas, trim_conversions=1):
+    """RMS spread of the reading from independent relative errors of the three ratios.
+
+    relative_sigmas are those of one conversion each. The trim averages trim_conversions
+    conversions at 27 and at 125 C, which divides their variance by that number.
+    """
     if len(sensitivity) != 3 or len(relative_sigmas) != 3:
         raise JitterError("three conversions are needed: 27 C, 125 C and the reading")
-    return math.sqrt(sum((s * r) ** 2 for s, r in zip(sensitivity, relative_sigmas)))
+    if isinstance(trim_conversions, bool) or not isinstance(trim_conversions, int) or trim_conversions < 1:
+        raise JitterError(f"the trim needs at least one conversion a point, not {trim_conversions!r}")
+    weights = [1 / trim_conversions, 1 / trim_conversions, 1]
+    return math.sqrt(sum(w * (s * r) ** 2 for w, s, r in zip(weights, sensitivity, relative_sigmas)))
+
+
+def device_shares(names, densities):
+    """Share of each device and noise kind in the output noise power, keyed (device path, kind).
+
+    Kinds are 'thermal' (the channel's id generator or a resistor's thermal part), 'flicker'
+    (1overf) and 'other' (gate current, body and series resistances).
+    """
+    shares = {}
+    for name, density in zip(names, densities):
+        if name.startswith("onoise.m."):
+            parts = name.split(".")
+            if parts[-1].startswith("msky130"):
+                continue
+            device = ".".join(parts[2:-2])
+            kind = {"id": "thermal", "1overf": "flicker"}.get(parts[-1], "other")
+        elif name.startswith("onoise_r.") and name.endswith(("_thermal", "_1overf")):
+            device = ".".join(name.split(".")[1:-1])
+            kind = "thermal" if name.endswith("_thermal") else "flicker"
+        else:
+            continue
+        if not math.isfinite(density) or density < 0:
+            raise JitterError(f"noise density of {name} is {density!r}")
+        shares[device, kind] = shares.get((device, kind), 0.0) + density ** 2
+    total = sum(shares.values())
+    if total <= 0:
+        raise JitterError("no device noise in the table")
+    return {key: power / total for key, power in shares.items()}
 
 
 def block_shares(names, densities):

@@ -6,6 +6,12 @@ from . import reference
 from .reference import TrimCodes
 
 
+# Conversions taken and averaged at each trim point. The oscillator's noise in the two trim
+# conversions reaches the reading at -40 C about twice as strongly as the noise of the reading's own
+# conversion, and 16 conversions bring the trim's share below a fifth of the reading's.
+TRIM_CONVERSIONS = 16
+
+
 class TrimError(ValueError):
     pass
 
@@ -31,18 +37,38 @@ def _count(name, value):
     return value
 
 
+def _conversions(name, value):
+    """The counts of one network at one trim point, a single count or a sequence of them."""
+    if isinstance(value, (list, tuple)):
+        if not value:
+            raise TrimError(f"{name} holds no conversion")
+        return [_count(f"{name}, conversion {index + 1}", item) for index, item in enumerate(value)]
+    return [_count(name, value)]
+
+
+def _mean_ratio(name, counts_h, counts_g):
+    """rho of the mean counts, truncated like the divider, so that N conversions act as one long window."""
+    if len(counts_h) != len(counts_g):
+        raise TrimError(f"{len(counts_h)} count_h against {len(counts_g)} count_g at {name}")
+    return min((sum(counts_h) << reference.RHO_FRACTION) // sum(counts_g), (1 << reference.RHO_BITS) - 1)
+
+
 def solve(count_h_low, count_g_low, count_h_high, count_g_high):
-    """O and G that make the logic read exactly 27 C and 125 C at the two trim conversions."""
+    """O and G that make the logic read exactly 27 C and 125 C at the two trim points.
+
+    Each argument is one count or a sequence of counts from successive conversions, in the same
+    order for H and G. The counts of each network are averaged before the ratio is formed.
+    """
     counts = {
         "count_h at 27 C": count_h_low,
         "count_g at 27 C": count_g_low,
         "count_h at 125 C": count_h_high,
         "count_g at 125 C": count_g_high,
     }
-    h_low, g_low, h_high, g_high = (_count(name, value) for name, value in counts.items())
+    h_low, g_low, h_high, g_high = (_conversions(name, value) for name, value in counts.items())
 
-    rho_low = reference.divide(h_low, g_low)
-    rho_high = reference.divide(h_high, g_high)
+    rho_low = _mean_ratio("27 C", h_low, g_low)
+    rho_high = _mean_ratio("125 C", h_high, g_high)
     if rho_low == rho_high:
         raise TrimError("the 27 C and 125 C conversions give the same ratio, so there is no slope to trim")
     if rho_high > rho_low:

@@ -396,6 +396,117 @@ Skewed materials
    gain of -5014 C per unit of rho, beyond the gain code's range, so it cannot be trimmed. Not
    redesigned (``signoff sim signoff/thermosensor.toml skew --corner tt`` at commit 46f03ca).
 
+Noise of the conveyor
+   The noise bench read 4.81 C at tt (3 sigma at -40 C, one conversion at each trim point) at
+   3d19f4a. Its
+   ``.noise`` runs put 147 nV/sqrt(Hz) at y for H at 27 C, and we split that power by device and kind:
+
+   .. list-table:: Noise power at y, H at 27 C, tt, before the changes below
+      :header-rows: 1
+
+      * - Source
+        - Thermal
+        - Flicker
+      * - Conveyor sinks Ms, Msb (x) and Ms2, Ms2b (sn)
+        - 47.2 %
+        - 17.6 %
+      * - Rest of the conveyor (Mpa, Mz, M2, Mpz, M1 and their pairs)
+        - 10.9 %
+        - 1.4 %
+      * - zn servo
+        - 15.7 %
+        - 0.0 %
+      * - Bridge resistors
+        - 3.0 %
+        - 0.0 %
+      * - vcm buffer and bias
+        - 3.7 %
+        - 0.1 %
+
+   We checked the estimate once by hand. Rx (20 kOhm) carries 0.91 pA/sqrt(Hz), 97 % of which enters
+   x because rx and the xref output take the rest. A 1 uA injection at zn gives 20.9 mV at y at the
+   loop's zero-phase frequency, which is Rx' / alpha as the loop-gain condition requires. That predicts
+   1.58 % of the power at y against 1.57 % from ``.noise``, so the resistors make noise and the
+   broken loop scales it as expected. Each sink (10.5 uA, gm 173 uS) gives 2.4 pA/sqrt(Hz) at z, about
+   4qI, which is what the kit's noise model gives in moderate inversion.
+
+   The sinks' noise reaches z one to one, because the follower loop makes M2 supply whatever Ms takes
+   and Mz repeats it, while Ms2 sits on z itself. Their thermal part cannot be lowered by sizing. At
+   slow their Vds falls to 0.08 to 0.10 V at the negative peak of y (0.083 V Vdsat), which leaves no
+   room for degeneration or a lower gm/I. The standing current cannot shrink either, because the M2
+   pair already swings between 5.8 and 23.5 uA at slow and code 16 (y moved by 0.16 V at DC), and
+   code 0 takes a quarter of the bias away. Only their flicker part was open to us.
+
+   .. list-table:: Attempts, noise bench at tt unless stated
+      :header-rows: 1
+
+      * - Change
+        - One conversion a point
+        - 16 conversions a point
+        - Other rows
+      * - Before (3d19f4a)
+        - 4.81 C
+        - 2.27 C
+        -
+      * - Sinks and diode twice as long and wide, one finger
+        - 4.33 C
+        - not run
+        - schematic phase margin 60.1 deg at tt
+      * - The same in two fingers on a shared drain
+        - 4.33 C
+        - not run
+        - extracted phase margin 59.19 deg at slow, below 60
+      * - With Cc at 4.6 or 4.0 um instead of 4.3 um
+        - not run
+        - not run
+        - extracted 59.06 and 59.34 deg at slow, so Cc buys no margin
+      * - Sinks and diode 1.5 times as long and wide, two fingers (d1e0eb1)
+        - 4.53 C (slow 4.25, fast 5.07)
+        - 2.10 C (slow 2.01, fast 2.31)
+        - every conveyor row met, below
+
+   The kept change reads 1.22 for loop_gain (fast), 0.46 deg for conveyor_lag (fast), 1.27 % for
+   follower_window (fast), 61.4 deg for stability on the schematic (slow), 60.40, 60.66 and 64.51 deg
+   on the extracted core (slow, tt, fast, ``signoff run signoff/ts_core.toml`` passes), 124.6 uA at tt
+   and 3.2 us of start-up (slow). These are from ``signoff sim signoff/thermosensor.toml BENCH
+   --corner tt`` and ``--corner slow,fast -j 2``. The sinks' flicker is now 8.7 % of the power at y
+   (H at 27 C, 17.6 % before).
+
+   The trim procedure now averages 16 conversions at each trim point (``trim.TRIM_CONVERSIONS``).
+   The two trim conversions reach the reading about 2.3 times as strongly as the reading's own
+   conversion, so averaging them is cheap accuracy, and the return fades beyond 16:
+
+   .. list-table:: Spread at tt against trim conversions, kept circuit
+      :header-rows: 1
+
+      * - Conversions a point
+        - 1
+        - 4
+        - 8
+        - 16
+        - 32
+        - any number
+      * - 3 sigma at -40 C
+        - 4.53 C
+        - 2.76 C
+        - 2.34 C
+        - 2.10 C
+        - 1.97 C
+        - 1.82 C
+
+   The cost is 32 conversions at trim instead of 2, about 6 ms of counting at about 200 us each,
+   which is small beside the time to settle the die at each trim temperature.
+
+   The row is out of reach in the conveyor alone. Recomputed from a run's own densities by
+   ``python3 -m analysis.noise_floor FOLDER`` (FOLDER the ``--out`` of the noise bench at tt), the
+   bridge resistors alone give 0.83 C with one conversion a point and 0.37 C with 16, and everything
+   but the conveyor and the servo gives 1.26 C and 0.55 C, on the first run and the kept one alike.
+   For scale, kT/C on each 2.4 pF capacitor is 41.5 uV rms against the 0.127 V at y. The resistors'
+   floor thus passes, but the conveyor and the servo together would have to fall about 25 times in
+   power. That needs more signal current against
+   the standing current (a larger amplitude, or lower resistors with larger capacitors at the same
+   RC), not resizing. The best figure is 2.10 C at tt (2.31 C at fast) with the 16-conversion trim.
+
 Benches that broke in the sign-off run
    The clean-clone run of commit 468a8ea stopped the skew bench on a constant that had moved from the
    kit module to the circuit's, and the noise bench on the new check that a bench's netlist holds the

@@ -581,12 +581,16 @@ an offset resistor are 89.07 um long rather than 90 um.
      - 58.02 deg
      - 58.12 deg
      - 62.43 deg
-   * - As drawn now
+   * - Before the larger conveyor sinks
      - 60.84 deg
      - 61.00 deg
      - 64.82 deg
+   * - As drawn now
+     - 60.66 deg
+     - 60.40 deg
+     - 64.51 deg
 
-The last row comes from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
+The last two rows come from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
 signoff/ts_core.toml stability --corner NAME``, with ``--schematic`` for the first and at commit
 be3ea16 for the second. The figure is the worse of H and G.
 

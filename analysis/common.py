@@ -23,7 +23,7 @@ def use_spiceinit(path):
     os.environ["HOME"] = str(HOME)
 
 
-BLOCKS = ["ts_bias", "ts_vcm", "ts_comp", "ts_ccii", "ts_bridge", "ts_clamp"]
+BLOCKS = ["ts_bias", "ts_vcm", "ts_comp", "ts_ccii", "ts_bridge", "ts_clamp", "ts_servo"]
 
 
 def cells(path, replaced=None, params=()):

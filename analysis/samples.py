@@ -12,6 +12,7 @@ over the dies PREFIXs1, PREFIXs2 and so on.
 import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -73,6 +74,7 @@ print rx_ohm
 # zn forced against vcm by a slow ramp, so the clamp current can be read. A DC sweep
 # crawls through the comparator's hysteresis, and a transient does not.
 CLAMP_EXTRA = "Vforce xanalog.zn xanalog.vcm pwl(0 -0.4 10u 0.4)"
+SERVO_HOLD = "Vhold xanalog.xservo.zf2 xanalog.vcm 0"
 CLAMP = """tran 10n 10u
 let iclamp = i(v.xanalog.xcore.vpc)
 let forced = v(xanalog.zn) - v(xanalog.vcm)
@@ -101,9 +103,9 @@ def probe(folder, header, netlist, temp, supply, frequencies):
                                                "rx_ohm"]).items():
             found[f"{key}_{network}"] = value
     extra = CLAMP_EXTRA
-    if "ts_clamp_servo" in Path(netlist).read_text():
-        # The servo's output shares the clamp's pin, so its input is held at vcm to keep it still
-        extra += "\nVhold xanalog.xcore.xclamp.xservo.zf2 xanalog.vcm 0"
+    if re.search(r"^\s*\.subckt\s+ts_servo\b", Path(netlist).read_text(), re.I | re.M):
+        # The servo drives zn, so its output stage is cut to read the clamp alone
+        extra += "\n" + SERVO_HOLD
     text = probe_deck(folder, "clamp", header, netlist, temp, supply, "h", CLAMP, extra)
     found |= tools.figures(text, ["onset_high_v", "onset_low_v"])
     return found

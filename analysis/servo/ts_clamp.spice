@@ -1,73 +1,0 @@
-* ts_clamp for the servo loop analysis (analysis only), servo loop broken at the gate of XMSI by an ideal L and C
-* Otherwise a copy of spice/ts_clamp.spice: anti-parallel MOS clamp from zn to vcm, gates biased from threshold replicas
-.subckt ts_clamp avdd avss zn vcm bias
-
-* pfet mirror from the 2 uA that ts_bias sinks
-* Every mirror and sink is built from 1 um fingers, because the lvt narrow-width shift
-* otherwise unbalances the two offset currents by 0.5 uA. L=4 keeps the copies flat over Vds.
-XMPB bias bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32
-XMPN gn bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPS sp bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMPR nref bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* nfet sinks, same fingers as the pfet copies
-XMNR nref nref avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNG gp nref avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNS sn nref avss avss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-
-* offset resistors
-* About 0.85 uA flows from sp through vcm into sn, putting both about 0.22 V off vcm.
-* The two currents cancel in vcm to within 0.1 uA.
-XROP sp vcm avss sky130_fd_pr__res_high_po w=0.69 l=540
-XRON vcm sn avss sky130_fd_pr__res_high_po w=0.69 l=540
-
-* threshold replicas, 0.43 uA each
-* Their sources sit where the clamp sources are at onset, so the body effect matches too.
-XMRN gn gn sn avss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRP gp gp sp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* clamp devices, three replicas each: 1 uA near 0.25 V, 5 uA near 0.33 V
-* small enough to keep zn below 15 fF
-XMCN vcm gn zn avss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMCP vcm gp zn avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
-
-* DC servo on zn, 8 uA tail from nref
-Xservo avdd avss zn vcm nref ts_clamp_servo
-
-* gate decoupling, about 0.2 pF each
-* It holds the clamp gates still against the zn swing that Cgs couples in.
-XMDN avss gn avss avss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMDP avdd gp avdd avdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-.ends ts_clamp
-
-* DC servo: holds the mean of zn at vcm against the conveyor's standing-current error
-* Without it a mismatch of about 0.6 uA (sigma) between the z copies and their originals sits on
-* the 100 kOhm of Rz as a 60 mV offset, and the clamp clips one side harder than the other.
-.subckt ts_clamp_servo avdd avss zn vcm nref
-
-* two-section low-pass, corners near 40 and 80 kHz
-* 2 MOhm keeps the first section's conductance at zn to 5 % of Rz's. The ripple at the
-* oscillation frequency is about 1 mV at the pair, so it sees the mean of zn only.
-XRF1A zn f1a avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF1B f1a f1b avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF1C f1b f1c avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF1D f1c zf1 avss sky130_fd_pr__res_high_po w=0.35 l=528
-XCF1 zf1 vcm sky130_fd_pr__cap_mim_m3_1 w=63 l=63
-XRF2A zf1 f2a avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2B f2a f2b avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2C f2b f2c avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2D f2c zf2 avss sky130_fd_pr__res_high_po w=0.35 l=528
-XCF2 zf2 vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-
-* transconductor, output straight into zn
-* 4 uA a side near weak inversion, a DC loop gain near 5 with Rz
-XMST tail nref avss avss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-XMSI zn gate tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSR mirror vcm tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSD mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-XMSO zn mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-Lbreak zf2 gate 1e9
-Cbreak drive gate 1
-Vdrive drive avss dc 0 ac 1
-.ends ts_clamp_servo

@@ -345,6 +345,56 @@ Supply change with the servo
    supply --corner tt`` at commits 1fd9232 and 3e4fe5a. The held-period analysis of the first cut
    showed the same direction. The cause is still not isolated.
 
+Supply change, third attempt
+   We split the change with held-sel runs at 1.62 and 1.98 V (``python3 -m analysis.supply_ladder`` with
+   the tt header and ``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt``). The
+   reading moves by the change of ln(rho) over the trimmed slope, which is -3.08e-4 per C on the
+   extracted core, so the limit of 0.5 C is 154 ppm. The rungs ran on the schematic core of commit
+   3d19f4a, which moves by 236 ppm at 27 C and 314 ppm at 125 C (271 and 297 ppm extracted).
+
+   .. list-table:: Shares of the ln(rho) change from 1.62 to 1.98 V (ppm)
+      :header-rows: 1
+
+      * - Cause
+        - 27 C
+        - 125 C
+      * - zn servo
+        - +45
+        - +267
+      * - Output impedance of vcm and xref
+        - +22
+        - +9
+      * - Conveyor, inside the real clamp
+        - +75
+        - -126
+      * - Left with an ideal conveyor, ideal returns and no servo
+        - +94
+        - +164
+
+   Nothing in the supply dependence is linear. The resistors and their substrate capacitance have no
+   voltage term in the kit. Every share acts through the clamp, whose harmonic pull (about an eighth
+   of the period) moves the G period 12 % more than the H period, because G carries the off H network.
+   With supply the conveyor's alpha rises from 0.963 to 0.973 and rx falls from 153 to 134 Ohm, the
+   clamp's negative onset moves from -0.249 to -0.258 V (27 C) while the positive one stays, and the
+   zn amplitude rises by 4.5 to 6.5 %. With an ideal conveyor the amplitude still rises by 2 %, which
+   is the clamp's own share. Replacing the clamp by a linear conductance at a fixed amplitude does not
+   isolate anything, because the conveyor then moves both periods by 1.6 % instead of 0.14 %.
+
+   The first servo put the drain of its input device on zn. That device left saturation at the
+   negative peaks, so the servo acted as a one-sided load (H period 1200.6 ns without it, 1163.7 ns
+   with it, h2 from -40 to -29 dB). The servo now mirrors both halves of its pair into zn through long
+   saturated devices (commit 916c839). Its loop gain is 7.1 at DC with 72.8 degrees at 55 kHz at tt
+   (``python3 -m analysis.servo_loop``), and zn sits -3.0 mV from vcm in the dcop bench. On the
+   extracted core the change is now 279 ppm at 27 C and 166 ppm at 125 C (-0.91 and -0.54 C from held
+   periods), so 125 C improves and 27 C does not. The servo still raises h2 (-34 dB against -40 dB
+   without it), because it centres zn on vcm while the clamp's window is centred near -8 mV and that
+   centre moves by about -3 mV over the supply range. A servo that nulls the clamp's mean current, or
+   onsets that do not move with supply, would be the next step. Both need nodes inside ts_clamp.
+   The supply bench at commit 916c839 reads -0.79 C (27.38 to 26.67 C at 27 C, 125.62 to 124.83 C at
+   125 C) against -0.81 C before, from ``signoff sim signoff/thermosensor.toml supply --corner tt -j 2``.
+   The row is still missed. The trim, loopgain, idd and startup benches were not run on this servo,
+   and the integrating servo of review finding R1 was not built.
+
 Error at -40 C after the trim
    With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,
    -2.71 C at slow, -1.27 C at fast) were as large as those from the counts, so the curvature left

@@ -261,6 +261,62 @@ The table comes from ``python3 -m analysis.period HEADER SPICEINIT`` with the tt
 ``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt --samples 8 -j 3 --out
 build/dcop8``, on the circuit before the zn servo below.
 
+Clamp's harmonic pull
+   With the servo the hard clamp still held 6.2 % of the H period at tt (1160.7 ns against 1088.8 ns
+   with the clamp alone replaced by the linear conductance, zn's third harmonic at -18.3 dB). Source
+   degeneration of the clamp devices was tried with pieces of the offset resistor (42.5 kOhm each),
+   ``python3 -m analysis.period HEADER SPICEINIT --rungs real,clamp_alone --clamp FILE`` on the
+   schematic at tt. The offset resistors carry N pieces and the degeneration D pieces (oNdD).
+
+   .. list-table:: Clamp candidates at tt, H held
+      :header-rows: 1
+
+      * - Candidate
+        - zn amplitude (V)
+        - Third harmonic (dB)
+        - Clamp share (%)
+        - Loop gain at fast, code 0
+      * - o6d0 (as before)
+        - 0.287
+        - -18.3
+        - 6.2
+        - 1.217
+      * - o5d1 (kept)
+        - 0.319
+        - -21.8
+        - 1.8
+        - 1.183
+      * - o5d2
+        - 0.422
+        - -24.1
+        - 0.2
+        - 1.185
+      * - o4d2
+        - 0.358
+        - -25.9
+        - -0.5
+        - 1.129
+      * - o3d2
+        - 0.263
+        - -28.8
+        - -1.3
+        - 1.046
+
+   A lower onset lets the subthreshold tail conduct at zn = vcm (1.8 uS at fast for o4d2, 3.5 uS for
+   o3d2), and that small-signal load takes the loop gain below 1.15. More degeneration raises the
+   amplitude above 0.35 V. o5d1 is the one that keeps every clamp row. The loop gain is the worse of
+   the ``loopgain`` bench at fast, and the clamp's share uses its capacitance at zn from clamp_dc.
+   The linear stand-in did not settle its amplitude in 20 us for the low-amplitude candidates (0.217 V
+   instead of 0.263 V for o3d2), so their shares are uncertain by about 1 %.
+
+   With o5d1 (commit 6d5c586) ``signoff sim signoff/thermosensor.toml startup loopgain dcop clamp_dc
+   clamp_tran --corner tt,slow,fast -j 2`` gives a zn amplitude on H of 0.304, 0.276 and 0.254 V, a
+   settling time of 3.0, 1.6 and 3.1 us, a smallest loop gain of 1.244, 1.210 and 1.183 and a zn offset
+   of 2.4, -0.8 and 7.2 mV (tt, slow, fast). clamp_dc now sweeps to 0.7 V, because the 5 uA points lie
+   near 0.5 V. The core grows to 197.5 by 292.9 um, since zc takes a track above the array, and
+   ``signoff run signoff/ts_core.toml`` passes. The change moves the period by -1.9 % at tt and
+   -0.5 % at fast, so it moves K and K0, which were not taken again here.
+
 Mismatch seeds in runs outside signoff
    A seed drew another die when the same deck ran outside signoff (sample 7 gave -1.9 mV at zn instead
    of -81.9 mV). The cause is the ``.spiceinit`` that signoff writes for its runs, most likely its
@@ -368,9 +424,23 @@ RC read at the fast corner
    On the extracted core with the servo the RC read is -0.01 % at tt and 0.07 % at slow but 3.66 % at
    fast, against 3 %. k0, the simulated H period over 2 pi sqrt(Rz Rp Cs Cp), is 0.964 at tt and slow
    and 0.9995 at fast, so a share of the period that the instances' R and C do not scale moves at
-   fast. The clamp's harmonic pull (12.6 % of the period at tt) and Magic's 220 fF over the MIM
-   plates, which does not follow the MIM's corner, are the suspects. Neither is isolated. The figures
-   are from the clean-clone run at commit 468a8ea.
+   fast. The figures are from the clean-clone run at commit 468a8ea.
+
+   Most of it comes from the extracted core. On the schematic core (no wiring) k0 is 0.8605 at tt and
+   0.8678 at fast, a change of 0.85 %, against 3.66 % on the extracted one (``signoff sim
+   signoff/thermosensor.toml rc --corner tt`` and ``--corner fast``, with and without ``--schematic``,
+   at commit 3d19f4a). Magic's capacitances in ts_core add 140 ns to the H period at tt (1160.8 to
+   1300.8 ns) and 143 ns at fast, where the instances' RC product is 19 % smaller. Scaling them by the
+   MIM's own change at fast (0.885) brings the change of k0 from 3.67 % to 3.16 % for the two across
+   the MIM pair alone (zn to y, y to vcm) and to 2.12 % for all 622 of them (``python3 -m
+   analysis.rc_parasitics`` on the folders of those rc runs, held H periods). The MIM-plate
+   capacitance is thus 0.5 points, the rest of the wiring 1.0 point, and about 1.3 points is left
+   that follows neither the MIM nor the resistors, of the order of the 0.85 % of the schematic core.
+
+   The softer clamp (Clamp's harmonic pull, below) makes it worse. k0 on the extracted core falls to
+   0.9459 at tt and 0.9941 at fast, so the row reads 3.11 % with the old K0 and 5.10 % once K0 is taken
+   again at tt (``signoff sim signoff/thermosensor.toml rc --corner tt,fast -j 2`` at commit 6d5c586).
+   The hard clamp's share of the period had been partly cancelling the wiring's share at fast.
 
 Noise and skewed materials
 --------------------------
@@ -408,7 +478,7 @@ Drawn core
 
 ts_core (the conveyor, both switched networks and the clamp) is drawn by ``layout/ts_core.py``
 with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It measures 197.5 by
-291.3 um (printed by the script). The rows stand from bottom to top as follows.
+292.9 um (printed by the script). The rows stand from bottom to top as follows.
 
 .. list-table::
    :header-rows: 1
@@ -437,8 +507,8 @@ sets, the H bar in the middle and two of the four G pieces on each side, so H an
 share a centroid and a gradient acts on both sets alike. Across the row the Rp centroid is at the
 centre, Rz is 0.1 block off it and Rx 0.5 block. Five Rz units and one Rx unit cannot all be
 centred in one row. A G piece and an H bar stand as dummies at each end, tied to avss. The six
-pieces of each offset resistor of the clamp stand in the order P N N P P N N P P N N P, with one
-dummy bar at each end.
+pieces of the clamp's offset resistors and its degeneration piece stand in the order
+P N N P P R N N P P N, with one dummy bar at each end.
 
 Every device whose body is tied to its source (M1, M1b, Mszc and the six switch nfets) sits in a
 p-well inside deep n-well, ringed by an n-well band at avdd. The p-wells are drawn tight, because
@@ -447,8 +517,8 @@ tap ring.
 
 The G units and the clamp's offset resistors are split into series pieces in the schematic too, so
 LVS matches piece by piece. Four 97.925 um pieces of res_generic_po make one 391.7 um unit, because
-its model has no head resistance. Each res_high_po piece carries its own heads, so the six pieces of
-an offset resistor are 89.07 um long rather than 90 um.
+its model has no head resistance. Each res_high_po piece carries its own heads, so the clamp's
+pieces are 89.07 um long rather than 90 um.
 
 .. figure:: ts_core_layout.png
 

@@ -81,14 +81,14 @@ SUBSTRATE_N = [("MNR", NL, "nref", "nref", "avss", 1, 4, 1),
                ("MI2N", NV, "sel_t", "sel_b", "avss", 4, 0.15, 2),
                ("Minn", NV, "enb", "en", "avss", 0.5, 0.15, 1),
                ("Moffn", NV, "nb", "enb", "avss", 1, 0.15, 1),
-               ("Mnd", NV, "nb", "nb", "avss", 3, 3, 1),
-               ("Mnc", NV, "pcas", "nb", "avss", 3, 3, 1),
-               ("Mncb", NV, "pcas", "nb", "avss", 3, 3, 1),
-               ("Mndb", NV, "nb", "nb", "avss", 3, 3, 1),
-               ("Ms", NV, "x", "nb", "avss", 24, 3, 2),
-               ("Ms2", NV, "sn", "nb", "avss", 24, 3, 2),
-               ("Ms2b", NV, "sn", "nb", "avss", 24, 3, 2),
-               ("Msb", NV, "x", "nb", "avss", 24, 3, 2)]
+               ("Mnd", NV, "nb", "nb", "avss", 2, 2, 1),
+               ("Mnc", NV, "pcas", "nb", "avss", 2, 2, 1),
+               ("Mncb", NV, "pcas", "nb", "avss", 2, 2, 1),
+               ("Mndb", NV, "nb", "nb", "avss", 2, 2, 1),
+               ("Ms", NV, "x", "nb", "avss", 16, 2, 1),
+               ("Ms2", NV, "sn", "nb", "avss", 16, 2, 1),
+               ("Ms2b", NV, "sn", "nb", "avss", 16, 2, 1),
+               ("Msb", NV, "x", "nb", "avss", 16, 2, 1)]
 FOLLOWER_N = [("M1", NL, "a", "y", "x", 8, 0.5, 1),
               ("M1b", NL, "a", "y", "x", 8, 0.5, 1)]
 Z_CASCODE_N = [("Mszc", NL, "zn", "y", "sn", 32, 0.5, 4)]

@@ -17,10 +17,10 @@ XMb bias bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32
 XMbb bias bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second unit
 XMbn nb bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.1 uA into the n diode
 XMbnb nb bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit
-XMnd nb nb avss avss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ n diode, long for matching the sinks
-XMndb nb nb avss avss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit
-XMnc pcas nb avss avss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ current for the cascode bias
-XMncb pcas nb avss avss sky130_fd_pr__nfet_01v8 w=3 l=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ second unit
+XMnd nb nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ n diode, long for matching the sinks
+XMndb nb nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
+XMnc pcas nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ current for the cascode bias
+XMncb pcas nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
 XMpc pcas pcas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode for the cascode gate
 XMpcb pcas pcas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second unit
 
@@ -37,8 +37,8 @@ XM2 s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 XM2b s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
 XM2c x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds M2 at the drain voltage of Mz
 XM2cb x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
-XMs x nb avss avss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16 $ 10.5 uA unit sink, long for high ro at x, 72 um2 against flicker; two fingers share the drain to keep x light
-XMsb x nb avss avss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16 $ second unit
+XMs x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10.5 uA unit sink, long for high ro at x
+XMsb x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second unit
 XCc a x sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ Miller compensation, 60 degrees at slow
 
 * lead for the z copy
@@ -65,6 +65,6 @@ XMpzb pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16
 XMpzc z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Mpac
 XMpzcb z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Mpacb
 XMszc z y sn sn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ deep n-well like M1, near its current density, four 8 um fingers like M1
-XMs2 sn nb avss avss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16 $ matches Ms
-XMs2b sn nb avss avss sky130_fd_pr__nfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=0.58 ps=25.16 $ matches Msb
+XMs2 sn nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches Ms
+XMs2b sn nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches Msb
 .ends

@@ -22,21 +22,11 @@ XRF2C f2b f2c avss sky130_fd_pr__res_high_po w=0.35 l=528
 XRF2D f2c zf2 avss sky130_fd_pr__res_high_po w=0.35 l=528
 XCF2 zf2 vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* transconductor
-* Both halves of the pair are mirrored out, so zn sees only the drains of a long pfet and a long
-* nfet, each saturated over the whole swing. With the pair's own drain on zn (the first cut) the
-* input device left saturation at the negative peaks and the servo added a supply-dependent h2.
-XMST tail nref avss avss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSI sense zf2 tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+* transconductor, output straight into zn
+* 4 uA a side near weak inversion, a DC loop gain near 5 with Rz
+XMST tail nref avss avss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XMSI zn zf2 tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
 XMSR mirror vcm tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-
-* pfet half, 2 uA mirrored 1:2 into zn
-XMSD mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMSD mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 XMSO zn mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
-
-* nfet half, 2 uA turned at a pfet mirror, then 1:2 out of zn
-XMSP sense sense avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSC turn sense avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSN turn turn avss avss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
-XMSK zn turn avss avss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
 .ends ts_servo

@@ -18,7 +18,7 @@ ac lin 1 1meg 1meg
 let c_zn_ff = -imag(i(vz))/(2*pi*1meg)/1f
 print c_zn_ff
 
-dc vz -0.7 0.7 0.002
+dc vz -0.5 0.5 0.002
 let iz = -i(vz)
 meas dc v_on_pos_1u when iz=1u
 meas dc v_on_pos_5u when iz=5u

@@ -7,7 +7,7 @@ import klayout.db as db
 # Sizes that may still change (um)
 H_W, H_L = 1.41, 85.63              # res_high_po unit, 20.00 kOhm at tt and 27 C
 G_W, G_PIECE_L = 1.0, 97.925        # res_generic_po unit of 391.7 um in four pieces
-CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # pieces of the offset resistors (five each) and of the degeneration
+CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # six pieces in series for each 540 um offset resistor
 RL_W, RL_L = 0.35, 35.0
 CS_SIDE = CP_SIDE = 34.49
 CC_SIDE, CL_SIDE = 4.3, 8.0
@@ -16,8 +16,8 @@ SWITCH_X_N, SWITCH_X_P = 240, 120   # the same for Rx
 
 # Network order, one block a unit: two G pieces, the H bar, two G pieces
 BLOCKS = "ZPZPXZPZPZ"
-# Clamp resistor order, P for ROP, N for RON and R for RD
-CLAMP_ORDER = "PNNPPRNNPPN"
+# Offset resistor order, P for ROP and N for RON
+CLAMP_ORDER = "PNNPPNNPPNNP"
 
 NV, PV, NL, PL = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8",
                   "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
@@ -66,7 +66,7 @@ CLAMP_P = [("MPB", PL, "bias_clamp", "bias_clamp", "avdd", 4, 4, 4),
            ("MPS", PL, "sp", "bias_clamp", "avdd", 3, 4, 3),
            ("MPR", PL, "nref", "bias_clamp", "avdd", 1, 4, 1),
            ("MRP", PL, "gp", "gp", "sp", 4, 1, 1),
-           ("MCP", PL, "vcm", "gp", "zc", 12, 1, 3),
+           ("MCP", PL, "vcm", "gp", "zn", 12, 1, 3),
            ("MDP", PV, "avdd", "gp", "avdd", 5, 5, 1),
            ("MI1P", PV, "sel_b", "sel", "avdd", 8, 0.15, 2),
            ("MI2P", PV, "sel_t", "sel_b", "avdd", 8, 0.15, 2)]
@@ -75,7 +75,7 @@ SUBSTRATE_N = [("MNR", NL, "nref", "nref", "avss", 1, 4, 1),
                ("MNG", NL, "gp", "nref", "avss", 1, 4, 1),
                ("MNS", NL, "snc", "nref", "avss", 3, 4, 3),
                ("MRN", NL, "gn", "gn", "snc", 1, 1, 1),
-               ("MCN", NL, "vcm", "gn", "zc", 3, 1, 3),
+               ("MCN", NL, "vcm", "gn", "zn", 3, 1, 3),
                ("MDN", NV, "avss", "gn", "avss", 5, 5, 1),
                ("MI1N", NV, "sel_b", "sel", "avss", 4, 0.15, 2),
                ("MI2N", NV, "sel_t", "sel_b", "avss", 4, 0.15, 2),
@@ -526,9 +526,8 @@ x = cursor + 0.5
 array_right = x + 0.5
 
 # Offset resistors of the clamp, beside the network
-clamp_chains = {"P": ["sp", "rop1", "rop2", "rop3", "rop4", "vcm"], "N": ["vcm", "ron1", "ron2", "ron3", "ron4", "snc"],
-                "R": ["zn", "zc"]}
-clamp_used = {"P": 0, "N": 0, "R": 0}
+clamp_chains = {"P": ["sp", "rop1", "rop2", "rop3", "rop4", "rop5", "vcm"], "N": ["vcm", "ron1", "ron2", "ron3", "ron4", "ron5", "snc"]}
+clamp_used = {"P": 0, "N": 0}
 x = array_right + 3.0
 clamp_offset = (g_height - (CLAMP_R_L + 4.16)) / 2
 clamp_left = x - 1.0
@@ -540,9 +539,6 @@ for role in "D" + CLAMP_ORDER + "D":
         clamp_used[role] += 1
         chain = clamp_chains[role]
         nets = (chain[k + 1], chain[k]) if k % 2 == 0 else (chain[k], chain[k + 1])
-        if role == "R":
-            # zc is turned up, so that it takes a track above the array and the channel below keeps its height.
-            nets = (chain[0], chain[1])
     lower, upper = hbar(x, array_bottom + clamp_offset, CLAMP_R_W, CLAMP_R_L, *nets, rpm=False)
     bottom_pins.append(lower)
     top_pins.append(upper)

@@ -15,37 +15,32 @@ XMNG gp nref avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 
 XMNS sn nref avss avss sky130_fd_pr__nfet_01v8_lvt w=3 l=4 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
 
 * offset resistors
-* About 0.85 uA flows from sp through vcm into sn, putting both about 0.18 V off vcm.
+* About 0.85 uA flows from sp through vcm into sn, putting both about 0.22 V off vcm.
 * The two currents cancel in vcm to within 0.1 uA.
-* Each is five 89.07 um pieces in series (212.4 kOhm at tt), interleaved in the layout. Each piece
-* carries its own head, so the pieces are shorter than 540/6 and six of them give one 540 um bar.
-* Five rather than six lower the onset by 40 mV, which the degeneration needs to keep the amplitude
-* near 0.3 V. Four let the subthreshold tail at zn = vcm take 1.8 uS at fast and the loop gain to 1.13.
+* Each is six 89.07 um pieces in series, interleaved in the layout. Each piece carries its own
+* head, so the pieces are shorter than 540/6 and give the 254.85 kOhm of one 540 um bar at tt.
 XROP1 sp op1 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XROP2 op1 op2 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XROP3 op2 op3 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XROP4 op3 op4 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
-XROP5 op4 vcm avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP5 op4 op5 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XROP6 op5 vcm avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XRON1 vcm on1 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XRON2 on1 on2 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XRON3 on2 on3 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 XRON4 on3 on4 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
-XRON5 on4 sn avss sky130_fd_pr__res_high_po w=0.69 l=89.07
-
-* source degeneration, one offset piece (42.5 kOhm)
-* It turns the exponential onset into a slope of about 1/60 kOhm, which takes zn's third harmonic
-* from -18 to -22 dB at tt. Two pieces reach -24 dB but raise the amplitude to 0.42 V.
-XRD zn zc avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON5 on4 on5 avss sky130_fd_pr__res_high_po w=0.69 l=89.07
+XRON6 on5 sn avss sky130_fd_pr__res_high_po w=0.69 l=89.07
 
 * threshold replicas, 0.43 uA each
-* Their sources sit where the clamp sources are at onset (zc is zn there), so the body effect matches too.
+* Their sources sit where the clamp sources are at onset, so the body effect matches too.
 XMRN gn gn sn avss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRP gp gp sp avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* clamp devices, three replicas each: 1 uA near 0.25 V, 5 uA near 0.5 V through XRD
-* small enough to keep zn below 20 fF with XRD
-XMCN vcm gn zc avss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
-XMCP vcm gp zc avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
+* clamp devices, three replicas each: 1 uA near 0.25 V, 5 uA near 0.33 V
+* small enough to keep zn below 15 fF
+XMCN vcm gn zn avss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=3 ad=0.87 as=0.87 pd=7.74 ps=7.74
+XMCP vcm gp zn avdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74
 
 * gate decoupling, about 0.2 pF each
 * It holds the clamp gates still against the zn swing that Cgs couples in.

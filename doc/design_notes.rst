@@ -281,7 +281,7 @@ Clamp's harmonic pull
         - -18.3
         - 6.2
         - 1.217
-      * - o5d1 (kept)
+      * - o5d1
         - 0.319
         - -21.8
         - 1.8
@@ -315,7 +315,9 @@ Clamp's harmonic pull
    of 2.4, -0.8 and 7.2 mV (tt, slow, fast). clamp_dc now sweeps to 0.7 V, because the 5 uA points lie
    near 0.5 V. The core grows to 197.5 by 292.9 um, since zc takes a track above the array, and
    ``signoff run signoff/ts_core.toml`` passes. The change moves the period by -1.9 % at tt and
-   -0.5 % at fast, so it moves K and K0, which were not taken again here.
+   -0.5 % at fast, so it moves K and K0, which were not taken again here. It was not kept (reverted
+   in commit c5cd5b0), because it makes the RC read at fast worse (RC read at the fast corner, below).
+   The drawn core and every figure elsewhere in these notes are of the clamp before it.
 
 Mismatch seeds in runs outside signoff
    A seed drew another die when the same deck ran outside signoff (sample 7 gave -1.9 mV at zn instead
@@ -464,7 +466,9 @@ Supply change, third attempt
    The supply bench at commit 916c839 reads -0.79 C (27.38 to 26.67 C at 27 C, 125.62 to 124.83 C at
    125 C) against -0.81 C before, from ``signoff sim signoff/thermosensor.toml supply --corner tt -j 2``.
    The row is still missed. The trim, loopgain, idd and startup benches were not run on this servo,
-   and the integrating servo of review finding R1 was not built.
+   so it was not kept (reverted in commit e61cf5d), and the integrating servo of review finding R1 was
+   not built. This is the third recorded attempt. The best figure so far is -0.55 C, on the extracted
+   core before the servo, and the circuit in the project reads -0.81 C.
 
 Error at -40 C after the trim
    With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,
@@ -505,7 +509,9 @@ RC read at the fast corner
    The softer clamp (Clamp's harmonic pull, below) makes it worse. k0 on the extracted core falls to
    0.9459 at tt and 0.9941 at fast, so the row reads 3.11 % with the old K0 and 5.10 % once K0 is taken
    again at tt (``signoff sim signoff/thermosensor.toml rc --corner tt,fast -j 2`` at commit 6d5c586).
-   The hard clamp's share of the period had been partly cancelling the wiring's share at fast.
+   The hard clamp's share of the period had been partly cancelling the wiring's share at fast. So
+   the row needs less wiring capacitance at zn and y, or a MIM-plate parasitic that follows the MIM,
+   before a softer clamp can land.
 
 Noise and skewed materials
 --------------------------
@@ -595,23 +601,26 @@ Noise of the conveyor
         - not run
         - not run
         - extracted 59.06 and 59.34 deg at slow, so Cc buys no margin
-      * - Sinks and diode 1.5 times as long and wide, two fingers (d1e0eb1)
+      * - Sinks and diode 1.5 times as long and wide, two fingers (d1e0eb1, not kept)
         - 4.53 C (slow 4.25, fast 5.07)
         - 2.10 C (slow 2.01, fast 2.31)
         - every conveyor row met, below
 
-   The kept change reads 1.22 for loop_gain (fast), 0.46 deg for conveyor_lag (fast), 1.27 % for
+   That change read 1.22 for loop_gain (fast), 0.46 deg for conveyor_lag (fast), 1.27 % for
    follower_window (fast), 61.4 deg for stability on the schematic (slow), 60.40, 60.66 and 64.51 deg
    on the extracted core (slow, tt, fast, ``signoff run signoff/ts_core.toml`` passes), 124.6 uA at tt
    and 3.2 us of start-up (slow). These are from ``signoff sim signoff/thermosensor.toml BENCH
-   --corner tt`` and ``--corner slow,fast -j 2``. The sinks' flicker is now 8.7 % of the power at y
-   (H at 27 C, 17.6 % before).
+   --corner tt`` and ``--corner slow,fast -j 2``. The sinks' flicker fell to 8.7 % of the power at y
+   (H at 27 C, 17.6 % before). We did not keep it (reverted in commit 01be2a2). It buys 0.28 C on a
+   row that stays far off, takes the extracted phase margin at slow from 60.84 to 60.40 deg and
+   brings the lag at fast to 0.46 deg against 0.5, and the trim, supply, skew and RC benches were not
+   run on it. The conveyor in the project is the one of the first row of the table.
 
    The trim procedure now averages 16 conversions at each trim point (``trim.TRIM_CONVERSIONS``).
    The two trim conversions reach the reading about 2.3 times as strongly as the reading's own
    conversion, so averaging them is cheap accuracy, and the return fades beyond 16:
 
-   .. list-table:: Spread at tt against trim conversions, kept circuit
+   .. list-table:: Spread at tt against trim conversions, with the 1.5 times sinks
       :header-rows: 1
 
       * - Conversions a point
@@ -635,12 +644,13 @@ Noise of the conveyor
    The row is out of reach in the conveyor alone. Recomputed from a run's own densities by
    ``python3 -m analysis.noise_floor FOLDER`` (FOLDER the ``--out`` of the noise bench at tt), the
    bridge resistors alone give 0.83 C with one conversion a point and 0.37 C with 16, and everything
-   but the conveyor and the servo gives 1.26 C and 0.55 C, on the first run and the kept one alike.
+   but the conveyor and the servo gives 1.26 C and 0.55 C, on the first circuit and the one with 1.5 times sinks alike.
    For scale, kT/C on each 2.4 pF capacitor is 41.5 uV rms against the 0.127 V at y. The resistors'
    floor thus passes, but the conveyor and the servo together would have to fall about 25 times in
    power. That needs more signal current against
    the standing current (a larger amplitude, or lower resistors with larger capacitors at the same
-   RC), not resizing. The best figure is 2.10 C at tt (2.31 C at fast) with the 16-conversion trim.
+   RC), not resizing. The best figure is 2.10 C at tt (2.31 C at fast) with the 16-conversion trim
+   and the 1.5 times sinks. On the conveyor in the project the 16-conversion trim gives 2.27 C at tt.
 
 Benches that broke in the sign-off run
    The clean-clone run of commit 468a8ea stopped the skew bench on a constant that had moved from the
@@ -654,7 +664,7 @@ Drawn core
 
 ts_core (the conveyor, both switched networks and the clamp) is drawn by ``layout/ts_core.py``
 with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It measures 197.5 by
-292.9 um (printed by the script). The rows stand from bottom to top as follows.
+291.3 um (printed by the script). The rows stand from bottom to top as follows.
 
 .. list-table::
    :header-rows: 1
@@ -683,8 +693,8 @@ sets, the H bar in the middle and two of the four G pieces on each side, so H an
 share a centroid and a gradient acts on both sets alike. Across the row the Rp centroid is at the
 centre, Rz is 0.1 block off it and Rx 0.5 block. Five Rz units and one Rx unit cannot all be
 centred in one row. A G piece and an H bar stand as dummies at each end, tied to avss. The six
-pieces of the clamp's offset resistors and its degeneration piece stand in the order
-P N N P P R N N P P N, with one dummy bar at each end.
+pieces of each offset resistor of the clamp stand in the order P N N P P N N P P N N P, with one
+dummy bar at each end.
 
 Every device whose body is tied to its source (M1, M1b, Mszc and the six switch nfets) sits in a
 p-well inside deep n-well, ringed by an n-well band at avdd. The p-wells are drawn tight, because
@@ -693,8 +703,8 @@ tap ring.
 
 The G units and the clamp's offset resistors are split into series pieces in the schematic too, so
 LVS matches piece by piece. Four 97.925 um pieces of res_generic_po make one 391.7 um unit, because
-its model has no head resistance. Each res_high_po piece carries its own heads, so the clamp's
-pieces are 89.07 um long rather than 90 um.
+its model has no head resistance. Each res_high_po piece carries its own heads, so the six pieces of
+an offset resistor are 89.07 um long rather than 90 um.
 
 .. figure:: ts_core_layout.png
 

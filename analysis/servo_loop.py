@@ -1,7 +1,7 @@
 """Loop gain of the zn servo, broken at its input gate, with the oscillator loop broken at y.
 
 Run as `python3 -m analysis.servo_loop --spiceinit=FILE HEADER [TEMP] [SUPPLY]`. The cells come from
-spice/ with analysis/servo/ts_clamp.spice in place of the clamp, which must be kept in step with it.
+spice/ with analysis/servo/ts_servo.spice in place of the servo, which must be kept in step with it.
 """
 
 import sys
@@ -13,12 +13,12 @@ from . import samples
 from .common import cells, use_spiceinit
 
 WORK = tools.ROOT / "build" / "analysis" / "servo_loop"
-BROKEN = Path(__file__).resolve().parent / "servo" / "ts_clamp.spice"
+BROKEN = Path(__file__).resolve().parent / "servo" / "ts_servo.spice"
 
 CONTROL = """alter @v.xanalog.xcore.vdrive[acmag] = 0
 op
 ac dec 50 100 100meg
-let loop = -v(xanalog.xcore.xclamp.xservo.zf2) / v(xanalog.xcore.xclamp.xservo.gate)
+let loop = -v(xanalog.xservo.zf2) / v(xanalog.xservo.gate)
 let loop_db = db(loop)
 meas ac dc_gain find vm(loop) at=100
 meas ac crossover_hz when loop_db = 0
@@ -36,7 +36,7 @@ def main(argv):
     header = Path(rest[0]).resolve()
     temp = float(rest[1]) if len(rest) > 1 else 27.0
     supply = float(rest[2]) if len(rest) > 2 else 1.8
-    netlist = cells(WORK / "cells.spice", {"ts_clamp": BROKEN})
+    netlist = cells(WORK / "cells.spice", {"ts_servo": BROKEN})
     folder = WORK / f"{header.stem}_{temp:g}_{supply:g}"
     folder.mkdir(parents=True, exist_ok=True)
     for network in ("h", "g"):

@@ -1,0 +1,37 @@
+* ts_servo for the servo loop analysis (analysis only): loop broken at the gate of XMSI by an ideal L and C
+* Otherwise a copy of spice/ts_servo.spice, ts_servo: DC servo that holds the mean of zn at vcm
+* Without it a mismatch of about 0.6 uA (sigma) between the conveyor's z copies and their originals
+* sits on the 100 kOhm of Rz as a 60 mV offset, and the clamp clips one side harder than the other.
+* bias is the clamp's pfet mirror gate, so the servo's tail follows the clamp's 2 uA reference.
+.subckt ts_servo avdd avss zn vcm bias
+
+* tail reference, one finger of the clamp's mirror
+XMPR nref bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNR nref nref avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* two-section low-pass, poles near 9 and 170 kHz
+* 2 MOhm keeps the first section's conductance at zn to 5 % of Rz's. The ripple at the
+* oscillation frequency is about 1 mV at the pair, so it sees the mean of zn only.
+XRF1A zn f1a avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF1B f1a f1b avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF1C f1b f1c avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF1D f1c zf1 avss sky130_fd_pr__res_high_po w=0.35 l=528
+XCF1 zf1 vcm sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+XRF2A zf1 f2a avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF2B f2a f2b avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF2C f2b f2c avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF2D f2c zf2 avss sky130_fd_pr__res_high_po w=0.35 l=528
+XCF2 zf2 vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* transconductor, output straight into zn
+* 4 uA a side near weak inversion, a DC loop gain near 5 with Rz
+XMST tail nref avss avss sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XMSI zn gate tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMSR mirror vcm tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMSD mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+XMSO zn mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 nf=16 ad=4.64 as=4.64 pd=41.28 ps=41.28
+* loop break
+Lbreak zf2 gate 1e9
+Cbreak drive gate 1
+Vdrive drive avss dc 0 ac 1
+.ends ts_servo

@@ -109,9 +109,10 @@ Second review
        it, because ngspice devices are silent in a transient, and the estimate puts the trimmed
        reading near 1.9 C rms at -40 C.
      - Serious
-     - Not fixed yet. A jitter term estimated from ``.noise`` at each corner, and averaging of
-       several conversions at each trim point, are needed.
-     - Listed as ``noise_jitter`` in ``signoff/pending``.
+     - Partly. The noise bench estimates the jitter from ``.noise`` at each corner, and the trim
+       procedure averages 16 conversions at each trim point. The conveyor's current sinks still
+       leave the spread near 2.3 C at tt (design notes, Noise of the conveyor).
+     - The row ``noise_jitter`` (noise bench), listed in ``signoff/pending``.
    * - 2
      - Plain anti-parallel diodes need a W/L in the thousands to hold zn within 0.35 V at the slow
        corner.

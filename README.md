@@ -145,7 +145,12 @@ tt (0.9642 on the extracted core at commit 0d11ea0).
 
 ## Trim
 
-`thermosensor.trim.solve` takes count_h and count_g of one conversion at 27 C and one at 125 C and
-returns the offset and gain codes. It refuses missing, non-numeric, out-of-range, swapped or
-identical counts with a message that says which. The codes of the typical die used by the
+`thermosensor.trim.solve` takes count_h and count_g at 27 C and at 125 C and returns the offset and
+gain codes. Each count may be one conversion or a list of successive conversions, whose counts are
+summed before the ratio is formed. A production line should take `thermosensor.trim.TRIM_CONVERSIONS`
+(16) conversions at each trim point, because the oscillator's noise in the two trim points reaches
+the reading at -40 C about twice as strongly as the noise of the reading's own conversion. The
+benches pass single conversions, since repeated conversions of a noiseless simulation are
+identical. It refuses missing, non-numeric, out-of-range, swapped or identical counts, empty lists
+and lists of unequal length with a message that says which. The codes of the typical die used by the
 whole-circuit bench are written by `python3 -m thermosensor.typical` from the trim bench at tt.

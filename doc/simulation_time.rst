@@ -49,35 +49,28 @@ CPU-minutes. The changes below cut the cost of a run and the number of runs.
        125.479 against 125.476 uA
 
 The whole-circuit bench keeps its 2 ns limit. At 5 ns, without the triangle source, it took 3.5
-CPU-minutes but backed up behind the co-simulated logic eight times in one run. Three benches were added in this round: noise at
-three corners, the skewed-materials trim (six conversions at tt) and the drawn core's own sign-off.
+CPU-minutes but backed up behind the co-simulated logic eight times in one run. Three benches were
+added in the round before: noise at three corners, the skewed-materials trim (six conversions at tt)
+and the drawn core's own sign-off.
 
 The clean-clone run
 -------------------
 
-A clean clone of commit 468a8ea ran ``bash .ci/run`` with an empty HOME under ``/usr/bin/time
--v`` on an eight-core machine of the same kind. It took 80 minutes of wall time and 407 minutes of
-user CPU time (24,400 s, with 302 s of system time) and ended ``SIGNOFF OPEN``. The specification
-check alone took 4,742 s. Two sweeps of our own (``make mismatch-32`` and ``make crossings``) shared
-the machine at nice 19, below the run's own processes, which numbered up to 19 ngspice runs on the
-eight cores.
+A clean clone of commit faac304 ran ``bash .ci/run`` with an empty HOME under ``/usr/bin/time -v``
+on an eight-core machine of the same kind, with nothing else running. It took 30 minutes of wall
+time and 198 minutes of user CPU time (11,862 s, with 168 s of system time), and ended ``SIGNOFF
+OPEN``. The specification check alone took 1,785 s. The run of commit 468a8ea before these changes
+took 80 minutes and 407 CPU-minutes, so the CPU time is a little more than halved, and the bound of
+about 300 CPU-minutes from the run of commit 651f4f7 (76 minutes on eight cores) is met.
 
-The CPU time is not halved. The run at 651f4f7 recorded no CPU time, and its 76 minutes of wall
-time on eight cores bound it by 608 CPU-minutes, so the target was at most about 300. Three things
-went the other way.
+The whole-circuit runs now take 374 to 456 s of wall time each, and the tail is the trim bench: its
+eleven runs (three corners and eight mismatch samples) took 497 to 723 s each, with a load average
+near 21 on the eight cores. One conversion took 652 s of wall time there, against 155 s on a
+machine with a few other runs, because the runs share the cores. A machine half as fast
+would take about an hour, well inside CI's limit of 120 minutes.
 
-- Every conversion now simulates the extracted core, whose parallel fingers alone made a held run
-  70 % slower until they were merged.
-- The noise bench at three corners, the skewed-materials trim and the drawn core's sign-off are new.
-  In this run the noise and skew benches stopped early on two faults of their own (fixed since),
-  so a full run costs more than this one.
-- A conversion's CPU time grows with the load on the machine. The trim bench's conversions took 818
-  to 1,353 s of wall time each here. Outside CI one conversion at tt took 130.5 s with one other run
-  beside it and 312.6 s with about ten.
-
-The three whole-circuit runs start last and set the tail, at about 45 minutes each with their 2 ns
-step limit. Ordering them first, fewer samples running at once, or a cheaper clock in that bench
-are the next steps, none of them built.
+The run of commit 468a8ea, for comparison, shared the machine with two sweeps of our own at nice 19,
+and its whole-circuit runs took 36 to 44 minutes each.
 
 Longer sweeps
 -------------

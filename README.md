@@ -33,7 +33,7 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 468a8ea (`signoff run
+The figures below come from the clean-clone run of `.ci/run` at commit faac304 (`signoff run
 signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
 schematics, at the corners tt = tt/1.8 V/27 C, slow = ss/res and cap high/1.62 V/-40 C and
 fast = ff/res and cap low/1.98 V/125 C. Rows marked open are in `signoff/pending` with their reason.
@@ -41,25 +41,25 @@ fast = ff/res and cap low/1.98 V/125 C. Rows marked open are in `signoff/pending
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Error at -40 C after the 27/125 C trim (C) | +-2.5 | -0.44 | 0.00 | -0.94 | met |
-| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.81 to +0.81 | | | met |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.81 to +0.56 | | | met |
 | Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.81 | | | open |
 | Start-up from en, worse network (us) | 30 | 1.89 | 1.60 | 1.85 | met |
 | RC read from the H period (%) | +-3 | -0.01 | 0.07 | 3.66 | open |
 | Worst phase margin, schematic blocks (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
 | Conveyor phase margin, extracted core (deg) | 60 min | 60.8 | 61.0 | 64.8 | met |
 | avdd current at code 16 (uA) | 150 | 125.5 | 122.1 | 133.0 | met |
-| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | -0.13 | | | met |
-| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.24 | 0.15 | 0.30 | met |
+| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | -0.31 | | | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.67 | -0.26 | 0.44 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
-| 3-sigma reading spread from oscillator noise, an estimate (C) | 0.65 | 4.81 | 4.60 | 5.30 | open |
+| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.27 | 2.22 | 2.46 | open |
 | Error at -40 C with the two materials skewed apart (C) | +-2.5 | +5.31, and no trim | | | open |
 | Model residual, model error, model agreement | | | | | open (no model yet) |
 | Flow violations and slack of the logic | | | | | open (no flow yet) |
 
-In that run the noise and skew benches stopped on two faults of their own, since fixed (commit
-46f03ca). Their figures above are from `signoff sim signoff/thermosensor.toml noise --corner
-tt,slow,fast` and `skew --corner tt` at that commit. The drawn core's phase margin is from
-`signoff run signoff/ts_core.toml` in the same CI run.
+In that run the skew bench stopped on the reverse case, which the gain code cannot hold. Its first
+case is from `signoff sim signoff/thermosensor.toml skew --corner tt` at commit 46f03ca, on the
+same circuit. The drawn core's phase margin is from `signoff run signoff/ts_core.toml` in the same
+CI run.
 
 Design-review rows of the project, from the same run:
 

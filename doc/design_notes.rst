@@ -410,7 +410,10 @@ Supply change at the other corners
    corner and -0.79 C at the fast one on the schematic of commit 3babf5b. Most of it was at 125 C at
    slow (123.83 C at 1.62 V against 125.56 C at 1.98 V), which points at headroom in the oscillator at
    125 C and 1.62 V, not confirmed yet. The rows gated nothing, so they are now the recorded sweep
-   ``make supply-corners``.
+   ``make supply-corners``. On the extracted core with the servo that sweep reads +0.58 C at slow
+   (26.98 to 26.89 C at 27 C, 125.58 to 125.03 C at 125 C) and -0.68 C at fast
+   (``doc/records/supply_corners.txt``, commit 3774d82), so the slow corner's 125 C dependence has
+   shrunk and the change at every corner is now of the size of the one at tt.
 
 Supply change with the servo
    On the extracted core the change at tt was -0.55 C before the servo and is -0.81 C with it (27.37

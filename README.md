@@ -78,7 +78,8 @@ The loop gain, follower, lag, switch and stability rows come from benches built 
 blocks (`core_rows_on_schematic` in `signoff/pending`). The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
-`make supply-corners`, not run in this round.
+`make supply-corners` (`doc/records/supply_corners.txt`, commit 3774d82): +0.58 C at slow and
+-0.68 C at fast, against the -0.81 C of the row at tt.
 
 ## Using it
 

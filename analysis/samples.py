@@ -12,7 +12,6 @@ over the dies PREFIXs1, PREFIXs2 and so on.
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -103,7 +102,7 @@ def probe(folder, header, netlist, temp, supply, frequencies):
                                                "rx_ohm"]).items():
             found[f"{key}_{network}"] = value
     extra = CLAMP_EXTRA
-    if re.search(r"^\s*\.subckt\s+ts_servo\b", Path(netlist).read_text(), re.I | re.M):
+    if tools.defines_subckt(netlist, "ts_servo"):
         # The servo drives zn, so its output stage is cut to read the clamp alone
         extra += "\n" + SERVO_HOLD
     text = probe_deck(folder, "clamp", header, netlist, temp, supply, "h", CLAMP, extra)

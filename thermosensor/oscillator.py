@@ -84,7 +84,7 @@ def environment(core=True):
     if missing:
         raise tools.RunError(f"not run by signoff: {', '.join(missing)} unset")
     # The core comes from signoff's netlist (extracted where it has a layout), never from spice/
-    if core and not re.search(r"^\s*\.subckt\s+ts_core\b", Path(os.environ["SIGNOFF_NETLIST"]).read_text(), re.I | re.M):
+    if core and not tools.defines_subckt(os.environ["SIGNOFF_NETLIST"], "ts_core"):
         raise tools.RunError("signoff's netlist has no ts_core: the bench's cell list must name it")
     return {name: os.environ[name] for name in names}
 

@@ -54,6 +54,11 @@ def divide(count_h, count_g):
     """rho = N_H / N_G with 16 fractional bits, truncated and saturated like the sequential divider."""
     check_code("count_h", count_h, COUNT_BITS, False)
     check_code("count_g", count_g, COUNT_BITS, False)
+    return saturated_ratio(count_h, count_g)
+
+
+def saturated_ratio(count_h, count_g):
+    """N_H / N_G with 16 fractional bits, truncated and saturated like the divider, for counts of any width."""
     if count_g == 0:
         raise ZeroDivisionError("count_g is zero")
     return min((count_h << RHO_FRACTION) // count_g, (1 << RHO_BITS) - 1)

@@ -41,6 +41,11 @@ def figures(text, names):
     return found
 
 
+def defines_subckt(path, name):
+    """True where the netlist at path defines the subcircuit name."""
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\b", Path(path).read_text(), re.I | re.M) is not None
+
+
 def work_dir():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work"))
     folder.mkdir(parents=True, exist_ok=True)

@@ -50,7 +50,7 @@ def _mean_ratio(name, counts_h, counts_g):
     """rho of the mean counts, truncated like the divider, so that N conversions act as one long window."""
     if len(counts_h) != len(counts_g):
         raise TrimError(f"{len(counts_h)} count_h against {len(counts_g)} count_g at {name}")
-    return min((sum(counts_h) << reference.RHO_FRACTION) // sum(counts_g), (1 << reference.RHO_BITS) - 1)
+    return reference.saturated_ratio(sum(counts_h), sum(counts_g))
 
 
 def solve(count_h_low, count_g_low, count_h_high, count_g_high):

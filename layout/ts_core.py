@@ -11,6 +11,7 @@ CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # six pieces in series for each 540 um offse
 RL_W, RL_L = 0.35, 35.0
 CS_SIDE = CP_SIDE = 34.49
 CC_SIDE, CL_SIDE = 4.3, 8.0
+STRIPS, STRIP_W = 3, 0.8            # met4 strips on the top plate of Cs and Cp
 SWITCH_ZP_N, SWITCH_ZP_P = 64, 32   # nfet and pfet width of a Rz or Rp gate
 SWITCH_X_N, SWITCH_X_P = 240, 120   # the same for Rx
 
@@ -61,34 +62,36 @@ CONVEYOR_P = [("Minp", PV, "enb", "en", "avdd", 1, 0.15, 1),
               ("Mbnb", PL, "nb", "bias_ccii", "avdd", 1, 1, 1),
               ("Mbb", PL, "bias_ccii", "bias_ccii", "avdd", 8, 1, 1),
               ("Mpcb", PL, "pcas", "pcas", "avdd", 0.5, 4, 1)]
-CLAMP_P = [("MPB", PL, "bias_clamp", "bias_clamp", "avdd", 4, 4, 4),
+# The clamp stands left of the conveyor in both rows, so that its own nets run straight up, with its
+# zn devices on the conveyor's side and its zn nfet next to the z cascode, so that zn's tracks stay short
+CLAMP_P = [("MPR", PL, "nref", "bias_clamp", "avdd", 1, 4, 1),
            ("MPN", PL, "gn", "bias_clamp", "avdd", 1, 4, 1),
+           ("MPB", PL, "bias_clamp", "bias_clamp", "avdd", 4, 4, 4),
            ("MPS", PL, "sp", "bias_clamp", "avdd", 3, 4, 3),
-           ("MPR", PL, "nref", "bias_clamp", "avdd", 1, 4, 1),
            ("MRP", PL, "gp", "gp", "sp", 4, 1, 1),
            ("MCP", PL, "vcm", "gp", "zn", 12, 1, 3),
            ("MDP", PV, "avdd", "gp", "avdd", 5, 5, 1),
            ("MI1P", PV, "sel_b", "sel", "avdd", 8, 0.15, 2),
            ("MI2P", PV, "sel_t", "sel_b", "avdd", 8, 0.15, 2)]
-# Clamp first, so that the x sinks stand next to the follower
-SUBSTRATE_N = [("MNR", NL, "nref", "nref", "avss", 1, 4, 1),
-               ("MNG", NL, "gp", "nref", "avss", 1, 4, 1),
-               ("MNS", NL, "snc", "nref", "avss", 3, 4, 3),
-               ("MRN", NL, "gn", "gn", "snc", 1, 1, 1),
-               ("MCN", NL, "vcm", "gn", "zn", 3, 1, 3),
-               ("MDN", NV, "avss", "gn", "avss", 5, 5, 1),
-               ("MI1N", NV, "sel_b", "sel", "avss", 4, 0.15, 2),
-               ("MI2N", NV, "sel_t", "sel_b", "avss", 4, 0.15, 2),
-               ("Minn", NV, "enb", "en", "avss", 0.5, 0.15, 1),
-               ("Moffn", NV, "nb", "enb", "avss", 1, 0.15, 1),
-               ("Mnd", NV, "nb", "nb", "avss", 2, 2, 1),
-               ("Mnc", NV, "pcas", "nb", "avss", 2, 2, 1),
-               ("Mncb", NV, "pcas", "nb", "avss", 2, 2, 1),
-               ("Mndb", NV, "nb", "nb", "avss", 2, 2, 1),
-               ("Ms", NV, "x", "nb", "avss", 16, 2, 1),
+CLAMP_N = [("MI1N", NV, "sel_b", "sel", "avss", 4, 0.15, 2),
+           ("MI2N", NV, "sel_t", "sel_b", "avss", 4, 0.15, 2),
+           ("MNR", NL, "nref", "nref", "avss", 1, 4, 1),
+           ("MNG", NL, "gp", "nref", "avss", 1, 4, 1),
+           ("MNS", NL, "snc", "nref", "avss", 3, 4, 3),
+           ("MDN", NV, "avss", "gn", "avss", 5, 5, 1),
+           ("MRN", NL, "gn", "gn", "snc", 1, 1, 1),
+           ("MCN", NL, "vcm", "gn", "zn", 3, 1, 3)]
+# The x sinks stand next to the follower, the sn sinks inside them
+SUBSTRATE_N = [("Ms", NV, "x", "nb", "avss", 16, 2, 1),
                ("Ms2", NV, "sn", "nb", "avss", 16, 2, 1),
                ("Ms2b", NV, "sn", "nb", "avss", 16, 2, 1),
-               ("Msb", NV, "x", "nb", "avss", 16, 2, 1)]
+               ("Msb", NV, "x", "nb", "avss", 16, 2, 1),
+               ("Mndb", NV, "nb", "nb", "avss", 2, 2, 1),
+               ("Mncb", NV, "pcas", "nb", "avss", 2, 2, 1),
+               ("Mnc", NV, "pcas", "nb", "avss", 2, 2, 1),
+               ("Mnd", NV, "nb", "nb", "avss", 2, 2, 1),
+               ("Moffn", NV, "nb", "enb", "avss", 1, 0.15, 1),
+               ("Minn", NV, "enb", "en", "avss", 0.5, 0.15, 1)]
 FOLLOWER_N = [("M1", NL, "a", "y", "x", 8, 0.5, 1),
               ("M1b", NL, "a", "y", "x", 8, 0.5, 1)]
 Z_CASCODE_N = [("Mszc", NL, "zn", "y", "sn", 32, 0.5, 4)]
@@ -325,8 +328,18 @@ def mim(x, y, side, top_net, bottom_net):
     """A cap_mim_m3_1 of side x side um, the bottom plate reached on its right. Returns (right edge, top edge, pins)."""
     capm = rect(CAPM, x + 0.5, y + 0.5, x + 0.5 + side, y + 0.5 + side)
     rect(M3, x, y, capm.right + 2.4, capm.top + 0.5, bottom_net)
-    cuts(VIA3, capm.left + 0.6, capm.bottom + 0.6, capm.right - 0.6, capm.top - 0.6, 0.2, 1.6 if side > 10 else 0.8)
-    rect(M4, capm.left + 0.2, capm.bottom + 0.2, capm.right - 0.2, capm.top - 0.2, top_net)
+    if side > 10:
+        # A large plate is reached by three met4 strips and a bar along its top: met4 over the bottom
+        # plate only adds capacitance across the MIM that does not follow its corner.
+        bar = rect(M4, capm.left + 0.2, capm.top - 1.0, capm.right - 0.2, capm.top - 0.2, top_net)
+        cuts(VIA3, bar.left + 0.4, bar.bottom, bar.right - 0.4, bar.top, 0.2, 0.8)
+        for k in range(STRIPS):
+            xc = capm.left + side * (2 * k + 1) / (2 * STRIPS)
+            strip = rect(M4, xc - STRIP_W / 2, capm.bottom + 0.2, xc + STRIP_W / 2, bar.bottom, top_net)
+            cuts(VIA3, strip.left, strip.bottom + 0.4, strip.right, strip.top - 0.4, 0.2, 0.8)
+    else:
+        cuts(VIA3, capm.left + 0.6, capm.bottom + 0.6, capm.right - 0.6, capm.top - 0.6, 0.2, 0.8)
+        rect(M4, capm.left + 0.2, capm.bottom + 0.2, capm.right - 0.2, capm.top - 0.2, top_net)
     bottom_x = capm.right + 1.4
     square(VIA3, bottom_x, capm.top - 0.6, 0.2)
     square(M4, bottom_x, capm.top - 0.6, 0.4, bottom_net)
@@ -436,22 +449,25 @@ y = channel("caps", pins, cap_top + 0.8)
 y = max(y, cap_top + 5.0)
 
 # Substrate nfets, conveyor sinks and clamp
-box, pins = group(0, y, SUBSTRATE_N, "sub", "avss")
+box, pins = group(0, y, CLAMP_N, "sub", "avss")
 row_top = box.top
-follower, found = group(box.right + 2.0, y, FOLLOWER_N, "deep", "x")
-pins += found
-row_top = max(row_top, follower.top)
-cascode, found = group(follower.right + 6.5, y, Z_CASCODE_N, "deep", "sn")
+cascode, found = group(box.right + 2.0, y, Z_CASCODE_N, "deep", "sn")
 pins += found
 row_top = max(row_top, cascode.top)
+follower, found = group(cascode.right + 6.5, y, FOLLOWER_N, "deep", "x")
+pins += found
+row_top = max(row_top, follower.top)
+box, found = group(follower.right + 2.0, y, SUBSTRATE_N, "sub", "avss")
+pins += found
+row_top = max(row_top, box.top)
 y = max(channel("nfets", pins, row_top), row_top + 5.0)
 
 # pfets on avdd
-box, pins = group(0, y, CONVEYOR_P, "well", "avdd")
-row_top = box.top
-clamp, found = group(box.right + 2.0, y, CLAMP_P, "well", "avdd")
+clamp, pins = group(0, y, CLAMP_P, "well", "avdd")
+row_top = clamp.top
+box, found = group(clamp.right + 2.0, y, CONVEYOR_P, "well", "avdd")
 pins += found
-row_top = max(row_top, clamp.top)
+row_top = max(row_top, box.top)
 y = max(channel("pfets", pins, row_top), row_top + 5.0)
 
 # Switches
@@ -513,8 +529,8 @@ for role in BLOCKS:
     middle = first + 1.6 + 0.5 + 1.2 + H_W / 2
     third = middle + H_W / 2 + 1.2 + 0.5
     g_unit([first, first + 1.6, third, third + 1.6], g_nets[k], g_nets[k + 1], f"{g_nets[k]}_{role}{k}")
-    # Rx turns its x end down, so x needs no track above the array.
-    h_unit(middle, h_nets[k], h_nets[k + 1], k % 2 == 1 or role == "X")
+    # Each chain turns its zn, y or x end down, so those nets need no track above the array.
+    h_unit(middle, h_nets[k], h_nets[k + 1], k % 2 == 0 or role == "X")
     cursor = third + 1.6 + 0.5
 cursor += 1.2
 h_unit(cursor + H_W / 2, "avss", "avss", False)

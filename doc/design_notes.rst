@@ -516,6 +516,47 @@ RC read at the fast corner
    the row needs less wiring capacitance at zn and y, or a MIM-plate parasitic that follows the MIM,
    before a softer clamp can land.
 
+RC read, three layout attempts
+   The RC row asks for less wiring capacitance where the period feels it. We held the H period at
+   tt and fast with groups of Magic's capacitances in ts_core taken out (an analysis run on copies of
+   the cells.spice of ``signoff sim signoff/thermosensor.toml rc --corner tt,fast``, settled H
+   period, not committed) and redrew the core three times. Each step below keeps the ones above it.
+
+   .. list-table:: Change of k0 from tt to fast on the extracted core (%)
+      :header-rows: 1
+
+      * - Layout
+        - k0 at tt
+        - Change at fast
+      * - As drawn before (commit 8e0ecef)
+        - 0.9642
+        - 3.67
+      * - Top plates of Cs and Cp reached by three met4 strips and a bar
+        - 0.9376
+        - 3.45
+      * - H chains turn zn and y down, the clamp's zn pfet first in its group
+        - 0.9311
+        - 3.31
+      * - Clamp left of the conveyor in both rows, its zn nfet beside Mszc
+        - 0.9254
+        - 3.16
+
+   Magic counts met4 over met3 inside the MIM as wiring (84 aF/um2 over the whole plate, 115 fF
+   across Cs and 105 fF across Cp), although under the top plate the field ends on capm. The strips
+   leave 37 and 28 fF. The rows now put zn's tracks at 213 um and y's at 94 um (253 and 148 um
+   before). Reaching the MIMs' top plates at their inner ends made no difference that the bench can
+   resolve (3.20 %, about 0.04 points of run-to-run spread), so it was not kept.
+
+   What is left, from the same analysis on the last layout: without any of the core's wiring the
+   change is 1.16 %. Taking out the wiring of one group at a time lowers it by 0.76 points for the
+   conveyor's own nodes (0.41 for a alone, at 60 fF, and 0.24 for pa), 0.43 for zn (other than across
+   Cs), 0.35 for x, 0.26 for the switches' far ends, 0.25 for y and 0.06 for the clamp's own nodes.
+   Cl of 4 instead of 8 um only moves it from 3.32 to 3.24 % (11 and 14 um make it worse). So the next
+   step is the conveyor's a and pa nodes, whose capacitance adds a lag that grows with the oscillation
+   frequency at the fast corner, then zn and x. The rc bench at commit of this change reads 0.00 % at
+   tt, 0.46 % at slow and 3.16 % at fast (``signoff sim signoff/thermosensor.toml rc --corner
+   tt,slow,fast``), so the row still misses after three attempts.
+
 Noise and skewed materials
 --------------------------
 
@@ -667,7 +708,7 @@ Drawn core
 
 ts_core (the conveyor, both switched networks and the clamp) is drawn by ``layout/ts_core.py``
 with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It measures 197.5 by
-291.3 um (printed by the script). The rows stand from bottom to top as follows.
+290.5 um (printed by the script). The rows stand from bottom to top as follows.
 
 .. list-table::
    :header-rows: 1
@@ -677,18 +718,21 @@ with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It meas
    * - Capacitors
      - Cs and Cp side by side, then Cc, Cl and Rl
    * - nfets
-     - clamp sinks, select drivers, conveyor bias and x sinks on the substrate; M1 pair and Mszc in
-       isolated p-wells
+     - select drivers and clamp nfets on the substrate, Mszc and the M1 pair in isolated p-wells,
+       then the x and sn sinks and the conveyor bias on the substrate
    * - pfets
-     - conveyor mirrors with each cascode beside its mirror device, clamp pfets, all in n-well
+     - clamp pfets and select drivers, then the conveyor mirrors with each cascode beside its mirror
+       device, all in n-well
    * - Switches
      - Rz and Rp switch nfets (p-well at vcm), Rx switch nfets (p-well at xref), their pfets in
        n-wells at vcm and xref
    * - Resistors
      - both Wien networks, then the clamp's offset resistors, in one substrate ring
 
-Every net has one met3 track in the channel above each row it reaches, and met4 spines join the
-channels. x and s2 (the conveyor's fast nodes) keep a free track on each side, take the track
+Cs and Cp are reached on their top plates by three met4 strips and a bar, not a full met4 plate
+(RC read at the fast corner, below). Every net has one met3 track in the channel above each row it
+reaches, and met4 spines join the channels. Each H chain turns its zn, y or x end down, so those
+nets need no track above the array. x and s2 (the conveyor's fast nodes) keep a free track on each side, take the track
 nearest their pins and keep 1.6 um between their spine and any other.
 
 The network array holds ten blocks in the order Z P Z P X Z P Z P Z. A block is one unit of both

@@ -146,12 +146,48 @@ tt (0.9642 on the extracted core at commit 0d11ea0).
 
 ## Trim
 
-`thermosensor.trim.solve` takes count_h and count_g at 27 C and at 125 C and returns the offset and
-gain codes. Each count may be one conversion or a list of successive conversions, whose counts are
-summed before the ratio is formed. A production line should take `thermosensor.trim.TRIM_CONVERSIONS`
-(16) conversions at each trim point, because the oscillator's noise in the two trim points reaches
-the reading at -40 C about twice as strongly as the noise of the reading's own conversion. The
-benches pass single conversions, since repeated conversions of a noiseless simulation are
-identical. It refuses missing, non-numeric, out-of-range, swapped or identical counts, empty lists
-and lists of unequal length with a message that says which. The codes of the typical die used by the
-whole-circuit bench are written by `python3 -m thermosensor.typical` from the trim bench at tt.
+Each die is trimmed from its conversions at 27 and 125 C. A production line writes the count_h and
+count_g pins of every conversion into a CSV file and runs
+
+    python3 -m thermosensor.trim dies.csv -o codes.csv
+
+which writes the offset and gain codes of each die. The input holds one row a conversion under a
+header line that names at least the columns die, temp_c, count_h and count_g, in any order (other
+columns are ignored). temp_c is 27 or 125, and the counts are the pins' values in decimal, from 1 to
+262143. Blank lines and lines starting with `#` are skipped. All rows of a die must be together, in
+any order of temperature, and a die may hold several conversions at each point. We should take
+`thermosensor.trim.TRIM_CONVERSIONS` (16) a point, because the oscillator's noise in the two trim
+points reaches the reading at -40 C about twice as strongly as the noise of the reading's own
+conversion. `--conversions 16` makes the command refuse a die with another number. For example,
+the two conversions of the trim bench at tt (`signoff sim signoff/thermosensor.toml trim --corner tt
+--samples 0`, commit 8e0ecef) put these counts on the pins
+
+    die,temp_c,count_h,count_g
+    D001,27,66600,67876
+    D001,125,71080,74660
+
+and the command writes
+
+    die,offset,gain
+    D001,-580,-26901
+
+The counts of each network at a point are summed before the ratio is formed, so 16 conversions act
+as one long window. Offset and gain are the signed codes of the offset and gain pins, in 1/16 C and
+1/8 C per unit of the period ratio.
+
+A die is refused, with the file, the line and the reason on standard error, when a row of it misses
+a column or has an extra one, holds text, a fraction, a zero or a negative count, or a temperature
+other than 27 or 125 C. It is also refused when it lacks one of the two points, when its ratio rises
+from 27 to 125 C (the temperatures, or H and G, are swapped), when its codes fall outside the pins'
+range, and when its rows are split by another die's, since we cannot tell which of the two runs is
+the right one. A line without a die id belongs to no die and is refused on its own. The other dies
+are still trimmed and written. An empty file, or a header without one of the four columns, is
+refused as a whole, and the codes file is then written with its header alone so that no stale file
+is left. The command ends with a one-line summary on standard error, and exits with status 1 when
+anything was refused.
+
+`thermosensor.trim.solve` does the arithmetic for the benches. It takes count_h and count_g at 27 C
+and at 125 C, each one conversion or a list of successive ones, and returns the codes. The benches
+pass single conversions, since repeated conversions of a noiseless simulation are identical. The
+codes of the typical die used by the whole-circuit bench are written by `python3 -m
+thermosensor.typical` from the trim bench at tt.

@@ -31,8 +31,12 @@ $(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/ts_core.spice $@
 
 # One conversion of the whole circuit at typical, printing the temperature code
+# One conversion of the whole circuit at tt, with the logic's progress lines as it runs
 run: deps build
-	signoff sim signoff/thermosensor.toml top --corner tt
+	@rm -rf build/run
+	@signoff sim signoff/thermosensor.toml top --corner tt --out build/run > build/run.log 2>&1 & pid=$$!; \
+	tail -n +1 -F --pid=$$pid build/run/spec/top/tt/run.log 2>/dev/null | grep --line-buffered '^conversion:'; \
+	wait $$pid; status=$$?; cat build/run.log; exit $$status
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

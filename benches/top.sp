@@ -49,7 +49,9 @@ Rerror error 0 1meg
 save v(comp) v(done)
 * done is a rail-to-rail logic output, so any threshold between the rails at 1.62 V serves
 stop when v(done) > 0.8
-tran 1n 330u 0 2n
+* A 1.25 ns limit puts four steps in each clock half-period. At 2 ns the tt run on the drawn
+* core of c4d4402 abandoned one step after Icarus had run to its end (time reversal at 244.08 us).
+tran 1n 330u 0 1.25n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(comp)

@@ -42,6 +42,29 @@ module ts_logic_top #(
             $fdisplay(results, "clock_start_ns %0.4f", $realtime);
         end
 
+    // Progress lines for make run, flushed at once because ngspice's output is a file
+    always @(posedge en) begin
+        $display("conversion: %0.1f us  en raised, settling, then the H window", $realtime / 1000.0);
+        $fflush();
+    end
+
+    always @(posedge sel) begin
+        $display("conversion: %0.1f us  H window measured, G selected", $realtime / 1000.0);
+        $fflush();
+    end
+
+    always @(posedge done) begin
+        $display("conversion: %0.1f us  done, count_h %0d, count_g %0d, temp %0d (%0.2f C)%s",
+                 $realtime / 1000.0, count_h, count_g, temp, temp / 16.0, error ? ", error" : "");
+        $fflush();
+    end
+
+    initial forever begin
+        #20000;
+        $display("conversion: %0.1f us", $realtime / 1000.0);
+        $fflush();
+    end
+
     `include "logic_results.svh"
 
 endmodule

@@ -15,7 +15,7 @@ module ts_convert #(
     input  logic               start,
     input  logic [17:0]        rho,
     input  logic signed [15:0] offset,    // 1/16 C
-    input  logic signed [15:0] gain,      // 1/8 C per unit of rho
+    input  logic signed [15:0] gain,      // 1/4 C per unit of rho
     output logic               busy,
     output logic               ready,     // pulse with a new code
     output logic signed [11:0] temp       // 1/16 C
@@ -59,7 +59,7 @@ module ts_convert #(
 
     // T1 in 1/256 C
     assign weighted       = gain * (signed'({1'b0, rho}) - 19'sd65536);
-    assign linear_sum     = (38'(offset) <<< 4) + 38'((weighted + 37'sd1024) >>> 11);
+    assign linear_sum     = (38'(offset) <<< 4) + 38'((weighted + 37'sd512) >>> 10);
     assign linear_limited = limit(linear_sum, LIMIT);
 
     // One step of the iteration

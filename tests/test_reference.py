@@ -22,7 +22,7 @@ def counts_for(rho, count_g=200000):
 def test_known_answer():
     # rho = 1.25 exactly: O = 20 C, G = -8 C per unit reads 18 C at K = 0
     assert reference.divide(250000, 200000) == 81920
-    codes = TrimCodes(offset=20 * 16, gain=-8 * 8)
+    codes = TrimCodes(offset=20 * 16, gain=-8 * 4)
     assert reference.convert(250000, 200000, codes.offset, codes.gain, 0) == 18 * 16
     # a factor of two on either count, or the counts swapped, moves the answer far
     assert reference.convert(125000, 200000, codes.offset, codes.gain, 0) == 23 * 16

@@ -10,10 +10,11 @@ from thermosensor.reference import TrimCodes
 
 CASES = Path(__file__).resolve().parent / "cases" / "trim"
 
-# Trim bench at tt on commit 8e0ecef: the logic's counts, and the codes the bench printed from its count model
+# Trim bench at tt on commit 8e0ecef: the logic's counts, and the codes the bench printed from its count
+# model (its gain of -26985 in 1/8 C is -13493 in the gain pins' 1/4 C unit)
 BENCH_COUNTS = (66600, 67876, 71080, 74660)
 MODEL_COUNTS = (66596, 67876, 71080, 74656)
-BENCH_PRINTED = TrimCodes(offset=-586, gain=-26985)
+BENCH_PRINTED = TrimCodes(offset=-586, gain=-13493)
 GOOD_DIE = ("D001", trim.solve(*BENCH_COUNTS))
 
 
@@ -31,7 +32,7 @@ def run(tmp_path, name, *options):
 
 def test_known_answer(tmp_path):
     assert trim.solve(*MODEL_COUNTS) == BENCH_PRINTED
-    assert trim.solve(*BENCH_COUNTS) == TrimCodes(offset=-580, gain=-26901)
+    assert trim.solve(*BENCH_COUNTS) == TrimCodes(offset=-580, gain=-13450)
 
     status, codes, errors = run(tmp_path, "known_answer.csv")
     assert status == 0
@@ -70,7 +71,7 @@ def test_conversions_required(tmp_path):
     ("swapped_temperatures.csv", 5, "swapped"),
     ("repeated_die.csv", 9, "die D002 appears again after other dies (its rows began at line 5)"),
     ("missing_point.csv", 7, "die D002 (lines 7 to 8) has no conversion at 125 C"),
-    ("gain_out_of_range.csv", 7, "outside the gain code's range (-4096 to 4095.875)"),
+    ("gain_out_of_range.csv", 7, "outside the gain code's range (-8192 to 8191.75)"),
     ("offset_out_of_range.csv", 7, "outside the offset code's range (-2048 to 2047.9375 C)"),
 ])
 def test_garbled_die_refused(tmp_path, name, line, message):
@@ -117,5 +118,5 @@ def test_codes_on_standard_output():
     process = subprocess.run([sys.executable, "-m", "thermosensor.trim", str(CASES / "known_answer.csv")],
                              cwd=tools.ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     assert process.returncode == 0
-    assert process.stdout.splitlines() == ["die,offset,gain", "D001,-580,-26901", "D002,-586,-26985",
-                                           "D003,-580,-26901"]
+    assert process.stdout.splitlines() == ["die,offset,gain", "D001,-580,-13450", "D002,-586,-13493",
+                                           "D003,-580,-13450"]

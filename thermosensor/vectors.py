@@ -23,10 +23,10 @@ def arithmetic(count=1200, seed=SEED):
         rho = rng.uniform(0.85, 1.15)
         count_h = min(max(round(count_g * rho), 1), (1 << 18) - 1)
         offset = rng.randint(-16384, 16383)
-        gain = rng.randint(-32768, -16000)
+        gain = rng.randint(-32768, -8000)
         rows.append((count_h, count_g, offset, gain))
     edges = [(1, 1, 0, 0), ((1 << 18) - 1, 1, 32767, -32768), (1, (1 << 18) - 1, -32768, 32767),
-             (51200, 51200, 432, -25200), ((1 << 18) - 1, (1 << 18) - 1, 0, 0), (65536, 16384, -32768, -32768)]
+             (51200, 51200, 432, -12600), ((1 << 18) - 1, (1 << 18) - 1, 0, 0), (65536, 16384, -32768, -32768)]
     for _ in range(100):
         edges.append((rng.randint(1, (1 << 18) - 1), rng.randint(1, (1 << 18) - 1),
                       rng.randint(-32768, 32767), rng.randint(-32768, 32767)))

@@ -94,7 +94,7 @@ On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical, printing the temperature code (`temp_code`, in 1/16 C) and its error |
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. It took 6 min 41 s wall and 6.4 CPU-minutes on this machine at a 2 ns step limit, shared with other runs (commit c748f5d's parent) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
@@ -128,7 +128,7 @@ benches at three crossing cases). `make curvature` rewrites K.
 | rst_n | input | asynchronous reset, active low |
 | start | input | a rising edge starts one conversion |
 | bias_trim[4:0] | input | conveyor bias, (48 + code)/64 of nominal, code 16 for the accuracy rows |
-| gain[15:0] | input | G, signed, 1/8 C per unit of the period ratio |
+| gain[15:0] | input | G, signed, 1/4 C per unit of the period ratio |
 | offset[15:0] | input | O, signed, 1/16 C (covers +-2048 C) |
 | temp[11:0] | output | temperature, signed, 1/16 C |
 | count_h, count_g[17:0] | output | 64-period lengths in quarter half-cycles of clk |
@@ -136,13 +136,13 @@ benches at three crossing cases). `make curvature` rewrites K.
 | error | output | a period was missing for 1,024 cycles, a window saturated, or count_g was zero |
 
 The temperature is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), where rho = count_h/count_g
-and K is fixed at 2309 x 2^-20 per C. `make curvature` takes it from the typical circuit: the
+and K is fixed at 2288 x 2^-20 per C. `make curvature` takes it from the typical circuit: the
 curvature bench holds sel on each network at eight temperatures, fits the period ratio with a
 quadratic and writes `rtl/ts_curvature.svh` for the logic and `thermosensor/curvature_constant.py`
 for the reference arithmetic. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
 where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
 network. `python3 -m thermosensor.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
-tt (0.9642 on the extracted core at commit 0d11ea0).
+tt (0.9254 on the extracted core at commit c4d4402).
 
 ## Trim
 
@@ -169,11 +169,11 @@ the two conversions of the trim bench at tt (`signoff sim signoff/thermosensor.t
 and the command writes
 
     die,offset,gain
-    D001,-580,-26901
+    D001,-580,-13450
 
 The counts of each network at a point are summed before the ratio is formed, so 16 conversions act
 as one long window. Offset and gain are the signed codes of the offset and gain pins, in 1/16 C and
-1/8 C per unit of the period ratio.
+1/4 C per unit of the period ratio.
 
 A die is refused, with the file, the line and the reason on standard error, when a row of it misses
 a column or has an extra one, holds text, a fraction, a zero or a negative count, or a temperature

@@ -356,6 +356,15 @@ Clock of the whole-circuit bench
    come from the comparator's interpolated edge times, not from the logic's counts, so a late
    sample of comp in the logic does not reach them.
 
+Time reversal in the whole-circuit bench
+   On the core of commit c4d4402 the tt run of the whole-circuit bench printed one "time reversal in
+   Icarus Shim VPI" at 244.08 us, at the end of the G window, and signoff refused the run. d_cosim
+   runs Icarus forward once ngspice reports a step as done, and it has no way back, so a step that
+   ngspice abandons afterwards cannot be replayed. With the same deck d_cosim's output delay at 0.1 ns instead of 1 ns
+   or the gear method still gave three reversals, and a 1.25 ns step limit (four steps a clock
+   half-period instead of three) gave none, with count_h 4 lower (one sampled half-cycle) and a code
+   0.19 C higher. The bench now runs at 1.25 ns. This makes a reversal rarer but does not rule it out.
+
 Extracted fingers
    Magic writes every finger as a device of its own, 145 MOS devices in the core against 51 groups of
    parallel fingers, and the same held run took 61.8 s of CPU against 36.6 s on the schematic core.
@@ -578,8 +587,25 @@ Sheet parameters of one material
 Skewed materials
    With the materials 13 to 14 % apart, the circuit's errors that cancel at equal networks no longer
    do. res_high_po high and res_generic_po low reads +5.31 C at -40 C, and the reverse case needs a
-   gain of -5014 C per unit of rho, beyond the gain code's range, so it cannot be trimmed. Not
-   redesigned (``signoff sim signoff/thermosensor.toml skew --corner tt`` at commit 46f03ca).
+   gain of -5014 C per unit of rho, beyond the gain code's range, so it cannot be trimmed
+   (``signoff sim signoff/thermosensor.toml skew --corner tt`` at commit 46f03ca).
+
+   The kit moves the head resistance of res_high_po with its sheet (+-12.5 % against +13.8 and
+   -14.8 %), so the resistors alone keep K. What moves it is the share of the period that the
+   resistors do not scale. With a fixed share b, the weight a R / (a R + b) of each network's
+   temperature coefficient differs once R_H and R_G differ, and it varies with temperature itself,
+   which adds a curvature of the order of the kit's tc2 terms. The two readings are the K fitted at
+   equal networks acting on a ratio 25 % off one.
+
+   Three attempts are recorded. The softer clamp (Clamp's harmonic pull, above) read -1.00 C in the
+   first case but needed a gain of -5965 in the reverse one and made the RC read worse. The drawn core
+   with less wiring (RC read, three layout attempts) reads +5.13 C (+5.23 C from the exact
+   arithmetic) and -7.49 C exact in the reverse case, whose gain of -4999 C per unit of rho was still
+   outside the gain code. The gain code's unit is now 1/4 C per unit of rho instead of 1/8 C, which
+   covers +-8192 C per unit in steps of 0.008 % of the typical -3150 C, so every die at the kit's
+   resistor corners can be trimmed. The skew bench then reads +5.13 C and -7.88 C (``signoff sim
+   signoff/thermosensor.toml skew --corner tt -j 2``, the core of commit c4d4402 with the new gain
+   unit). The row needs the share of the period outside the resistors about three times smaller.
 
 Noise of the conveyor
    The noise bench read 4.81 C at tt (3 sigma at -40 C, one conversion at each trim point) at

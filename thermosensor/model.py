@@ -1,0 +1,433 @@
+"""Parameters of the Verilog-A oscillator model from block runs at the corner, and the model's temperature sweep."""
+
+import cmath
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench_rc, netlist, tools, waveform
+
+SOURCE = tools.ROOT / "model" / "ts_oscillator.va"
+HIGH_PO = "sky130_fd_pr__res_high_po"
+GENERIC_PO = "sky130_fd_pr__res_generic_po"
+
+# The block runs, and the points between which the model interpolates alpha, rx, loads and clamp
+BLOCK_TEMPS_C = (-40.0, 42.5, 125.0)
+FREQUENCY_HZ = 1e6
+SWEEP_V = 0.5
+FIT_V = 0.45
+SWEEP_C = np.arange(-40.0, 125.0 + 1e-9, 5.0)
+PARALLEL_RUNS = 2
+
+# The two x loads that separate the conveyor's alpha from rx
+LOAD_LOW_OHM = 20e3
+LOAD_HIGH_OHM = 40e3
+
+# Units of each arm, as the model chains them
+UNITS = {"z": 5, "p": 4, "x": 1}
+
+BLOCKS = """* model blocks at {temp} C: resistor units, bridge ports, conveyor and the loads at zn
+* Sources and E copies of vcm and xref are measurement fixtures of this analysis deck, not of the product.
+.include {header}
+.include {netlist}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+Vavdd avdd 0 {{supply}}
+
+* bias and common mode, one set a fixture
+{bias_sets}
+
+* each arm of the bridge alone, far end grounded
+{arms}
+
+* MIM instances alone
+{caps}
+
+* bridge ports, each driven alone with the others held
+Evcmb vcmb 0 vcm0 0 1
+Exrefb xrefb 0 xref0 0 1
+{bridges}
+
+* conveyor into two x loads, and its z output
+Vy1 y1 vcm1 dc 0 ac 1
+Xc1 avdd 0 avdd y1 x1 z1 bc1 ts_ccii
+Rl1 x1 xref1 {load_low}
+Vz1 z1 vcm1 0
+Vy2 y2 vcm2 dc 0 ac 1
+Xc2 avdd 0 avdd y2 x2 z2 bc2 ts_ccii
+Rl2 x2 xref2 {load_high}
+Vz2 z2 vcm2 0
+Vy3 y3 vcm3 0
+Xc3 avdd 0 avdd y3 x3 z3 bc3 ts_ccii
+Rl3 x3 xref3 {load_low}
+Vz3 z3 vcm3 dc 0 ac 1
+
+* clamp, servo and comparator on zn; Vcl carries the clamp's own current
+Vzn zn vcm4 dc 0 ac 1
+Vcl zn zc 0
+Xclamp avdd 0 zc vcm4 bl4 ts_clamp
+Xservo avdd 0 zn vcm4 bl4 ts_servo
+Xcomp avdd 0 avdd zn vcm4 bp4 comp4 ts_comp
+
+* The first point (1 Hz) gives the arms' DC resistance, the second is at {frequency} Hz
+.control
+ac lin 3 1 {top}
+{prints}
+.endc
+.end
+"""
+
+# A DC sweep needs gmin stepping at every point here, so a slow ramp takes the clamp's curve
+CLAMP = """* clamp current against zn - vcm at {temp} C, a ramp slow against the clamp's own poles
+.include {header}
+.include {netlist}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+Vavdd avdd 0 {{supply}}
+{bias_set}
+Vzn zn vcm0 pwl(0 0 {ramp_us}u {sweep} {ramp_end_us}u -{sweep})
+Vcl zn zc 0
+Xclamp avdd 0 zc vcm0 bl0 ts_clamp
+.control
+save v(zn) v(vcm0) i(vcl)
+tran 10n {ramp_end_us}u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata clamp.txt v(zn) v(vcm0) i(vcl)
+.endc
+.end
+"""
+RAMP_US = 5.0
+RAMP_END_US = 45.0
+
+BIAS_SET = """Xb{n} avdd 0 avdd ibias{n} t0_{n} t1_{n} t2_{n} t3_{n} t4_{n} bc{n} bv{n} bp{n} bl{n} ts_bias
+Ib{n} avdd ibias{n} 10u
+Vt0_{n} t0_{n} 0 0
+Vt1_{n} t1_{n} 0 0
+Vt2_{n} t2_{n} 0 0
+Vt3_{n} t3_{n} 0 0
+Vt4_{n} t4_{n} 0 {{supply}}
+Xv{n} avdd 0 avdd bv{n} vcm{n} xref{n} ts_vcm"""
+
+# Ports of the bridge test copies: name, driven port, select level
+BRIDGE_PORTS = [("hz", "zn", 0), ("hy", "y", 0), ("hx", "x", 0), ("gz", "zn", 1), ("gy", "y", 1), ("gx", "x", 1)]
+
+MODEL_DECK = """* ts_oscillator swept from -40 to 125 C
+.model oscillator ts_oscillator {parameters}
+Nosc period_h period_g rho amplitude_h amplitude_g linear_h linear_g oscillator
+.control
+pre_osdi {osdi}
+dc temp {start} {stop} {step}
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt v(period_h) v(period_g) v(rho) v(amplitude_h) v(amplitude_g) v(linear_h) v(linear_g)
+.endc
+.end
+"""
+
+
+class ModelError(ValueError):
+    pass
+
+
+def compile_model(folder):
+    """The .osdi of the model, built by OpenVAF in the run's own folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = folder / "ts_oscillator.osdi"
+    tools.run(["openvaf", str(SOURCE), "-o", str(osdi)], folder, "openvaf.log")
+    if not osdi.is_file():
+        raise tools.RunError(f"openvaf wrote no {osdi}")
+    return osdi
+
+
+ARMS = {"zh": "zn", "ph": "y", "xh": "x", "zg": "zn", "pg": "y", "xg": "x"}
+
+
+def arms(text):
+    """Resistor instances of each arm of ts_bridge by name (XRZH..., XRPG...), with their models and nodes."""
+    bridge = netlist.subcircuit(text, "ts_bridge")
+    found = {key: [] for key in ARMS}
+    for model_name in (HIGH_PO, GENERIC_PO):
+        for name, nodes, parameters in netlist.instances(bridge, model_name):
+            key = name[2:4].lower()
+            if name[:2].upper() == "XR" and key in found:
+                found[key].append((name, model_name, nodes, parameters))
+    for key, members in found.items():
+        if not members:
+            raise netlist.NetlistError(f"ts_bridge has no resistor of arm {key}")
+    return found
+
+
+def arm_lines(key, members):
+    """The arm re-instantiated alone: its port end driven, its switch end grounded."""
+    ends = {}
+    for _, _, nodes, _ in members:
+        for node in nodes[:2]:
+            ends[node.lower()] = ends.get(node.lower(), 0) + 1
+    port = ARMS[key]
+    far = [node for node, uses in ends.items() if uses == 1 and node != port]
+    if port not in ends or len(far) != 1:
+        raise netlist.NetlistError(f"arm {key} of ts_bridge is not one chain from {port}")
+    rename = lambda node: "0" if node.lower() == far[0] else f"{key}_{node.lower()}"
+    lines = [f"Varm_{key} {key}_{port} 0 dc 0.1 ac 1"]
+    for name, model_name, nodes, parameters in members:
+        terminals = [rename(node) for node in nodes[:2]] + (["0"] if model_name == HIGH_PO else [])
+        words = " ".join(f"{k}={v}" for k, v in parameters.items())
+        lines.append(f"{name}_{key} {' '.join(terminals)} {model_name} {words}")
+    return lines
+
+
+def block_deck(temp_c, header, net, supply_v):
+    text = Path(net).read_text()
+    found = arms(text)
+    arm_text = "\n".join(line for key, members in found.items() for line in arm_lines(key, members))
+
+    groups = bench_rc.capacitors(text)
+    caps, prints = [], []
+    for key, members in groups.items():
+        for index, parameters in enumerate(members):
+            node = f"{key}_{index}"
+            caps.append(f"V{node} {node} 0 dc 0 ac 1\nXC{node} {node} 0 {bench_rc.MIM} {parameters}")
+            prints.append(f"y_{node}")
+
+    bridges = []
+    for name, driven, select in BRIDGE_PORTS:
+        nodes = {port: f"{port}_{name}" for port in ("zn", "y", "x")}
+        for port, node in nodes.items():
+            reference = "xrefb" if port == "x" else "vcmb"
+            ac = " ac 1" if port == driven else ""
+            bridges.append(f"V{port}_{name} {node} {reference} dc 0{ac}")
+        bridges.append(f"Xbr_{name} avdd 0 {nodes['zn']} {nodes['y']} {nodes['x']} vcmb xrefb sel_{name} ts_bridge")
+        bridges.append(f"Vsel_{name} sel_{name} 0 {{supply*{select}}}")
+        prints.append(f"y_{name}")
+
+    lines = []
+    for node in [f"{key}_{i}" for key, members in groups.items() for i in range(len(members))]:
+        lines.append(f"let y_{node} = -i(v{node})")
+    for name, driven, _ in BRIDGE_PORTS:
+        lines.append(f"let y_{name} = -i(v{driven}_{name})")
+    lines += [f"let y_arm_{key} = -i(varm_{key})" for key in found]
+    prints += [f"y_arm_{key}" for key in found]
+    lines += ["let conv_low = i(vz1)", "let conv_high = i(vz2)",
+              "let y_in = -i(vy1)", "let y_z = -i(vz3)", "let y_zn = -i(vzn)", "let y_clamp = i(vcl)"]
+    prints += ["conv_low", "conv_high", "y_in", "y_z", "y_zn", "y_clamp"]
+    for name in prints:
+        lines.append(f"let {name}_dc = real({name}[0])\nlet {name}_re = real({name}[1])\n"
+                     f"let {name}_im = imag({name}[1])\necho \"{name}_dc = $&{name}_dc\"\n"
+                     f"echo \"{name}_re = $&{name}_re\"\necho \"{name}_im = $&{name}_im\"")
+    deck = BLOCKS.format(temp=temp_c, header=header, netlist=net, supply=supply_v,
+                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(5)), arms=arm_text,
+                         caps="\n".join(caps), bridges="\n".join(bridges), load_low=LOAD_LOW_OHM,
+                         load_high=LOAD_HIGH_OHM, frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
+    clamp = CLAMP.format(temp=temp_c, header=header, netlist=net, supply=supply_v, bias_set=BIAS_SET.format(n=0),
+                         ramp_us=RAMP_US, ramp_end_us=RAMP_END_US, sweep=SWEEP_V)
+    return deck, clamp, prints, groups, found
+
+
+@dataclass
+class BlockRun:
+    temp_c: float
+    values: dict
+    groups: dict
+    arms: dict
+    clamp_v: np.ndarray
+    clamp_i: np.ndarray
+
+    def y(self, name):
+        return complex(self.values[f"{name}_re"], self.values[f"{name}_im"])
+
+
+def run_blocks(folder, header, net, supply_v, temp_c):
+    """The AC deck and the clamp's ramp at one temperature, one after the other."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck, clamp, prints, groups, found = block_deck(temp_c, Path(header).resolve(), Path(net).resolve(), supply_v)
+    (folder / "clamp.txt").unlink(missing_ok=True)
+    (folder / "run.sp").write_text(deck)
+    (folder / "clamp.sp").write_text(clamp)
+    text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    names = [f"{name}_{part}" for name in prints for part in ("dc", "re", "im")]
+    values = tools.figures(text, names)
+    tools.run(["ngspice", "-b", "clamp.sp"], folder, "clamp.log")
+    time, vectors = waveform.read(folder / "clamp.txt", ["v(zn)", "v(vcm0)", "i(vcl)"])
+    falling = time > RAMP_US * 1e-6 * 1.01
+    swing = (vectors["v(zn)"] - vectors["v(vcm0)"])[falling]
+    order = np.argsort(swing)
+    return BlockRun(temp_c, values, groups, found, swing[order], vectors["i(vcl)"][falling][order])
+
+
+def chain(w, r, c, count, open_end, end_c=0.0):
+    """Admittance of count units, each r with c/2 at both ends, as the model's chain()."""
+    y = 1j * w * end_c if open_end else 0j
+    for index in range(count):
+        if index == 0 and not open_end:
+            y = 1 / r
+        else:
+            y += 1j * w * c / 2
+            y = y / (1 + r * y)
+        y += 1j * w * c / 2
+    return y
+
+
+def end_capacitance(w, measured_im, r, c, count):
+    """Far-end capacitance of an off arm that gives the measured susceptance, by bisection."""
+    low, high = -2e-12, 5e-12
+    for _ in range(80):
+        middle = (low + high) / 2
+        if chain(w, r, c, count, True, middle).imag > measured_im:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def softplus2(u):
+    return np.logaddexp(0.0, u) ** 2
+
+
+def clamp_fit(volts, amps):
+    """ip F((v - vp)/sp) - in F((-v - vn)/sn) + g v, each side by a grid over onset and slope."""
+    sides = {}
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        keep = (sign * volts >= 0) & (np.abs(volts) <= FIT_V)
+        v, i = sign * volts[keep], sign * amps[keep]
+        best = None
+        for onset in np.arange(0.0, 0.45, 0.0025):
+            for slope in np.arange(0.01, 0.15, 0.001):
+                basis = np.column_stack([softplus2((v - onset) / slope), v])
+                solution, residual, *_ = np.linalg.lstsq(basis, i, rcond=None)
+                error = float(np.sum((basis @ solution - i) ** 2))
+                if best is None or error < best[0]:
+                    best = (error, onset, slope, solution)
+        error, onset, slope, (scale, conductance) = best
+        sides[side] = (scale, onset, slope, conductance, math.sqrt(error / v.size) / max(abs(i).max(), 1e-12))
+    return sides
+
+
+def block_parameters(run, w=2 * math.pi * FREQUENCY_HZ):
+    """Per-temperature parameters of one block run."""
+    low, high = run.y("conv_low"), run.y("conv_high")
+    alpha = (LOAD_HIGH_OHM - LOAD_LOW_OHM) / (1 / high - 1 / low)
+    rx = alpha / low - LOAD_LOW_OHM
+    other = run.y("y_zn") - run.y("y_clamp")
+    sides = clamp_fit(run.clamp_v, run.clamp_i)
+    return {
+        "alpha": abs(alpha), "lag": -cmath.phase(alpha) / w, "rx": rx.real, "lx": rx.imag / w,
+        "gz": run.y("y_z").real, "cz": run.y("y_z").imag / w, "cy": run.y("y_in").imag / w,
+        "gzn": other.real, "czn": run.y("y_zn").imag / w,
+        "ip": sides["p"][0], "vp": sides["p"][1], "sp": sides["p"][2],
+        "in": sides["n"][0], "vn": sides["n"][1], "sn": sides["n"][2],
+        "gc": (sides["p"][3] + sides["n"][3]) / 2,
+        "clamp_fit_error": max(sides["p"][4], sides["n"][4]),
+    }
+
+
+def kit_factor(temp_c, tc1, tc2, tnom):
+    d = temp_c - tnom
+    return 1 + tc1 * d + tc2 * d * d
+
+
+def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
+    """Model parameters from the three block runs."""
+    from . import kit
+
+    # each arm: res_high_po body and heads on the kit's body coefficients, res_generic_po body on its own
+    temps = np.array([run.temp_c for run in runs])
+    middle = runs[1]
+    resistor_error = 0.0
+    parameters = {}
+    arm_values = {}
+    for key, members in middle.arms.items():
+        measured = np.array([1 / run.values[f"y_arm_{key}_dc"] for run in runs])
+        columns, names = [], []
+        if any(member[1] == HIGH_PO for member in members):
+            columns += [kit_factor(temps, kit.HIGH_PO_TC1, kit.HIGH_PO_TC2, kit.HIGH_PO_TNOM), np.ones_like(temps)]
+            names += [f"high_{key}", f"head_{key}"]
+        if any(member[1] == GENERIC_PO for member in members):
+            columns.append(kit_factor(temps, kit.GENERIC_PO_TC1, kit.GENERIC_PO_TC2, kit.GENERIC_PO_TNOM))
+            names.append(f"generic_{key}")
+        basis = np.column_stack(columns)
+        solution, *_ = np.linalg.lstsq(basis, measured, rcond=None)
+        resistor_error = max(resistor_error, float(np.max(np.abs(basis @ solution / measured - 1))))
+        parameters.update({name: float(value) for name, value in zip(names, solution)})
+        resistance = float(measured[1])
+        count = UNITS[key[0]]
+        # substrate capacitance of the arm from its susceptance with the far end grounded
+        target = middle.y(f"y_arm_{key}").imag
+        low, high = 0.0, 5e-12
+        for _ in range(80):
+            guess = (low + high) / 2
+            if chain(w, resistance / count, guess / count, count, False).imag > target:
+                high = guess
+            else:
+                low = guess
+        parameters[f"csub_{key}"] = (low + high) / 2
+        arm_values[key] = (resistance, parameters[f"csub_{key}"])
+
+    # MIM pair, and the off arms' far ends from the bridge's ports
+    cs = sum(middle.y(f"y_cs_{i}").imag for i in range(len(middle.groups["cs"]))) / w
+    cp = sum(middle.y(f"y_cp_{i}").imag for i in range(len(middle.groups["cp"]))) / w
+    for on, off in (("h", "g"), ("g", "h")):
+        for arm, mim, port in (("z", cs, "z"), ("p", cs + cp, "y"), ("x", 0.0, "x")):
+            r_on, c_on = arm_values[arm + on]
+            r_off, c_off = arm_values[arm + off]
+            count = UNITS[arm]
+            measured = middle.y(f"y_{on}{port}").imag
+            known = chain(w, r_on / count, c_on / count, count, False).imag + w * mim
+            parameters[f"end_{arm}_{off}"] = end_capacitance(w, measured - known, r_off / count, c_off / count, count)
+    parameters.update({"cs": cs, "cp": cp})
+    blocks = [block_parameters(run, w) for run in runs]
+    for index, run in enumerate(runs, start=1):
+        parameters[f"t{index}"] = run.temp_c
+        for name, value in blocks[index - 1].items():
+            if name != "clamp_fit_error":
+                parameters[f"{name}{index}"] = value
+    quality = {"resistor_fit_error": resistor_error, "clamp_fit_error": max(b["clamp_fit_error"] for b in blocks)}
+    return parameters, quality
+
+
+def blocks_and_fit(folder, header, net, supply_v):
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = [pool.submit(run_blocks, folder / f"blocks_{temp:g}", header, net, supply_v, temp)
+                   for temp in BLOCK_TEMPS_C]
+        runs = [future.result() for future in futures]
+    return fit(runs)
+
+
+@dataclass
+class Sweep:
+    temps_c: np.ndarray
+    period_h_s: np.ndarray
+    period_g_s: np.ndarray
+    rho: np.ndarray
+    amplitude_h_v: np.ndarray
+    amplitude_g_v: np.ndarray
+    linear_h_s: np.ndarray
+    linear_g_s: np.ndarray
+
+
+def sweep(folder, parameters, start=-40.0, stop=125.0, step=1.0):
+    """The model from start to stop with .dc temp."""
+    folder = Path(folder)
+    osdi = compile_model(folder)
+    text = " ".join(f"{name}={value:.10g}" for name, value in parameters.items())
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    (folder / "model.sp").write_text(MODEL_DECK.format(parameters=text, osdi=osdi, start=start, stop=stop,
+                                                       step=step))
+    tools.run(["ngspice", "-b", "model.sp"], folder, "model.log")
+    names = ["v(period_h)", "v(period_g)", "v(rho)", "v(amplitude_h)", "v(amplitude_g)", "v(linear_h)",
+             "v(linear_g)"]
+    temps, vectors = waveform.read(folder / "sweep.txt", names)
+    data = [np.asarray(vectors[name], float) for name in names]
+    for name, values in zip(names, data):
+        if not np.all(np.isfinite(values)) or (name != "v(rho)" and np.any(values <= 0)):
+            raise ModelError(f"the model gives {name} out of range")
+    return Sweep(np.asarray(temps, float), data[0] * 1e-9, data[1] * 1e-9, data[2], data[3], data[4],
+                 data[5] * 1e-9, data[6] * 1e-9)

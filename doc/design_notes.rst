@@ -326,6 +326,54 @@ Mismatch seeds in runs outside signoff
    also that every device added ahead of ts_comp in the netlist order moves the comparator's draw for a
    given seed.
 
+Oscillator model
+----------------
+
+``model/ts_oscillator.va`` computes the settled H and G periods and their ratio at the simulator's
+temperature, so one ``.dc temp`` run sweeps it from -40 to 125 C. The ``model`` and ``agree`` benches
+compile it with OpenVAF into their own run folder and fit every parameter from block runs at the corner
+(``thermosensor/model.py``). The model carries the terms of the period accounting above:
+
+.. list-table:: Terms of the model
+   :header-rows: 1
+
+   * - Term
+     - In the model
+     - Fitted from
+   * - Arm resistance
+     - res_high_po body on the kit's tc1 and tc2 plus a head with none, res_generic_po body on its own
+       coefficients, per arm, so that an arm of mixed material is modelled as drawn
+     - each arm of ts_bridge re-instantiated alone, DC at -40, 42.5 and 125 C
+   * - res_high_po's own capacitance
+     - half of each unit's share at either end, along the chain
+     - the same arm runs at 1 MHz
+   * - Off network's load
+     - the off arms as open chains with the switch capacitance at their far ends
+     - ts_bridge's port admittances at 1 MHz, with each network on
+   * - alpha, rx and the y-to-z lag
+     - i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, quadratic in temperature
+     - ts_ccii into 20 and 40 kOhm at 1 MHz, three temperatures
+   * - Capacitance at zn and y
+     - conveyor pins, clamp, comparator and servo as conductance and capacitance
+     - the blocks on a held zn at 1 MHz, three temperatures
+   * - Wiring of the drawn core
+     - extra capacitance at zn, y and x for each network
+     - extracted core minus schematic core, port admittances at 1 MHz
+   * - Harmonic pull of the clamp
+     - harmonic balance of the loop's admittance at zn with the clamp's current to the fifth harmonic,
+       zn's mean held at vcm as the servo holds it
+     - the clamp's current on a slow ramp of zn - vcm, three temperatures
+
+The clamp's curve is fitted on each side as I F((v - V)/s) with F(u) = ln(1 + e^u)^2, plus a small
+linear conductance. The harmonic update moves the clamp's mean conductance to the left-hand side,
+because the plain update V_n = -I_n/Y(n w) did not converge (the periods moved by several percent
+between 40 and 120 iterations). With the mean conductance moved, 40 and 120 iterations give the same
+periods to the printed digit.
+
+At tt on the schematic blocks the model gives 1161.2 ns for H and 1187.2 ns for G at 27 C and rho =
+0.97807, with a clamp share of 8.4 % and 7.6 % (``signoff sim signoff/thermosensor.toml model --corner
+tt,slow,fast -j 1`` before the wiring term was added).
+
 Benches on the drawn core
 -------------------------
 

@@ -96,6 +96,14 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real czn2 = 0.0;
   parameter real czn3 = 0.0;
 
+  // wiring capacitance of the drawn core at zn, y and x beyond the schematic's, with each network on
+  parameter real wire_zn_h = 0.0;
+  parameter real wire_y_h = 0.0;
+  parameter real wire_x_h = 0.0;
+  parameter real wire_zn_g = 0.0;
+  parameter real wire_y_g = 0.0;
+  parameter real wire_x_g = 0.0;
+
   // clamp current i(v) = ip F((v - vp)/sp) - in F((-v - vn)/sn) + g v, F(u) = ln(1 + e^u)^2
   parameter real ip1 = 0.0;
   parameter real ip2 = 0.0;
@@ -184,11 +192,11 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   // admittance at zn of the linear loop, conveyor current counted against it; real part returned
   analog function real loop_admittance;
     input w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off,
-          ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn,
+          ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx,
           units_z, units_p, units_x;
     output im;
     real w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off;
-    real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, im;
+    real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx, im;
     integer units_z, units_p, units_x;
     real ar, ai, br, bi, znr, zni, yyr, yyi, yxr, yxi;
     real dr, di, m, hr, hi, csr, csi, dxr, dxi, qr, qi, alr, ali, tr, ti, convr, convi;
@@ -205,11 +213,11 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       yyr = ar + br;
       yyi = ai + bi + w * (cp + cy);
 
-      // x: Rx arms
+      // x: Rx arms and wiring
       ar = chain(w, rx_on / units_x, cx_on / units_x, units_x, 0, 0.0, ai);
       br = chain(w, rx_off / units_x, cx_off / units_x, units_x, 1, ex, bi);
       yxr = ar + br;
-      yxi = ai + bi;
+      yxi = ai + bi + w * cx;
 
       // Cs into y: divider y/zn and the admittance it adds at zn
       dr = yyr;
@@ -281,7 +289,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   real temp, dh, dg;
   real alpha, lag, rx, lx, gz, cz, cy, gzn, czn, ip, vp, sp, in, vn, sn, gc;
   real rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off, ez, ep, ex;
-  real qh, qg, rzh, rph, rxh, rzg, rpg, rxg;
+  real czn_n, cy_n, cx_n, qh, qg, rzh, rph, rxh, rzg, rpg, rxg;
   real w, w_linear, gr, b, b_step, slope, step, target, rxp, rpp, rs;
   real g0, a, low, high, i1r, i1i, i2r, i2i, i3r, i3i, i4r, i4i, i5r, i5i;
   real v2r, v2i, v3r, v3i, v4r, v4i, v5r, v5i, yr, yi, m, vr, vi;
@@ -326,10 +334,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         rz_on = rzh; rp_on = rph; rx_on = rxh; cz_on = csub_zh; cp_on = csub_ph; cx_on = csub_xh;
         rz_off = rzg; rp_off = rpg; rx_off = rxg; cz_off = csub_zg; cp_off = csub_pg; cx_off = csub_xg;
         ez = end_z_g; ep = end_p_g; ex = end_x_g;
+        czn_n = czn + wire_zn_h; cy_n = cy + wire_y_h; cx_n = wire_x_h;
       end else begin
         rz_on = rzg; rp_on = rpg; rx_on = rxg; cz_on = csub_zg; cp_on = csub_pg; cx_on = csub_xg;
         rz_off = rzh; rp_off = rph; rx_off = rxh; cz_off = csub_zh; cp_off = csub_ph; cx_off = csub_xh;
         ez = end_z_h; ep = end_p_h; ex = end_x_h;
+        czn_n = czn + wire_zn_g; cy_n = cy + wire_y_g; cx_n = wire_x_g;
       end
 
       // linear loop: Newton on Im Y(w) = 0 from 1 / (C sqrt(Rs Rp))
@@ -340,11 +350,11 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       w = 1.0 / sqrt(cs * cp * rs * rpp);
       for (pass = 0; pass < 30; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy,
-                             gzn, czn, units_z, units_p, units_x, b);
+          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy_n,
+                             gzn, czn_n, cx_n, units_z, units_p, units_x, b);
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz,
-                             cz, cy, gzn, czn, units_z, units_p, units_x, b_step);
+                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = b / slope;
         if (step > 0.3 * w) step = 0.3 * w;
@@ -358,8 +368,8 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       a = 0.0;
       for (pass = 0; pass < iterations; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy,
-                             gzn, czn, units_z, units_p, units_x, b);
+          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy_n,
+                             gzn, czn_n, cx_n, units_z, units_p, units_x, b);
 
         // amplitude at which the clamp's in-phase current cancels the loop's negative conductance
         low = 1e-4;
@@ -379,7 +389,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         target = -i1i / a;
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz,
-                             cz, cy, gzn, czn, units_z, units_p, units_x, b_step);
+                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = (b - target) / slope;
         if (step > 0.1 * w) step = 0.1 * w;
@@ -390,7 +400,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         // left so that the update converges where the clamp is as stiff as the loop; relaxed by half
         yr = loop_admittance(2 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy, gzn, czn, units_z, units_p, units_x, yi);
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i2r - g0 * v2r) * yr + (i2i - g0 * v2i) * yi) / m;
@@ -399,7 +409,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v2i = 0.5 * (v2i + vi);
         yr = loop_admittance(3 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy, gzn, czn, units_z, units_p, units_x, yi);
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i3r - g0 * v3r) * yr + (i3i - g0 * v3i) * yi) / m;
@@ -408,7 +418,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v3i = 0.5 * (v3i + vi);
         yr = loop_admittance(4 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy, gzn, czn, units_z, units_p, units_x, yi);
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i4r - g0 * v4r) * yr + (i4i - g0 * v4i) * yi) / m;
@@ -417,7 +427,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v4i = 0.5 * (v4i + vi);
         yr = loop_admittance(5 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy, gzn, czn, units_z, units_p, units_x, yi);
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i5r - g0 * v5r) * yr + (i5i - g0 * v5i) * yi) / m;

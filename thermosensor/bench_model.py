@@ -33,7 +33,7 @@ def trimmed_errors(result, k_code):
 
 
 def main():
-    env = oscillator.environment(core=False)
+    env = oscillator.environment()
     supply = float(env["SIGNOFF_VDD"])
     folder = tools.work_dir() / "model"
     parameters, quality = model.blocks_and_fit(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], supply)
@@ -51,6 +51,7 @@ def main():
     print(f"k_code_logic = {curvature_constant.K_CODE}")
     print(f"k_difference_pct = {100 * (k_model / curvature_constant.K_CODE - 1):.2f}")
     errors_own_k = trimmed_errors(result, k_model)
+    print(f"residual_own_k_pct_span = {residual_pct_span(result.temps_c, result.rho, k_model / (1 << reference.K_FRACTION)):.4f}")
     print(f"temp_error_own_k_c = {errors_own_k[np.argmax(np.abs(errors_own_k))]:.3f}")
     for temp in (-40.0, 27.0, 125.0):
         index = int(np.argmin(np.abs(result.temps_c - temp)))
@@ -64,7 +65,7 @@ def main():
     for name, value in parameters.items():
         if name.startswith(("high_", "head_", "generic_")):
             print(f"{name}_ohm = {value:.2f}")
-        elif name.startswith(("csub_", "end_")) or name in ("cs", "cp"):
+        elif name.startswith(("csub_", "end_", "wire_")) or name in ("cs", "cp"):
             print(f"{name}_ff = {value * 1e15:.3f}")
     for index in (1, 2, 3):
         label = f"{parameters[f't{index}']:g}".replace("-", "m").replace(".", "p")

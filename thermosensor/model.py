@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -116,6 +117,27 @@ Xv{n} avdd 0 avdd bv{n} vcm{n} xref{n} ts_vcm"""
 
 # Ports of the bridge test copies: name, driven port, select level
 BRIDGE_PORTS = [("hz", "zn", 0), ("hy", "y", 0), ("hx", "x", 0), ("gz", "zn", 1), ("gy", "y", 1), ("gx", "x", 1)]
+
+# Extracted core against the schematic core, each port driven alone with the other two held. Ideal bias
+# sinks and E copies of vcm and xref are fixtures of this analysis deck.
+WIRING = """* wiring capacitance of the drawn core at zn, y and x, {temp} C
+.include {header}
+.include {netlist}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+Vavdd avdd 0 {{supply}}
+{bias_set}
+Evcmw vcmw 0 vcm0 0 1
+Exrefw xrefw 0 xref0 0 1
+{schematic_core}
+{copies}
+.control
+ac lin 3 1 {top}
+{prints}
+.endc
+.end
+"""
 
 MODEL_DECK = """* ts_oscillator swept from -40 to 125 C
 .model oscillator ts_oscillator {parameters}
@@ -392,13 +414,51 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
     return parameters, quality
 
 
+def schematic_core():
+    """spice/ts_core.spice under another name, built from the schematic blocks of the netlist."""
+    text = (tools.ROOT / "spice" / "ts_core.spice").read_text()
+    return re.sub(r"(\.(subckt|ends))\s+ts_core\b", r"\1 ts_core_schematic", text, flags=re.I)
+
+
+def run_wiring(folder, header, net, supply_v, temp_c, w=2 * math.pi * FREQUENCY_HZ):
+    """Capacitance that the extracted core adds at zn and y over the schematic core, with each network on."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copies, prints, names = [], [], []
+    for kind in ("ts_core", "ts_core_schematic"):
+        for network, select in (("h", 0), ("g", 1)):
+            # x is held against the running follower, whose output impedance swamps any wiring there
+            for driven in ("zn", "y"):
+                tag = f"{'e' if kind == 'ts_core' else 's'}{network}{driven}"
+                for port in ("zn", "y", "x"):
+                    reference = "xrefw" if port == "x" else "vcmw"
+                    ac = " ac 1" if port == driven else ""
+                    copies.append(f"V{port}_{tag} {port}_{tag} {reference} dc 0{ac}")
+                copies += [f"Ibc_{tag} bc_{tag} 0 10u", f"Ibl_{tag} bl_{tag} 0 2u",
+                           f"Vsel_{tag} sel_{tag} 0 {{supply*{select}}}",
+                           f"Xcore_{tag} avdd 0 avdd sel_{tag} zn_{tag} y_{tag} x_{tag} vcmw xrefw bc_{tag} bl_{tag} {kind}"]
+                prints.append(f"let w_{tag} = imag(-i(v{driven}_{tag})[1])\necho \"w_{tag} = $&w_{tag}\"")
+                names.append(f"w_{tag}")
+    deck = WIRING.format(temp=temp_c, header=Path(header).resolve(), netlist=Path(net).resolve(), supply=supply_v,
+                         bias_set=BIAS_SET.format(n=0), schematic_core=schematic_core(), copies="\n".join(copies),
+                         top=2 * FREQUENCY_HZ - 1, prints="\n".join(prints))
+    (folder / "run.sp").write_text(deck)
+    text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    values = tools.figures(text, names)
+    return {f"wire_{port}_{network}": (values[f"w_e{network}{port}"] - values[f"w_s{network}{port}"]) / w
+            for network in ("h", "g") for port in ("zn", "y")}
+
+
 def blocks_and_fit(folder, header, net, supply_v):
     folder = Path(folder)
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         futures = [pool.submit(run_blocks, folder / f"blocks_{temp:g}", header, net, supply_v, temp)
                    for temp in BLOCK_TEMPS_C]
+        wiring = pool.submit(run_wiring, folder / "wiring", header, net, supply_v, BLOCK_TEMPS_C[1])
         runs = [future.result() for future in futures]
-    return fit(runs)
+        parameters, quality = fit(runs)
+        parameters.update(wiring.result())
+    return parameters, quality
 
 
 @dataclass

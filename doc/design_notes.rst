@@ -370,9 +370,45 @@ because the plain update V_n = -I_n/Y(n w) did not converge (the periods moved b
 between 40 and 120 iterations). With the mean conductance moved, 40 and 120 iterations give the same
 periods to the printed digit.
 
-At tt on the schematic blocks the model gives 1161.2 ns for H and 1187.2 ns for G at 27 C and rho =
-0.97807, with a clamp share of 8.4 % and 7.6 % (``signoff sim signoff/thermosensor.toml model --corner
-tt,slow,fast -j 1`` before the wiring term was added).
+On the schematic blocks alone the model gives 1161.2 ns for H and 1187.2 ns for G at tt and 27 C and
+rho = 0.97807, with a clamp share of 8.4 % and 7.6 %. The extracted core held on each network runs at
+1301.0 and 1325.9 ns with rho = 0.98122, so the ratio was 0.32 % off. With the wiring term the ratio is
+0.98004 (-0.12 %), but both periods come out 15 % long (1497.5 and 1528.0 ns) and the clamp share drops
+to about 2 %. The port admittances are taken with the conveyor running, so the difference between the
+extracted and the schematic core holds changes of the conveyor as well as wiring. At x that difference
+is dominated by the follower's output impedance, so x gets no wiring term. Figures are from
+``signoff sim signoff/thermosensor.toml model --corner tt,slow,fast -j 1`` and ``agree --corner tt -j 1``.
+
+.. list-table:: Model rows with the wiring term
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Residual, logic's K_CODE 2309 (% of span)
+     - 0.535
+     - 0.739
+     - 0.447
+   * - Reading error after the trim, K_CODE (C)
+     - 1.75
+     - 2.19
+     - 1.31
+   * - Model's own k_code
+     - 2075
+     - 2000
+     - 2132
+   * - Residual, own K (% of span)
+     - 0.039
+     - 0.082
+     - 0.073
+   * - Reading error, own K (C)
+     - 0.125
+     - -0.188
+     - -0.188
+
+The model's K at tt is 10 % below the circuit's K_CODE from the curvature bench. The logic's constant
+was not changed here.
 
 Benches on the drawn core
 -------------------------

@@ -373,7 +373,7 @@ periods to the printed digit.
 On the schematic blocks alone the model gives 1161.2 ns for H and 1187.2 ns for G at tt and 27 C and
 rho = 0.97807, with a clamp share of 8.4 % and 7.6 %. The extracted core held on each network runs at
 1301.0 and 1325.9 ns with rho = 0.98122, so the ratio was 0.32 % off. With the wiring term the ratio is
-0.98004 (-0.12 %), but both periods come out 15 % long (1497.5 and 1528.0 ns) and the clamp share drops
+0.98004 (-0.12 %, and -0.089 % at slow, -0.081 % at fast), but both periods come out 15 % long (1497.5 and 1528.0 ns) and the clamp share drops
 to about 2 %. The port admittances are taken with the conveyor running, so the difference between the
 extracted and the schematic core holds changes of the conveyor as well as wiring. At x that difference
 is dominated by the follower's output impedance, so x gets no wiring term. Figures are from

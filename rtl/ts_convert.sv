@@ -1,7 +1,8 @@
 // Temperature code from the period ratio
 `timescale 1ns/1ps
 // Forms the trimmed linear reading T1 = O + G (rho - 1) and then solves T = T1 + K (T - 27)(T - 125)
-// by fixed-point iteration from T1, sixteen steps of two cycles each. Work is in 1/256 C, with T1 held
+// by fixed-point iteration from T1, sixteen steps. One sequential multiplier forms G (rho - 1) and, in each
+// step, (T - 27)(T - 125) and its product with K, about 42 cycles a step. Work is in 1/256 C, with T1 held
 // within +-4096 C and the iterate within +-256 C, so a garbled ratio saturates instead of wrapping. The result is rounded to 1/16 C and
 // saturated to twelve bits. thermosensor/reference.py is the bit-exact model of this module.
 `include "ts_curvature.svh"
@@ -27,18 +28,25 @@ module ts_convert #(
     localparam logic signed [22:0] LOW   = 23'sd6912;      // 27 C
     localparam logic signed [22:0] HIGH  = 23'sd32000;     // 125 C
 
-    typedef enum logic [1:0] {IDLE, LINEAR, SQUARE, SCALE} state_t;
+    // No multiplier and at most one wide addition a cycle, for 100 MHz at the slow corner
+    typedef enum logic [3:0] {IDLE, WEIGH, LINEAR, CLAMP, DIFFER, SQUARE, SCALE, STEP, ROUND} state_t;
 
     state_t             state;
     logic [3:0]         step;
-    logic signed [22:0] t1, t, linear_limited, next_t;
+    logic [17:0]        rho_held;
+    logic signed [15:0] offset_held, gain_held;
+    logic signed [25:0] weighted;           // G (rho - 1) in 1/256 C, rounded
+    logic signed [22:0] t1, t;
+    logic signed [17:0] below, above;       // t - 27 C and t - 125 C, exact for |t| within ITERATE_LIMIT
     logic signed [35:0] product;
-    logic signed [36:0] weighted;
-    logic signed [37:0] linear_sum;
-    logic signed [51:0] scaled;
     logic signed [34:0] correction;
+    logic signed [37:0] linear_sum;
     logic signed [35:0] sum;
-    logic signed [22:0] rounded;
+
+    logic               multiply_start, multiply_busy, multiply_ready;
+    logic signed [35:0] multiplicand;
+    logic signed [18:0] multiplier;
+    logic signed [54:0] multiplied;
 
     function automatic logic signed [22:0] limit(input logic signed [37:0] value,
                                                  input logic signed [22:0] bound);
@@ -57,53 +65,110 @@ module ts_convert #(
         return value[11:0];
     endfunction
 
-    // T1 in 1/256 C
-    assign weighted       = gain * (signed'({1'b0, rho}) - 19'sd65536);
-    assign linear_sum     = (38'(offset) <<< 4) + 38'((weighted + 37'sd1024) >>> 11);
-    assign linear_limited = limit(linear_sum, LIMIT);
+    // Operands of each product
+    always_comb begin
+        case (state)
+            WEIGH: begin
+                multiplicand = 36'(gain_held);
+                multiplier   = signed'({1'b0, rho_held}) - 19'sd65536;
+            end
+            SQUARE: begin
+                multiplicand = 36'(below);
+                multiplier   = 19'(above);
+            end
+            default: begin
+                multiplicand = product;
+                multiplier   = 19'(K);
+            end
+        endcase
+    end
 
-    // One step of the iteration
-    assign scaled     = K * product;
-    assign correction = 35'((scaled + (52'sd1 <<< 27)) >>> 28);
+    ts_multiply #(.A_BITS(36), .B_BITS(19)) multiply (
+        .clk, .rst_n,
+        .start   (multiply_start),
+        .a       (multiplicand),
+        .b       (multiplier),
+        .busy    (multiply_busy),
+        .ready   (multiply_ready),
+        .product (multiplied)
+    );
+
+    assign linear_sum = (38'(offset_held) <<< 4) + 38'(weighted);
     assign sum        = 36'(t1) + 36'(correction);
-    assign next_t     = limit(38'(sum), ITERATE_LIMIT);
-    assign rounded    = (next_t + 23'sd8) >>> 4;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state   <= IDLE;
-            step    <= '0;
-            t1      <= '0;
-            t       <= '0;
-            product <= '0;
-            ready   <= 1'b0;
-            temp    <= '0;
+            state          <= IDLE;
+            step           <= '0;
+            rho_held       <= '0;
+            offset_held    <= '0;
+            gain_held      <= '0;
+            weighted       <= '0;
+            t1             <= '0;
+            t              <= '0;
+            below          <= '0;
+            above          <= '0;
+            product        <= '0;
+            correction     <= '0;
+            multiply_start <= 1'b0;
+            ready          <= 1'b0;
+            temp           <= '0;
         end else begin
-            ready <= 1'b0;
+            ready          <= 1'b0;
+            multiply_start <= 1'b0;
             case (state)
                 IDLE:
-                    if (start)
-                        state <= LINEAR;
+                    if (start) begin
+                        rho_held       <= rho;
+                        offset_held    <= offset;
+                        gain_held      <= gain;
+                        multiply_start <= 1'b1;
+                        state          <= WEIGH;
+                    end
+                WEIGH:
+                    if (multiply_ready) begin
+                        weighted <= 26'((37'(multiplied) + 37'sd1024) >>> 11);
+                        state    <= LINEAR;
+                    end
                 LINEAR: begin
-                    t1    <= linear_limited;
-                    t     <= limit(38'(linear_limited), ITERATE_LIMIT);
+                    t1    <= limit(linear_sum, LIMIT);
+                    state <= CLAMP;
+                end
+                CLAMP: begin
+                    t     <= limit(38'(t1), ITERATE_LIMIT);
                     step  <= '0;
-                    state <= SQUARE;
+                    state <= DIFFER;
                 end
-                SQUARE: begin
-                    product <= (t - LOW) * (t - HIGH);
-                    state   <= SCALE;
+                DIFFER: begin
+                    below          <= 18'(t - LOW);
+                    above          <= 18'(t - HIGH);
+                    multiply_start <= 1'b1;
+                    state          <= SQUARE;
                 end
-                SCALE: begin
-                    t <= next_t;
+                SQUARE:
+                    if (multiply_ready) begin
+                        product        <= 36'(multiplied);
+                        multiply_start <= 1'b1;
+                        state          <= SCALE;
+                    end
+                SCALE:
+                    if (multiply_ready) begin
+                        correction <= 35'((52'(multiplied) + (52'sd1 <<< 27)) >>> 28);
+                        state      <= STEP;
+                    end
+                STEP: begin
+                    t <= limit(38'(sum), ITERATE_LIMIT);
                     if (step == 4'(ITERATIONS - 1)) begin
-                        temp  <= saturate(rounded);
-                        ready <= 1'b1;
-                        state <= IDLE;
+                        state <= ROUND;
                     end else begin
                         step  <= step + 4'd1;
-                        state <= SQUARE;
+                        state <= DIFFER;
                     end
+                end
+                ROUND: begin
+                    temp  <= saturate((t + 23'sd8) >>> 4);
+                    ready <= 1'b1;
+                    state <= IDLE;
                 end
                 default:
                     state <= IDLE;

@@ -22,7 +22,7 @@ module ts_logic #(
     logic        window_open, window_complete, window_missing, window_saturated;
     logic [17:0] window_count;
     logic        capture_h, capture_g;
-    logic        divide_start, divide_busy, divide_ready, divide_by_zero;
+    logic        divide_start, divide_launch, divide_busy, divide_ready, divide_by_zero;
     logic [17:0] rho;
     logic        convert_start, convert_busy, convert_ready;
 
@@ -51,9 +51,11 @@ module ts_logic #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            count_h <= '0;
-            count_g <= '0;
+            count_h       <= '0;
+            count_g       <= '0;
+            divide_launch <= 1'b0;
         end else begin
+            divide_launch <= divide_start;
             if (capture_h)
                 count_h <= window_count;
             if (capture_g)
@@ -61,12 +63,13 @@ module ts_logic #(
         end
     end
 
-    // The divider takes count_g straight from the window, since count_g is written in the same cycle
+    // The divider starts a cycle after the G window closes, from the count_g register, so that the
+    // window's length and fault logic do not drive the divider's load enables in the same cycle
     ts_divider divider (
         .clk, .rst_n,
-        .start    (divide_start),
+        .start    (divide_launch),
         .dividend (count_h),
-        .divisor  (window_count),
+        .divisor  (count_g),
         .busy     (divide_busy),
         .ready    (divide_ready),
         .by_zero  (divide_by_zero),

@@ -18,15 +18,17 @@ module ts_period #(
 
     localparam int LAST = DISCARD + MEASURE;
 
-    logic [15:0] now;
+    logic [15:0] now, now_less_1, now_less_2;
     logic [16:0] stamp, first_stamp, length;
     logic [6:0]  edges;
     logic [10:0] quiet;
     logic [15:0] elapsed;
     logic        measuring;
 
-    // Half-cycle stamps wrap at 2^17, so a window over 2^16 half-cycles is flagged by its own timer
-    assign stamp    = {now, 1'b0} - (edge_odd ? 17'd3 : 17'd2);
+    // Half-cycle stamps wrap at 2^17, so a window over 2^16 half-cycles is flagged by its own timer.
+    // The stamp is {now, 0} less 2 or 3 half-cycles, taken from delayed copies of now so that no
+    // subtraction sits ahead of the window length at the slow corner
+    assign stamp    = edge_odd ? {now_less_2, 1'b1} : {now_less_1, 1'b0};
     assign length   = stamp - first_stamp;
     assign complete = open && edge_seen && edges == LAST[6:0];
     assign count    = {length[15:0], 2'b00};
@@ -36,13 +38,17 @@ module ts_period #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             now         <= '0;
+            now_less_1  <= 16'hFFFF;
+            now_less_2  <= 16'hFFFE;
             first_stamp <= '0;
             edges       <= '0;
             quiet       <= '0;
             elapsed     <= '0;
             measuring   <= 1'b0;
         end else begin
-            now <= now + 16'd1;
+            now        <= now + 16'd1;
+            now_less_1 <= now;
+            now_less_2 <= now_less_1;
 
             if (!open) begin
                 edges     <= '0;

@@ -1,10 +1,11 @@
 """Icarus bench of the logic: reference vectors, whole conversions against the count model, reset."""
 
+import re
 import sys
 
 from . import counting, curvature_constant, reference, tools, vectors
 
-RTL = ["ts_edge_sampler.sv", "ts_period.sv", "ts_sequencer.sv", "ts_divider.sv", "ts_convert.sv", "ts_logic.sv"]
+RTL = ["ts_edge_sampler.sv", "ts_period.sv", "ts_sequencer.sv", "ts_divider.sv", "ts_multiply.sv", "ts_convert.sv", "ts_logic.sv"]
 
 # period_h and period_g in ns, comparator phase in ns, periods before the comparator stops (0: never)
 SCENARIOS = [
@@ -35,6 +36,17 @@ def arithmetic(folder):
     return int(got["arith_vectors"]), int(got["arith_failures"])
 
 
+def outputs(text, names):
+    """Integer outputs printed as 'name = value'; an unknown value (x or z in any digit) reads as None."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)} = (\S+)$", text, re.M)
+        if len(values) != 1:
+            raise tools.RunError(f"'{name} = ...' printed {len(values)} times, expected once")
+        found[name] = int(values[0]) if re.fullmatch(r"-?\d+", values[0]) else None
+    return found
+
+
 def conversions(folder):
     compile_bench(folder, "logic", "ts_logic_tb.sv")
     failures, unknown = 0, 0
@@ -44,21 +56,31 @@ def conversions(folder):
         text = tools.run(["vvp", "-n", "logic.vvp", f"+period_h={period_h}", f"+period_g={period_g}",
                           f"+phase={phase}", f"+stop_after={stop}", f"+gain={codes.gain}", f"+offset={codes.offset}",
                           f"+edges={edges_path.name}"], folder, f"logic_{index}.log")
-        got = tools.figures(text, ["enable_time_ns", "count_h", "count_g", "temp", "error", "done", "unknown_outputs"])
-        unknown += int(got["unknown_outputs"])
+        timing = tools.figures(text, ["enable_time_ns", "unknown_outputs"])
+        got = outputs(text, ["count_h", "count_g", "temp", "error", "done"])
+        unknown += int(timing["unknown_outputs"])
         edges = [float(line) * 1e-9 for line in edges_path.read_text().split()]
-        enable_cycle = round((got["enable_time_ns"] * 1e-9 - 5e-9) / counting.CLOCK_PERIOD_S)
+        enable_cycle = round((timing["enable_time_ns"] * 1e-9 - 5e-9) / counting.CLOCK_PERIOD_S)
         if stop:
             expected = {"error": 1, "done": 1}
         else:
-            high, generic = counting.conversion(edges, 5e-9, enable_cycle)
+            # The comparator runs only while en is high, so logic that ends a window early leaves
+            # the count model short of edges: that is a failure of the logic, not of the bench
+            try:
+                high, generic = counting.conversion(edges, 5e-9, enable_cycle)
+            except counting.CountError as error:
+                failures += 1
+                print(f"scenario {index}: no expected counts ({error})")
+                continue
             temp = reference.convert(high.count, generic.count, codes.offset, codes.gain, curvature_constant.K_CODE)
             expected = {"count_h": high.count, "count_g": generic.count, "temp": temp & 0xFFF, "error": 0, "done": 1}
         for name, value in expected.items():
-            seen = int(got[name]) & 0xFFF if name == "temp" else int(got[name])
+            seen = got[name]
+            if seen is not None and name == "temp":
+                seen &= 0xFFF
             if seen != value:
                 failures += 1
-                print(f"scenario {index}: {name} = {seen}, expected {value}")
+                print(f"scenario {index}: {name} = {'unknown' if seen is None else seen}, expected {value}")
     return len(SCENARIOS), failures, unknown
 
 

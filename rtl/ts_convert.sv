@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 // Forms the trimmed linear reading T1 = O + G (rho - 1) and then solves T = T1 + K (T - 27)(T - 125)
 // by fixed-point iteration from T1, sixteen steps. One sequential multiplier forms G (rho - 1) and, in each
-// step, (T - 27)(T - 125) and its product with K, about 42 cycles a step. Work is in 1/256 C, with T1 held
+// step, (T - 27)(T - 125) and its product with K, 45 cycles a step. Work is in 1/256 C, with T1 held
 // within +-4096 C and the iterate within +-256 C, so a garbled ratio saturates instead of wrapping. The result is rounded to 1/16 C and
 // saturated to twelve bits. thermosensor/reference.py is the bit-exact model of this module.
 `include "ts_curvature.svh"
@@ -28,8 +28,8 @@ module ts_convert #(
     localparam logic signed [22:0] LOW   = 23'sd6912;      // 27 C
     localparam logic signed [22:0] HIGH  = 23'sd32000;     // 125 C
 
-    // No multiplier and at most one wide addition a cycle, for 100 MHz at the slow corner
-    typedef enum logic [3:0] {IDLE, WEIGH, LINEAR, CLAMP, DIFFER, SQUARE, SCALE, STEP, ROUND} state_t;
+    // No multiplier, and at most one wide addition or one limit a cycle, for 100 MHz at the slow corner
+    typedef enum logic [3:0] {IDLE, WEIGH, LINEAR, HOLD, CLAMP, DIFFER, SQUARE, SCALE, ADD, STEP, ROUND, OUTPUT} state_t;
 
     state_t             state;
     logic [3:0]         step;
@@ -40,8 +40,9 @@ module ts_convert #(
     logic signed [17:0] below, above;       // t - 27 C and t - 125 C, exact for |t| within ITERATE_LIMIT
     logic signed [35:0] product;
     logic signed [34:0] correction;
-    logic signed [37:0] linear_sum;
-    logic signed [35:0] sum;
+    logic signed [37:0] linear_sum, linear_held;
+    logic signed [35:0] sum, sum_held;
+    logic signed [22:0] rounded;
 
     logic               multiply_start, multiply_busy, multiply_ready;
     logic signed [35:0] multiplicand;
@@ -110,6 +111,9 @@ module ts_convert #(
             above          <= '0;
             product        <= '0;
             correction     <= '0;
+            linear_held    <= '0;
+            sum_held       <= '0;
+            rounded        <= '0;
             multiply_start <= 1'b0;
             ready          <= 1'b0;
             temp           <= '0;
@@ -131,7 +135,11 @@ module ts_convert #(
                         state    <= LINEAR;
                     end
                 LINEAR: begin
-                    t1    <= limit(linear_sum, LIMIT);
+                    linear_held <= linear_sum;
+                    state       <= HOLD;
+                end
+                HOLD: begin
+                    t1    <= limit(linear_held, LIMIT);
                     state <= CLAMP;
                 end
                 CLAMP: begin
@@ -154,10 +162,14 @@ module ts_convert #(
                 SCALE:
                     if (multiply_ready) begin
                         correction <= 35'((52'(multiplied) + (52'sd1 <<< 27)) >>> 28);
-                        state      <= STEP;
+                        state      <= ADD;
                     end
+                ADD: begin
+                    sum_held <= sum;
+                    state    <= STEP;
+                end
                 STEP: begin
-                    t <= limit(38'(sum), ITERATE_LIMIT);
+                    t <= limit(38'(sum_held), ITERATE_LIMIT);
                     if (step == 4'(ITERATIONS - 1)) begin
                         state <= ROUND;
                     end else begin
@@ -166,7 +178,11 @@ module ts_convert #(
                     end
                 end
                 ROUND: begin
-                    temp  <= saturate((t + 23'sd8) >>> 4);
+                    rounded <= (t + 23'sd8) >>> 4;
+                    state   <= OUTPUT;
+                end
+                OUTPUT: begin
+                    temp  <= saturate(rounded);
                     ready <= 1'b1;
                     state <= IDLE;
                 end

@@ -162,6 +162,39 @@ Reset test flagging known outputs
    ``$isunknown`` on the concatenation of the outputs reported unknown values in Icarus 13 while
    every bit printed as known. The bench checks the reduction XOR of the outputs against x instead.
 
+Conversion arithmetic at 31 ns on the slow corner
+   The first run of the stock flow (ss, -40 C, 1.60 V, 5 % derates) gave -21.7 ns of setup slack.
+   ts_convert formed each product in one cycle (16 by 19, 23 by 23 and K by 36 bits), and the
+   platform's full-adder map built every sum as a ripple carry. ts_convert now uses one sequential
+   shift-add multiplier (ts_multiply, one bit of the multiplier a cycle, both operands taken at
+   start) and gives each state at most one wide addition or one limit. The flow builds its wrapped
+   parallel-prefix adders, because Yosys's own adders ripple too (0.8 ns a bit on that corner). A
+   conversion now takes 747 cycles from start to ready instead of about 35, or 7.1 us more, and
+   the logic bench still matches the reference on every vector.
+
+Window stamp and divider start in series
+   With the arithmetic split, the worst path ran from the edge sampler through the stamp's
+   decrement, the window length and the fault logic into the divider's load enables (-5.8 ns).
+   The stamp now comes from delayed copies of the free-running counter, so it is a plain mux, and
+   the divider starts a cycle after the G window closes, from the count_g register.
+
+Negated multiplicand in the multiplier
+   The sign bit's partial product was added as a negated operand, which put a 38-bit negation ahead
+   of the 38-bit sum (-3.1 ns after placement). The multiplier now subtracts instead.
+
+Limit behind a sum
+   The saturating limit after a sum is a second carry chain, and the sum and limit of T1, of each
+   step and of the rounding missed by 2.6 ns together. Each now takes two states.
+
+An undriven product while editing
+   A slip in an edit of ts_multiply left its product undriven. The reset test counted 18 unknown
+   output samples and the logic bench read every code as unknown, so the slip could not pass.
+
+Unconstrained comparator input
+   The flow's check_setup listed the first sampler stages as unconstrained, because comp had a
+   max delay but no launch clock. The SDC now gives comp a zero input delay, so that the 2 ns max
+   delay bounds its wire, and leaves its hold unchecked.
+
 Arithmetic
 ----------
 

@@ -97,6 +97,17 @@ On a fresh machine, two commands do everything:
 | `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical, printing the temperature code (`temp_code`, in 1/16 C) and its error |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
+The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) by
+`python3 flow/run_flow.py`, which is the `flow` bench of `signoff/thermosensor.toml`. The design's
+`flow/config.mk` and `flow/constraint.sdc` set a 100 MHz clock with 5 % early and late derates on
+cells and nets, and the flow repairs and times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty views together. The run folder is `build/flow`, emptied at every run. After
+routing, the script runs the flow's KLayout DRC on one thread and prints `violations` (detailed
+routing, antenna and DRC) and `slack_slow_ns` and `slack_fast_ns`, each the worse of setup and
+hold at that corner. A missing or unreadable report fails the bench. One run takes about 24
+minutes on two threads, 13.5 of them in detailed routing. To run it alone:
+`signoff sim signoff/thermosensor.toml flow`.
+
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
 their output in `doc/records`: `make mismatch-32` (the trim bench on 32 mismatch samples at tt),
 `make supply-corners` (the supply bench at slow and fast) and `make crossings` (each block's short

@@ -104,8 +104,10 @@ cells and nets, and the flow repairs and times the slow (ss, -40 C, 1.60 V) and 
 1.95 V) Liberty views together. The run folder is `build/flow`, emptied at every run. After
 routing, the script runs the flow's KLayout DRC on one thread and prints `violations` (detailed
 routing, antenna and DRC) and `slack_slow_ns` and `slack_fast_ns`, each the worse of setup and
-hold at that corner. A missing or unreadable report fails the bench. One run takes about 24
-minutes on two threads, 13.5 of them in detailed routing. To run it alone:
+hold at that corner. A missing or unreadable report fails the bench. The bench run at commit f82f0bf took
+25.5 minutes and 42.6 CPU-minutes on two threads, about 13.5 minutes of it in detailed routing. It
+printed 0 violations, 0.553 ns at slow (hold; setup 0.567 ns) and 0.102 ns at fast (hold; setup
+2.19 ns). To run it alone:
 `signoff sim signoff/thermosensor.toml flow`.
 
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record

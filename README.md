@@ -97,6 +97,19 @@ On a fresh machine, two commands do everything:
 | `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. It took 6 min 41 s wall and 6.4 CPU-minutes on this machine at a 2 ns step limit, shared with other runs (commit c748f5d's parent) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
+The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) by
+`python3 flow/run_flow.py`, which is the `flow` bench of `signoff/thermosensor.toml`. The design's
+`flow/config.mk` and `flow/constraint.sdc` set a 100 MHz clock with 5 % early and late derates on
+cells and nets, and the flow repairs and times the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty views together. The run folder is `build/flow`, emptied at every run. After
+routing, the script runs the flow's KLayout DRC on one thread and prints `violations` (detailed
+routing, antenna and DRC) and `slack_slow_ns` and `slack_fast_ns`, each the worse of setup and
+hold at that corner. A missing or unreadable report fails the bench. The bench run at commit f82f0bf took
+25.5 minutes and 42.6 CPU-minutes on two threads, about 13.5 minutes of it in detailed routing. It
+printed 0 violations, 0.553 ns at slow (hold; setup 0.567 ns) and 0.102 ns at fast (hold; setup
+2.19 ns). To run it alone:
+`signoff sim signoff/thermosensor.toml flow`.
+
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
 their output in `doc/records`: `make mismatch-32` (the trim bench on 32 mismatch samples at tt),
 `make supply-corners` (the supply bench at slow and fast) and `make crossings` (each block's short

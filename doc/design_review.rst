@@ -248,3 +248,60 @@ servo gives 15 % of the noise power at y at tt, and the bench's 3-sigma spread a
 4.00 to 4.81 C at tt (``signoff sim signoff/thermosensor.toml noise --corner tt,slow,fast`` at commit
 46f03ca, against the same bench before the servo). Both are estimates from ``.noise``, and the row
 ``noise_jitter`` misses either way.
+
+Findings of the model, logic and trim work
+------------------------------------------
+
+These came up while the model, the logic's flow and the production trim were built. They were not
+put to a fresh reviewer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - ``make run`` took 28.5 minutes on 651f4f7 and printed nothing until it ended.
+     - Minor
+     - The clock runs inside the co-simulated logic, the deck uses KLU, and the logic prints the
+       conversion's progress every 20 us of simulated time.
+     - ``make run`` (README, with its time), the top bench in CI.
+   * - M2
+     - The conversion arithmetic missed 100 MHz at the slow corner by 21.7 ns.
+     - Serious
+     - A sequential multiplier in ts_convert and one wide operation a state.
+     - The flow bench's rows flow_violations, slack_slow and slack_fast.
+   * - M3
+     - A slip in the window count (63 periods) would pass a bench that only checks that a code comes
+       out.
+     - Serious
+     - The logic bench compares whole conversions with the Python reference.
+     - The planted fault window_one_period_short.
+   * - M4
+     - The reverse case of the skewed materials needs a gain of about -5000 C per unit of rho, beyond
+       the old gain code.
+     - Serious
+     - The gain code's unit is 1/4 C per unit of rho.
+     - The skew bench, which trims both cases (the row itself is still open).
+   * - M5
+     - The model's K at tt is about 10 % below the circuit's, and its periods are 11 to 18 % long.
+     - Serious
+     - Not fixed. The logic keeps the circuit's K, because the model's would move the trimmed reading
+       at -40 C by about 2 C.
+     - The model and agree benches (rows ratio_residual and model_agreement, open).
+   * - M6
+     - The trim bench trims from its count model, which differs from the logic's counts by one sampled
+       half-cycle on two of the four counts at tt, about 0.3 C at -40 C.
+     - Minor
+     - Not fixed. A production line trims from the logic's counts, as the trim command does.
+     - Not covered by a test yet.
+   * - M7
+     - d_cosim cannot replay a step that ngspice abandons after Icarus ran to its end, and the
+       whole-circuit bench on the new core printed one time reversal at tt.
+     - Minor
+     - A 1.25 ns step limit in that bench, which makes it rarer without ruling it out.
+     - The top bench, which signoff refuses on any such error line.

@@ -122,13 +122,15 @@ benches at three crossing cases). `make curvature` rewrites K.
 | `spice/` | one subcircuit a block, with the reason for each size beside the device |
 | `layout/` | the klayout.db script of the drawn core, its picture, and the merge of Magic's parallel fingers |
 | `analysis/` | analysis-only runs behind the design notes: the period accounting and the per-die figures |
+| `model/` | the Verilog-A model of the oscillator, compiled by OpenVAF in the model bench |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for ts_logic, and the script that runs it |
 | `rtl/` | the logic, synthesisable SystemVerilog |
 | `tb/` | the Icarus benches and the co-simulation wrappers of the logic |
 | `benches/` | ngspice decks of the sign-off and block benches |
 | `thermosensor/` | Python: the bit-exact reference arithmetic, the count model, the trim procedure, the command benches and their measurements |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet material, the design review table and the design notes |
+| `doc/` | the datasheet (`doc/datasheet.rst`) with its table generator and plot scripts, the design review table and the design notes |
 
 ## Interface
 

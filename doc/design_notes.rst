@@ -531,6 +531,12 @@ Supply change of the reading, first attempt
    ``signoff sim signoff/thermosensor.toml supply --corner tt`` and ``trim --corner slow`` on a copy of
    commit 3babf5b with the H units changed. The cause of the 125 C dependence is not isolated yet.
 
+Supply change on the redrawn core
+   The core redrawn for the RC read (commit c4d4402) moves the supply change at tt from -0.81 to
+   -1.34 C (27.53 to 26.62 C at 27 C, 125.99 to 124.65 C at 125 C, clean-clone CI run of a2912bf).
+   Less wiring at zn and y gives the clamp's harmonic pull a larger share of the period, which is
+   where the held-period ladder put the change, but the share of each layout step was not measured.
+
 Supply change at the other corners
    The stretch rows that ran the supply bench at every corner printed +1.73 C at the slow process
    corner and -0.79 C at the fast one on the schematic of commit 3babf5b. Most of it was at 125 C at

@@ -97,3 +97,23 @@ commit and wall time in ``doc/records`` through ``thermosensor/record.py``.
    * - ``make curvature``
      - the curvature bench at tt, which writes K
      - the generated files name it
+
+The clean-clone run of a2912bf
+------------------------------
+
+A clean clone of commit a2912bf ran ``bash .ci/run`` with an empty HOME under ``/usr/bin/time -v``
+on the same eight-core machine. It took 55 minutes 36 seconds of wall time and 343 user
+CPU-minutes (20,590 s user and 339 s system), against 30 minutes and 198 CPU-minutes for faac304. So
+the run is again well over the 30 minutes aimed at, though inside CI's 120 minutes. Four things were
+added since that run:
+
+- the flow bench, the stock OpenROAD flow of ts_logic, at 1,470 s wall and 2,210 s of CPU on two
+  threads (``flow_wall_s`` and ``flow_cpu_s`` of that run). It started about 37 minutes into the run
+  and ended it, so it alone sets about 25 minutes of the wall time;
+- the model and agree benches at three corners, and the model fault's run of the model bench;
+- the whole-circuit bench at a 1.25 ns step limit instead of 2 ns, with KLU (8.2 CPU-minutes at tt
+  in a run of the deck alone);
+- the logic's conversion arithmetic, now 747 cycles a conversion.
+
+Starting the flow bench first, or running it on more threads, would take most of the wall time
+back. Neither was tried in this run.

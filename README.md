@@ -33,33 +33,34 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit faac304 (`signoff run
+The figures below come from the clean-clone run of `.ci/run` at commit a2912bf (`signoff run
 signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
 schematics, at the corners tt = tt/1.8 V/27 C, slow = ss/res and cap high/1.62 V/-40 C and
 fast = ff/res and cap low/1.98 V/125 C. Rows marked open are in `signoff/pending` with their reason.
+`doc/datasheet.rst` has every row.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -0.44 | 0.00 | -0.94 | met |
-| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.81 to +0.56 | | | met |
-| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -0.81 | | | open |
-| Start-up from en, worse network (us) | 30 | 1.89 | 1.60 | 1.85 | met |
-| RC read from the H period (%) | +-3 | -0.01 | 0.07 | 3.66 | open |
+| Error at -40 C after the 27/125 C trim (C) | +-2.5 | +0.19 | 0.00 | -0.88 | met |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.88 to -0.06 | | | met |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -1.34 | | | open |
+| Start-up from en, worse network (us) | 30 | 1.81 | 1.59 | 1.82 | met |
+| RC read from the H period (%) | +-3 | 0.00 | 0.46 | 3.16 | open |
 | Worst phase margin, schematic blocks (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
-| Conveyor phase margin, extracted core (deg) | 60 min | 60.8 | 61.0 | 64.8 | met |
-| avdd current at code 16 (uA) | 150 | 125.5 | 122.1 | 133.0 | met |
-| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | -0.31 | | | met |
-| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.67 | -0.26 | 0.44 | met |
+| avdd current at code 16 (uA) | 150 | 125.4 | 122.3 | 133.1 | met |
+| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | +0.31 | | | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | -0.92 | -0.12 | 0.31 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
-| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.27 | 2.22 | 2.46 | open |
-| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +5.31, and no trim | | | open |
-| Model residual, model error, model agreement | | | | | open (no model yet) |
-| Flow violations and slack of the logic | | | | | open (no flow yet) |
+| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.295, 0.105 | | | met |
+| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.27 | 2.23 | 2.47 | open |
+| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +5.13 and -7.88 | | | open |
+| Model: ratio residual (% of span) | 0.6 | 0.557 | 0.705 | 0.424 | open |
+| Model: error after trim, stretch (C) | +-1 | 1.88 | 2.19 | 1.38 | printed |
+| Model against the extracted core (%) | +-0.1 | -0.09 | -0.31 | +0.16 | open |
 
-In that run the skew bench stopped on the reverse case, which the gain code cannot hold. Its first
-case is from `signoff sim signoff/thermosensor.toml skew --corner tt` at commit 46f03ca, on the
-same circuit. The drawn core's phase margin is from `signoff run signoff/ts_core.toml` in the same
-CI run.
+The drawn core's conveyor phase margin (`signoff run signoff/ts_core.toml`, same CI run) passes its
+row of 60 degrees, with 60.74 degrees as its worst figure in `signoff run signoff/ts_core.toml` at
+commit c4d4402.
 
 Design-review rows of the project, from the same run:
 
@@ -69,7 +70,7 @@ Design-review rows of the project, from the same run:
 | zn - vcm at DC (mV), DR2 | +-50 | 2.4 | -0.8 | 7.2 |
 | Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.257 | 1.213 | 1.217 |
 | y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.27 | 0.85 | 1.29 |
-| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.284 | 0.281 | 0.252 |
+| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.284 | 0.282 | 0.253 |
 | Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.02 | -0.29 | 0.44 |
 | Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
 | Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
@@ -78,8 +79,8 @@ The loop gain, follower, lag, switch and stability rows come from benches built 
 blocks (`core_rows_on_schematic` in `signoff/pending`). The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
-`make supply-corners` (`doc/records/supply_corners.txt`, commit 3774d82): +0.58 C at slow and
--0.68 C at fast, against the -0.81 C of the row at tt.
+`make supply-corners` (`doc/records/supply_corners.txt`, commit 3774d82, on the core before this
+one): +0.58 C at slow and -0.68 C at fast.
 
 ## Using it
 
@@ -94,7 +95,7 @@ On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. It took 6 min 41 s wall and 6.4 CPU-minutes on this machine at a 2 ns step limit, shared with other runs (commit c748f5d's parent) |
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 56 minutes on 8 cores (doc/simulation_time.rst) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
 The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) by

@@ -440,8 +440,13 @@ is dominated by the follower's output impedance, so x gets no wiring term. Figur
      - -0.188
      - -0.188
 
-The model's K at tt is 10 % below the circuit's K_CODE from the curvature bench. The logic's constant
-was not changed here.
+The table above is from the model's first cut, against the core of commit 8e0ecef and K_CODE 2309.
+On the redrawn core the circuit's K is code 2288 (``make curvature``, commit c4d4402), and in the
+clean-clone CI run of a2912bf the model's K at tt is code 2027, 11.4 % below it. The logic keeps the
+circuit's K. The model's would move the trimmed reading at -40 C by about 2 C (261 codes of 2^-20
+per C over (T - 27)(T - 125) = 11,055 at -40 C), and the trimmed-error rows, which the circuit meets,
+would then miss. With the circuit's K the model reads 0.557, 0.705 and 0.424 % of span at tt, slow
+and fast, so ratio_residual misses at slow.
 
 Benches on the drawn core
 -------------------------
@@ -534,8 +539,8 @@ Supply change of the reading, first attempt
 Supply change on the redrawn core
    The core redrawn for the RC read (commit c4d4402) moves the supply change at tt from -0.81 to
    -1.34 C (27.53 to 26.62 C at 27 C, 125.99 to 124.65 C at 125 C, clean-clone CI run of a2912bf).
-   Less wiring at zn and y gives the clamp's harmonic pull a larger share of the period, which is
-   where the held-period ladder put the change, but the share of each layout step was not measured.
+   A likely reason is that less wiring at zn and y gives the clamp's harmonic pull a larger share of the period,
+   which is where the held-period ladder put the change. The share of each layout step was not measured.
 
 Supply change at the other corners
    The stretch rows that ran the supply bench at every corner printed +1.73 C at the slow process

@@ -443,7 +443,7 @@ is dominated by the follower's output impedance, so x gets no wiring term. Figur
 The table above is from the model's first cut, against the core of commit 8e0ecef and K_CODE 2309.
 On the redrawn core the circuit's K is code 2288 (``make curvature``, commit c4d4402), and in the
 clean-clone CI run of a2912bf the model's K at tt is code 2027, 11.4 % below it. The logic keeps the
-circuit's K. The model's would move the trimmed reading at -40 C by about 2 C (261 codes of 2^-20
+circuit's K. The model's would move the trimmed reading at -40 C by about 2.8 C (261 codes of 2^-20
 per C over (T - 27)(T - 125) = 11,055 at -40 C), and the trimmed-error rows, which the circuit meets,
 would then miss. With the circuit's K the model reads 0.557, 0.705 and 0.424 % of span at tt, slow
 and fast, so ratio_residual misses at slow.

@@ -291,7 +291,7 @@ put to a fresh reviewer.
      - The model's K at tt is about 10 % below the circuit's, and its periods are 11 to 18 % long.
      - Serious
      - Not fixed. The logic keeps the circuit's K, because the model's would move the trimmed reading
-       at -40 C by about 2 C.
+       at -40 C by about 2.8 C.
      - The model and agree benches (rows ratio_residual and model_agreement, open).
    * - M6
      - The trim bench trims from its count model, which differs from the logic's counts by one sampled

@@ -16,7 +16,7 @@ def residual_pct_span(temps_c, rho, k_per_c):
 
 def count(period_s):
     """The 64-period count, in quarter half-cycles, of a noise-free window."""
-    return int(round(counting.MEASURE_PERIODS * period_s / counting.HALF_PERIOD_S * (1 << reference.COUNT_FRACTION)))
+    return int(round(counting.count_units(counting.MEASURE_PERIODS * period_s)))
 
 
 def trimmed_errors(result, k_code):

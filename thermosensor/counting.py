@@ -16,6 +16,11 @@ class CountError(ValueError):
     pass
 
 
+def count_units(seconds):
+    """A time in the count's unit, quarter half-cycles of the clock."""
+    return seconds / HALF_PERIOD_S * (1 << reference.COUNT_FRACTION)
+
+
 def stamp(edge_time, clock_start):
     """Index of the first half-cycle sample that sees the comparator high.
 
@@ -42,7 +47,7 @@ class Window:
     @property
     def exact_count(self):
         """The 64-period time in the count's unit, from interpolated edge times."""
-        return (self.last_time - self.first_time) / HALF_PERIOD_S * (1 << reference.COUNT_FRACTION)
+        return count_units(self.last_time - self.first_time)
 
 
 def window(edge_times, clock_start, open_cycle):

@@ -6,6 +6,7 @@ RTL    := $(wildcard rtl/*.sv)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/layout/ts_core.gds
 CORE_NETLIST := build/core/ts_core.spice
+BRIDGE_NETLIST := build/sim/ts_bridge.spice
 
 .PHONY: all deps build run test pytest signoff clean supply-corners mismatch-32 curvature crossings
 
@@ -15,7 +16,7 @@ all: build
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp $(CORE_GDS) $(CORE_NETLIST)
+build: $(COSIM)/ts_logic_clocked.vvp $(COSIM)/ts_logic_top.vvp $(CORE_GDS) $(CORE_NETLIST) $(BRIDGE_NETLIST)
 
 $(COSIM)/%.vvp: tb/%.sv $(RTL) rtl/ts_curvature.svh tb/logic_results.svh tb/trim_codes.svh
 	mkdir -p $(COSIM)
@@ -25,10 +26,16 @@ $(COSIM)/%.vvp: tb/%.sv $(RTL) rtl/ts_curvature.svh tb/logic_results.svh tb/trim
 $(CORE_GDS): layout/ts_core.py
 	$(KLAYOUT_PYTHON) layout/ts_core.py $@
 
-# Magic's extraction of the core with its parallel fingers merged, which the benches simulate
-$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py
+# Magic's extraction of the core with its parallel fingers merged and the G pieces' body
+# capacitance added, which the benches simulate
+$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py thermosensor/body_capacitance.py
 	signoff extract signoff/ts_core.toml ts_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/ts_core.spice $@
+	$(PYTHON) layout/merge_fingers.py build/extracted/ts_core.spice build/core/ts_core_merged.spice
+	$(PYTHON) -m thermosensor.body_capacitance build/core/ts_core_merged.spice avss $@
+
+# The bridge schematic as the benches simulate it, with the same body capacitance
+$(BRIDGE_NETLIST): spice/ts_bridge.spice thermosensor/body_capacitance.py
+	$(PYTHON) -m thermosensor.body_capacitance spice/ts_bridge.spice avss $@
 
 # One conversion of the whole circuit at typical, printing the temperature code
 # One conversion of the whole circuit at tt, with the logic's progress lines as it runs

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from thermosensor import rho_sweep, tools
 
-from .common import use_spiceinit
+from .common import block_source, use_spiceinit
 
 HERE = Path(__file__).resolve().parent / "period"
 SPICE = tools.ROOT / "spice"
@@ -68,7 +68,7 @@ def netlist(folder, network, replaced, amplitude, clamp=SPICE / "ts_clamp.spice"
         if block in replaced:
             source = HERE / replaced[block].format(network=network)
         else:
-            source = clamp if block == "ts_clamp" else SPICE / f"{block}.spice"
+            source = clamp if block == "ts_clamp" else block_source(block)
         parts.append(source.read_text())
     path = folder / f"cells_{network}.spice"
     path.parent.mkdir(parents=True, exist_ok=True)

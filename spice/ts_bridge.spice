@@ -27,50 +27,51 @@ XRPH4 ph3 ph_end avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 XRXH1 x xh_end avss sky130_fd_pr__res_high_po w=1.41 l=85.63
 
 * G set: the same units in res_generic_po, equal to H at 27 C and tt
-* Each unit is four 97.925 um pieces in series, so that its bars stand beside the H bars in
-* one array. The kit's model has no head resistance, so the pieces add up to the 391.7 um unit.
-XRZG1A zn rzg1_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG1B rzg1_1 rzg1_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG1C rzg1_2 rzg1_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG1D rzg1_3 zg1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG2A zg1 rzg2_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG2B rzg2_1 rzg2_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG2C rzg2_2 rzg2_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG2D rzg2_3 zg2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG3A zg2 rzg3_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG3B rzg3_1 rzg3_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG3C rzg3_2 rzg3_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG3D rzg3_3 zg3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG4A zg3 rzg4_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG4B rzg4_1 rzg4_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG4C rzg4_2 rzg4_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG4D rzg4_3 zg4 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG5A zg4 rzg5_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG5B rzg5_1 rzg5_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG5C rzg5_2 rzg5_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRZG5D rzg5_3 zg_end sky130_fd_pr__res_generic_po w=1 l=97.925
+* A unit is four 0.575 x 53.84 um pieces in series, 124 um2 of poly like an H unit, so that both
+* networks carry the same body capacitance on the same nodes. A unit of 1 um width would carry
+* three times H's and make rho 4.6 % off the resistors' own ratio. The kit's model has no head.
+XRZG1A zn rzg1_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG1B rzg1_1 rzg1_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG1C rzg1_2 rzg1_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG1D rzg1_3 zg1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG2A zg1 rzg2_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG2B rzg2_1 rzg2_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG2C rzg2_2 rzg2_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG2D rzg2_3 zg2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG3A zg2 rzg3_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG3B rzg3_1 rzg3_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG3C rzg3_2 rzg3_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG3D rzg3_3 zg3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG4A zg3 rzg4_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG4B rzg4_1 rzg4_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG4C rzg4_2 rzg4_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG4D rzg4_3 zg4 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG5A zg4 rzg5_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG5B rzg5_1 rzg5_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG5C rzg5_2 rzg5_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRZG5D rzg5_3 zg_end sky130_fd_pr__res_generic_po w=0.575 l=53.84
 
-XRPG1A y rpg1_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG1B rpg1_1 rpg1_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG1C rpg1_2 rpg1_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG1D rpg1_3 pg1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG2A pg1 rpg2_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG2B rpg2_1 rpg2_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG2C rpg2_2 rpg2_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG2D rpg2_3 pg2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG3A pg2 rpg3_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG3B rpg3_1 rpg3_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG3C rpg3_2 rpg3_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG3D rpg3_3 pg3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG4A pg3 rpg4_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG4B rpg4_1 rpg4_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG4C rpg4_2 rpg4_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRPG4D rpg4_3 pg_end sky130_fd_pr__res_generic_po w=1 l=97.925
+XRPG1A y rpg1_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG1B rpg1_1 rpg1_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG1C rpg1_2 rpg1_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG1D rpg1_3 pg1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG2A pg1 rpg2_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG2B rpg2_1 rpg2_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG2C rpg2_2 rpg2_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG2D rpg2_3 pg2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG3A pg2 rpg3_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG3B rpg3_1 rpg3_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG3C rpg3_2 rpg3_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG3D rpg3_3 pg3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG4A pg3 rpg4_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG4B rpg4_1 rpg4_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG4C rpg4_2 rpg4_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRPG4D rpg4_3 pg_end sky130_fd_pr__res_generic_po w=0.575 l=53.84
 
-XRXG1A x rxg1_1 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRXG1B rxg1_1 rxg1_2 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRXG1C rxg1_2 rxg1_3 sky130_fd_pr__res_generic_po w=1 l=97.925
-XRXG1D rxg1_3 xg_end sky130_fd_pr__res_generic_po w=1 l=97.925
+XRXG1A x rxg1_1 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRXG1B rxg1_1 rxg1_2 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRXG1C rxg1_2 rxg1_3 sky130_fd_pr__res_generic_po w=0.575 l=53.84
+XRXG1D rxg1_3 xg_end sky130_fd_pr__res_generic_po w=0.575 l=53.84
 
 * Switch bodies are tied to their vcm or xref end, so the nfets need an isolated p-well.
 * With bodies at the rails the body effect at mid-rail would call for three times the width.

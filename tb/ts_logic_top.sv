@@ -42,6 +42,10 @@ module ts_logic_top #(
             $fdisplay(results, "clock_start_ns %0.4f", $realtime);
         end
 
+    // Start of the conversion, for its length in the datasheet
+    always @(posedge pins_in[1])
+        $fdisplay(results, "start_time_ns %0.4f", $realtime);
+
     // Progress lines for make run, flushed at once because ngspice's output is a file
     always @(posedge en) begin
         $display("conversion: %0.1f us  en raised, settling, then the H window", $realtime / 1000.0);

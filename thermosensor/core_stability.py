@@ -2,14 +2,15 @@
 
 The extracted ts_core is flat, so the drains of M1 and M1b and the node they drive (a) are one net. We
 copy the netlist with those drains moved to a net of their own and break the loop between the two as
-benches/stability.sp does on the schematic, keeping every extracted capacitance. The deck is
-analysis-only and feeds vcm, xref and both biases from ideal sources.
+benches/stability.sp does on the schematic, keeping every extracted capacitance. The G pieces get
+the body capacitance that the main configuration's benches carry. The deck is analysis-only and feeds
+vcm, xref and both biases from ideal sources.
 """
 
 import re
 import sys
 
-from . import netlist, oscillator, tools
+from . import body_capacitance, netlist, oscillator, tools
 
 CORE = "ts_core"
 FOLLOWER_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
@@ -85,6 +86,11 @@ def split_extracted(text, lines, ports):
     names = {name for name, _, _ in followers}
     body = [" ".join("drain_split" if word == drain else word for word in line.split())
             if line.split()[0] in names else line for line in lines]
+    # Magic's netlist has no body capacitance on the G pieces, the simulated bridge does
+    body, added = body_capacitance.add(body, "avss")
+    if added == 0:
+        raise netlist.NetlistError("the extracted core holds no res_generic_po piece")
+    body = [line.rstrip("\n") for line in body]
     return [f".subckt {CORE}_split {' '.join(ports)} drain_split {drain}", *body, f".ends {CORE}_split"], len(followers)
 
 

@@ -17,7 +17,8 @@ def worst(values):
 
 def figures(folder, supply_v, temp_c):
     results = oscillator.read_results(folder / "logic_results.txt")
-    for name in ("clock_start_ns", "enable_time_ns", "count_h", "count_g", "temp", "error"):
+    for name in ("clock_start_ns", "start_time_ns", "enable_time_ns", "done_time_ns", "count_h", "count_g", "temp",
+                 "error"):
         if name not in results:
             raise tools.RunError(f"the logic wrote no {name}: the conversion did not finish")
     if results["error"]:
@@ -36,6 +37,7 @@ def figures(folder, supply_v, temp_c):
         "count_error": worst(errors),
         "count_h": int(results["count_h"]),
         "count_g": int(results["count_g"]),
+        "conversion_us": (results["done_time_ns"] - results["start_time_ns"]) / 1e3,
     }
 
 

@@ -1,3 +1,4 @@
+import math
 import numpy as np
 import pytest
 
@@ -95,3 +96,19 @@ def test_bench_logic_waits_as_the_count_model_does():
     text = (tools.ROOT / "tb" / "ts_logic_clocked.sv").read_text()
     found = re.findall(r"parameter int\s+WAIT_CYCLES = (\d+)", text)
     assert [int(value) for value in found] == [oscillator.WAIT_CYCLES]
+
+
+def test_network_period_known_answer():
+    # Rs = 2 Rx Rp / (Rp - Rx) = 53.33 kOhm for the 20/80 kOhm arms
+    assert bench_rc.network_period(20e3, 80e3) == pytest.approx(2 * math.pi * math.sqrt(160e3 / 3 * 80e3))
+    assert bench_rc.network_period(40e3, 160e3) == pytest.approx(2 * bench_rc.network_period(20e3, 80e3))
+    # Rx weighs about twice as much as Rp
+    rx_step = bench_rc.network_period(20.2e3, 80e3) / bench_rc.network_period(20e3, 80e3) - 1
+    rp_step = bench_rc.network_period(20e3, 80.8e3) / bench_rc.network_period(20e3, 80e3) - 1
+    assert rx_step == pytest.approx(2 * rp_step, rel=0.05)
+
+
+def test_network_period_refuses_no_oscillation():
+    for rx, rp in ((80e3, 20e3), (20e3, 20e3), (0.0, 80e3)):
+        with pytest.raises(ValueError):
+            bench_rc.network_period(rx, rp)

@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from . import counting, netlist, oscillator, reference, tools, waveform
+from . import counting, netlist, oscillator, reference, rho_sweep, tools, waveform
 from .rc_constant import K0
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -21,10 +21,11 @@ Vxref xref 0 {mid}
 Vsel sel 0 0
 Izn 0 zn dc 0
 Iy 0 y dc 0
+Ix 0 x dc 0
 Xbridge avdd 0 zn y x vcm xref sel ts_bridge
 {caps}
 .control
-save v(zn) v(y) {cap_currents}
+save v(zn) v(y) v(x) {cap_currents}
 alter izn dc = 1u
 op
 let rz = (v(zn) - {mid}) / 1u
@@ -34,13 +35,39 @@ alter iy dc = 1u
 op
 let rp = (v(y) - {mid}) / 1u
 set rp_text = "$&rp"
+alter iy dc = 0
+alter ix dc = 1u
+op
+let rx = (v(x) - {mid}) / 1u
+set rx_text = "$&rx"
+alter vsel dc = {supply}
+op
+let rx_g = (v(x) - {mid}) / 1u
+set rx_g_text = "$&rx_g"
+alter ix dc = 0
+alter iy dc = 1u
+op
+let rp_g = (v(y) - {mid}) / 1u
+set rp_g_text = "$&rp_g"
+alter vsel dc = 0
+alter iy dc = 0
 ac lin 1 {frequency} {frequency}
 {cap_prints}
 echo "rz = $rz_text"
 echo "rp = $rp_text"
+echo "rx = $rx_text"
+echo "rx_g = $rx_g_text"
+echo "rp_g = $rp_g_text"
 .endc
 .end
 """
+
+
+def network_period(rx, rp):
+    """2 pi sqrt(Rs Rp) without C, Rs being the source resistance at zn where the loop gain is one."""
+    if not 0 < rx < rp:
+        raise ValueError(f"Rx {rx} and Rp {rp} give no oscillation")
+    return 2 * math.pi * math.sqrt(2 * rx * rp / (rp - rx) * rp)
 
 
 def capacitors(text):
@@ -79,7 +106,8 @@ def main():
         caps="\n".join(lines), cap_currents=" ".join(currents), frequency=FREQUENCY_HZ, cap_prints="\n".join(prints)))
     text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
 
-    names = ["rz", "rp"] + [f"c_{key}_{i}" for key, members in groups.items() for i in range(len(members))]
+    names = ["rz", "rp", "rx", "rx_g", "rp_g"] + [f"c_{key}_{i}" for key, members in groups.items()
+                                                   for i in range(len(members))]
     values = tools.figures(text, names)
     cs = sum(values[f"c_cs_{i}"] for i in range(len(groups["cs"])))
     cp = sum(values[f"c_cp_{i}"] for i in range(len(groups["cp"])))
@@ -100,10 +128,21 @@ def main():
     print(f"period_ns = {exact_period * 1e9:.4f}")
     print(f"k0 = {exact_period / (2 * math.pi * rc_kit):.6f}")
 
+    # Both networks held at the corner, against the ratio that their resistors alone would give
+    held = {network: rho_sweep.run(tools.work_dir() / f"rc_held_{network}", env["SIGNOFF_HEADER"],
+                                   env["SIGNOFF_NETLIST"], temp, supply, network)
+            for network in rho_sweep.NETWORKS}
+    rho = held["h"].period_s / held["g"].period_s
+    rho_resistors = (network_period(values["rx"], values["rp"]) / network_period(values["rx_g"], values["rp_g"]))
+    print(f"rho_held = {rho:.6f}")
+    print(f"rho_resistors = {rho_resistors:.6f}")
+    print(f"likeness_pct = {100 * (rho / rho_resistors - 1):.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (tools.RunError, counting.CountError, waveform.WaveformError, netlist.NetlistError, OSError) as error:
+    except (tools.RunError, counting.CountError, waveform.WaveformError, netlist.NetlistError, rho_sweep.SweepError,
+            ValueError, OSError) as error:
         print(f"rc bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -63,8 +63,10 @@ test: build pytest
 supply-corners: deps build
 	$(PYTHON) -m thermosensor.record supply_corners -- signoff sim signoff/thermosensor.toml supply --corner slow,fast -j 4 --out build/records/supply_corners
 
+# Two samples at a time: each runs three single-threaded conversions, and eight at once put 24 runs
+# on eight cores, which took seven samples past the trim bench's 90-minute limit
 mismatch-32: deps build
-	$(PYTHON) -m thermosensor.record mismatch_32 -- $(PYTHON) -m thermosensor.mismatch 32 8
+	$(PYTHON) -m thermosensor.record mismatch_32 -- $(PYTHON) -m thermosensor.mismatch 32 2
 
 # Rewrites the second-order term K (rtl/ts_curvature.svh, thermosensor/curvature_constant.py) from the circuit at tt
 curvature: deps

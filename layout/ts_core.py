@@ -6,7 +6,7 @@ import klayout.db as db
 
 # Sizes that may still change (um)
 H_W, H_L = 1.41, 85.63              # res_high_po unit, 20.00 kOhm at tt and 27 C
-G_W, G_PIECE_L = 1.0, 97.925        # res_generic_po unit of 391.7 um in four pieces
+G_W, G_PIECE_L = 0.575, 53.84       # res_generic_po unit of 215.36 um in four pieces, the poly area of an H unit
 CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # six pieces in series for each 540 um offset resistor
 RL_W, RL_L = 0.35, 35.0
 CS_SIDE = CP_SIDE = 34.49
@@ -307,15 +307,17 @@ def hbar(xc, y, width, length, bottom_net, top_net, rpm=True, bottom_reach=0.0):
     return pins
 
 
-def gpiece(xc, y, bottom_net, top_net):
+def gpiece(xc, y, bottom_net, top_net, length=G_PIECE_L):
     """A res_generic_po piece standing on y with a contact head at each end; returns the met1 head boxes."""
-    half = G_W / 2
-    body_bottom, body_top = y + 0.5, y + 0.5 + G_PIECE_L
-    rect(POLY, xc - half, y, xc + half, body_top + 0.5)
-    rect(POLYRES, xc - half, body_bottom, xc + half, body_top)
+    # The left edge is snapped, not the centre, so that a width whose half is off the grid is kept exactly.
+    left = snap(xc - G_W / 2)
+    body_bottom, body_top = y + 0.5, y + 0.5 + length
+    rect(POLY, left, y, left + G_W, body_top + 0.5)
+    rect(POLYRES, left, body_bottom, left + G_W, body_top)
     heads = []
     for net, yc in [(bottom_net, y + 0.215), (top_net, body_top + 0.285)]:
-        for offset in (-0.2, 0.2):
+        # two contacts need 0.61 um of poly, so a narrower piece has one
+        for offset in ((-0.2, 0.2) if G_W >= 0.61 else (0,)):
             square(LICON, xc + offset, yc, 0.17)
             square(MCON, xc + offset, yc, 0.17)
         rect(NPC, xc - 0.385, yc - 0.185, xc + 0.385, yc + 0.185)
@@ -484,23 +486,30 @@ pins += found
 row_top = max(row_top, well.top)
 y = channel("switches", pins, row_top)
 
-# Resistor array: dummies, then the blocks; each G unit is a snake of four pieces
+# Resistor array: dummies, then the blocks; each G unit is a chain of four pieces
 bottom_pins, top_pins = [], []
 array_bottom = y + ARRAY_CHANNEL
-g_height = G_PIECE_L + 1.0
-h_offset = (g_height - (H_L + 4.16)) / 2
+# The array is as high as the clamp's bars; the G links along its top pass above the H bars' heads.
+array_height = max(H_L + 4.16 + 2.0, CLAMP_R_L + 4.16)
+h_offset = (array_height - (H_L + 4.16)) / 2
 
 
 def g_unit(positions, first_net, last_net, name):
+    """The outer two pieces stand on the array's bottom and carry the chain's ends, so that those stay short; the
+    inner two hang from its top, so that the unit's centroid is the H bar's. Each side's pair is joined by a met1
+    strip between its pieces, and the inner pieces across the H bar along the top."""
     inner = [f"{name}_{k}" for k in range(1, 4)]
     nets = [first_net, *inner, last_net]
-    heads = [gpiece(x, array_bottom, nets[k] if k % 2 == 0 else nets[k + 1], nets[k + 1] if k % 2 == 0 else nets[k])
-             for k, x in enumerate(positions)]
-    for k in range(3):
-        low, high = heads[k][k % 2 == 0], heads[k + 1][k % 2 == 0]
-        rect(M1, low.left, low.bottom, high.right, high.top, nets[k + 1])
-    bottom_pins.append(via1_landing(first_net, positions[0], heads[0][0].center().y))
-    bottom_pins.append(via1_landing(last_net, positions[3], heads[3][0].center().y))
+    low, high = array_bottom, array_bottom + array_height - (G_PIECE_L + 1.0)
+    first = gpiece(positions[0], low, nets[0], nets[1])
+    second = gpiece(positions[1], high, nets[1], nets[2])
+    third = gpiece(positions[2], high, nets[3], nets[2])
+    fourth = gpiece(positions[3], low, nets[4], nets[3])
+    rect(M1, first[1].right - 0.1, second[0].bottom, second[0].left + 0.1, first[1].top, nets[1])
+    rect(M1, second[1].left, second[1].bottom, third[1].right, third[1].top, nets[2])
+    rect(M1, third[0].right - 0.1, third[0].bottom, fourth[1].left + 0.1, fourth[1].top, nets[3])
+    bottom_pins.append(via1_landing(first_net, positions[0], first[0].center().y))
+    bottom_pins.append(via1_landing(last_net, positions[3], fourth[0].center().y))
 
 
 def h_unit(xc, first_net, last_net, flip):
@@ -514,7 +523,7 @@ chains = {"Z": (["zn", "zh1", "zh2", "zh3", "zh4", "zh_end"], ["zn", "zg1", "zg2
           "P": (["y", "ph1", "ph2", "ph3", "ph_end"], ["y", "pg1", "pg2", "pg3", "pg_end"]),
           "X": (["x", "xh_end"], ["x", "xg_end"])}
 cursor = 0.5
-heads = gpiece(cursor + 0.5, array_bottom, "avss", "avss")
+heads = gpiece(cursor + 0.5, array_bottom, "avss", "avss", array_height - 1.0)
 bottom_pins.append(via1_landing("avss", cursor + 0.5, heads[0].center().y))
 top_pins.append(via1_landing("avss", cursor + 0.5, heads[1].center().y))
 cursor += 1.0 + 1.2
@@ -535,7 +544,7 @@ for role in BLOCKS:
 cursor += 1.2
 h_unit(cursor + H_W / 2, "avss", "avss", False)
 cursor += H_W + 1.2
-heads = gpiece(cursor + 0.5, array_bottom, "avss", "avss")
+heads = gpiece(cursor + 0.5, array_bottom, "avss", "avss", array_height - 1.0)
 bottom_pins.append(via1_landing("avss", cursor + 0.5, heads[0].center().y))
 top_pins.append(via1_landing("avss", cursor + 0.5, heads[1].center().y))
 x = cursor + 0.5
@@ -545,7 +554,7 @@ array_right = x + 0.5
 clamp_chains = {"P": ["sp", "rop1", "rop2", "rop3", "rop4", "rop5", "vcm"], "N": ["vcm", "ron1", "ron2", "ron3", "ron4", "ron5", "snc"]}
 clamp_used = {"P": 0, "N": 0}
 x = array_right + 3.0
-clamp_offset = (g_height - (CLAMP_R_L + 4.16)) / 2
+clamp_offset = (array_height - (CLAMP_R_L + 4.16)) / 2
 clamp_left = x - 1.0
 for role in "D" + CLAMP_ORDER + "D":
     if role == "D":
@@ -559,8 +568,8 @@ for role in "D" + CLAMP_ORDER + "D":
     bottom_pins.append(lower)
     top_pins.append(upper)
     x += 2.0
-rect(RPM, clamp_left, array_bottom + min(clamp_offset, 0) - 0.3, x - 1.0, array_bottom + g_height + 0.3)
-array_top = array_bottom + g_height
+rect(RPM, clamp_left, array_bottom + min(clamp_offset, 0) - 0.3, x - 1.0, array_bottom + array_height + 0.3)
+array_top = array_bottom + array_height
 
 # Substrate ring around both resistor arrays
 _, pin = ring(db.DBox(-0.6, array_bottom - 1.0, x, array_top + 1.0), "p", "avss")

@@ -2,9 +2,11 @@
 step by step, on the schematic core.
 
 Run from the repository root as `python3 -m analysis.supply_ladder --spiceinit=FILE --header=HEADER
-[--temps=27,125] [--jobs=2] [--rungs=NAME,...] [--extracted=CELLS]`, HEADER and FILE from a tt run of
-signoff. With --extracted the real circuit is also run on that netlist (signoff's cells.spice, holding the
-extracted core). Each rung keeps the ones above it, so the steps add up to the whole change.
+[--temps=27,125] [--jobs=2] [--rungs=NAME,...] [--extracted=CELLS] [--clamp=FILE] [--out=NAME]`, HEADER and
+FILE from a tt run of signoff. With --extracted the real circuit is also run on that netlist (signoff's cells.spice,
+holding the extracted core). --clamp runs a candidate clamp in place of spice/ts_clamp.spice in every rung that keeps
+the real clamp, and --out puts the runs in their own folder under build/analysis/supply_ladder. Each rung keeps the
+ones above it, so the steps add up to the whole change.
 """
 
 import json
@@ -61,10 +63,10 @@ print vcm_v xref_v
 """
 
 
-def operating_point(header, temp, supply):
+def operating_point(header, temp, supply, clamp=None):
     folder = WORK / "op" / f"{temp:g}_{supply:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = cells(folder / "cells.spice")
+    netlist = cells(folder / "cells.spice", {"ts_clamp": clamp} if clamp else None)
     text = samples.probe_deck(folder, "op", header, netlist, temp, supply, "h", OPERATING_POINT)
     return tools.figures(text, ["vcm_v", "xref_v"])
 
@@ -82,15 +84,21 @@ def held(name, header, netlist, temp, supply, network, levels, extra, settle_us)
     return found
 
 
-def rung_netlist(name, temp, supply, replaced, amplitude, point):
+def rung_netlist(name, temp, supply, replaced, amplitude, point, clamp=None):
     params = [f".param ideal_vcm={point['vcm_v']:.7f} ideal_xref={point['xref_v']:.7f}",
               f".param ideal_pin_caps=1 agc_amplitude={amplitude:.5f} agc_clamp_cap=13.6f"]
     blocks = {block: path for block, path in replaced.items() if block not in ("analog", "fixed")}
+    if clamp and "ts_clamp" not in blocks:
+        blocks["ts_clamp"] = clamp
     return cells(WORK / name / f"cells_{temp:g}_{supply:g}.spice", blocks, params)
 
 
 def main(argv):
+    global WORK
     options = dict(item.split("=", 1) for item in argv if item.startswith("--"))
+    clamp = Path(options["--clamp"]).resolve() if "--clamp" in options else None
+    if "--out" in options:
+        WORK = WORK / options["--out"]
     use_spiceinit(options["--spiceinit"])
     header = Path(options["--header"]).resolve()
     temps = [float(value) for value in options.get("--temps", "27,125").split(",")]
@@ -98,7 +106,7 @@ def main(argv):
     rungs = [rung for rung in RUNGS + SIDE if rung in RUNGS and chosen is None
              or chosen is not None and rung[0] in chosen.split(",")]
     jobs = int(options.get("--jobs", 2))
-    points = {(temp, supply): operating_point(header, temp, supply) for temp in temps for supply in SUPPLIES_V + (1.8,)}
+    points = {(temp, supply): operating_point(header, temp, supply, clamp) for temp in temps for supply in SUPPLIES_V + (1.8,)}
     results = {}
 
     if "--extracted" in options:
@@ -125,7 +133,7 @@ def main(argv):
                     for network in rho_sweep.NETWORKS:
                         netlist = rung_netlist(name, temp, supply, replaced,
                                                amplitude.get((temp, network), 0.3),
-                                               points[temp, 1.8 if "fixed" in replaced else supply])
+                                               points[temp, 1.8 if "fixed" in replaced else supply], clamp)
                         futures[temp, supply, network] = pool.submit(held, name, header, netlist, temp, supply,
                                                                      network, levels, extra, settle)
             results[name] = {key: future.result() for key, future in futures.items()}
@@ -139,8 +147,13 @@ def main(argv):
         print(f"ln(rho) change from {SUPPLIES_V[0]} to {SUPPLIES_V[1]} V at {temp:g} C, ppm, by rung")
         names = [name for name, _, _ in rungs]
         changes = {name: change(results[name], temp) for name in names}
+        print(f"  {names[0]:20s}                left {1e6 * changes[names[0]]:+8.1f}")
         for before, after in zip(names, names[1:]):
             print(f"  {after:20s} step {1e6 * (changes[before] - changes[after]):+8.1f}   left {1e6 * changes[after]:+8.1f}")
+        for name in names:
+            moves = [100 * (results[name][temp, SUPPLIES_V[1], network].period_s
+                            / results[name][temp, SUPPLIES_V[0], network].period_s - 1) for network in rho_sweep.NETWORKS]
+            print(f"  {name:20s} period change H {moves[0]:+.3f} %  G {moves[1]:+.3f} %")
     (WORK / "results.json").write_text(json.dumps({name: {f"{key[0]:g}_{key[1]:g}_{key[2]}": vars(value)
                                                            for key, value in rows.items()}
                                                     for name, rows in results.items()}, indent=1, default=float))

@@ -359,6 +359,69 @@ Mismatch seeds in runs outside signoff
    also that every device added ahead of ts_comp in the netlist order moves the comparator's draw for a
    given seed.
 
+The two networks alike
+----------------------
+
+The kit's res_generic_po model carries no capacitance, and Magic extracts none for a resistor's
+body, so until now no bench saw the G film's capacitance to the substrate. The film sits on field
+oxide like res_high_po, whose model places half of its body's p2ps capacitance (0.106 fF/um2) at each
+end. A 1 x 391.7 um G unit carries about 42 fF of it against 13 fF for an H unit, and the review of
+the period budget (Design review of the architecture, DR29) found rho at 27 C of 1.046 instead of
+0.9785 on the schematic core once it was placed.
+
+Every simulated netlist now carries it. ``thermosensor/body_capacitance.py`` adds the kit's
+sky130_fd_pr__model__parasitic__cap_p2ps, half of the piece's w x l at each end, to every
+res_generic_po piece of a netlist. ``make build`` runs it on the bridge schematic
+(``build/sim/ts_bridge.spice``, which the main configuration names as ts_bridge's schematic) and on
+the merged extraction of the core (``build/core/ts_core.spice``), and the drawn core's stability
+bench applies it to its copy of the extraction. LVS still compares the layout with the plain
+schematic, and signoff's match of the project's extraction compares the two netlists with the
+capacitors on both.
+
+The G units are now four pieces of 0.575 x 53.84 um, 124 um2 of poly a unit like an H unit, so
+that both networks carry the same body capacitance. With the same 48.2 Ohm/sq and 56 nm width loss
+a unit is 20.0 kOhm at tt and 27 C, like before. The narrower film has about 1.1 % mismatch a unit
+instead of 0.6 %, which scales a network's resistance at every temperature and so moves ln(rho) by
+a constant that the trim takes out.
+
+.. list-table:: Networks at tt, 27 C, sel held, with the body capacitance
+   :header-rows: 1
+
+   * - Core
+     - H period (ns)
+     - rho
+     - Resistors' own ratio
+     - Difference (%)
+   * - Schematic
+     - 1199.8
+     - 0.99992
+     - 0.99992
+     - +0.0004
+   * - Extracted
+     - 1296.0
+     - 1.0041
+     - 0.99992
+     - +0.41
+
+The resistors' own ratio is 2 pi sqrt(Rs Rp) of each network from its measured Rx and Rp, with
+Rs = 2 Rx Rp / (Rp - Rx). The figures come from the rc bench, which now prints them as
+``likeness_pct`` for the row network_likeness (within 0.3 % at tt): ``signoff sim
+analysis/schematic.toml rc --corner tt`` at commit 2cdb2f0 and the rc run of ``python3 -m
+thermosensor.typical`` at commit b5b0e26. ``analysis/schematic.toml`` runs the main benches with the
+schematic core in place of the extraction.
+
+On the schematic the networks are now alike to 4 ppm. On the extracted core H runs 0.41 % slower,
+so the row misses there. The chain nets of H carry more wiring a node than those of G (7 to 11 fF
+on each inner unit node of H against 6 to 8.5 fF on G's, and 88 against 79 fF on the off network's
+far end at x), from the capacitances of ``build/core/ts_core.spice`` at commit b5b0e26. Which of
+them sets the 0.41 % has not been isolated.
+
+The body capacitance on the off G network also lengthens the H period, so k0 rose from 0.9254 to
+0.9606 and K from code 2288 to 2328 (``make curvature`` and ``python3 -m thermosensor.typical`` at
+commit b5b0e26, on the redrawn core). The kit's own coefficients give code 2330. On that core the
+trim bench reads -0.13, +0.25 and -0.56 C at tt, slow and fast (``signoff sim
+signoff/thermosensor.toml trim --corner slow`` and ``--corner fast`` at commit 2cdb2f0).
+
 Oscillator model
 ----------------
 
@@ -891,9 +954,12 @@ nearest their pins and keep 1.6 um between their spine and any other.
 
 The network array holds ten blocks in the order Z P Z P X Z P Z P Z. A block is one unit of both
 sets, the H bar in the middle and two of the four G pieces on each side, so H and G of every unit
-share a centroid and a gradient acts on both sets alike. Across the row the Rp centroid is at the
-centre, Rz is 0.1 block off it and Rx 0.5 block. Five Rz units and one Rx unit cannot all be
-centred in one row. A G piece and an H bar stand as dummies at each end, tied to avss. The six
+share a centroid and a gradient acts on both sets alike. The G pieces are about 35 um shorter than
+the H bar. On each side the outer piece stands on the array's bottom and carries the chain's end,
+and the inner one hangs from the array's top, so the unit's centroid sits at the H bar's centre in
+both directions. Across the row the Rp centroid is at the centre, Rz is 0.1 block off it and Rx 0.5
+block. Five Rz units and one Rx unit cannot all be centred in one row. A G piece as tall as the
+array and an H bar stand as dummies at each end, tied to avss. The six
 pieces of each offset resistor of the clamp stand in the order P N N P P N N P P N N P, with one
 dummy bar at each end.
 
@@ -903,8 +969,9 @@ their junction to the deep n-well (0.12 fF/um2) loads the body net. Each device 
 tap ring.
 
 The G units and the clamp's offset resistors are split into series pieces in the schematic too, so
-LVS matches piece by piece. Four 97.925 um pieces of res_generic_po make one 391.7 um unit, because
-its model has no head resistance. Each res_high_po piece carries its own heads, so the six pieces of
+LVS matches piece by piece. Four 0.575 x 53.84 um pieces of res_generic_po make one 20 kOhm unit
+(The two networks alike, below), and their lengths add up because the model has no head
+resistance. Each res_high_po piece carries its own heads, so the six pieces of
 an offset resistor are 89.07 um long rather than 90 um.
 
 .. figure:: ts_core_layout.png
@@ -939,6 +1006,13 @@ an offset resistor are 89.07 um long rather than 90 um.
 The last two rows come from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
 signoff/ts_core.toml stability --corner NAME``, with ``--schematic`` for the first and at commit
 be3ea16 for the second. The figure is the worse of H and G.
+
+G pieces 5 nm too wide
+   The first layout of the 0.575 um G pieces gave 11 res_generic_po devices in LVS against 3 in the
+   schematic, some of them 0.58 um wide. Every edge was snapped to the 5 nm grid, and a piece
+   centred at +-0.2875 um put both edges halfway between grid points, where Python's round goes to
+   the even neighbour. Pieces of two widths are not merged in series. The piece is now placed by its
+   snapped left edge plus its width. Its heads take one contact each, since two need 0.61 um of poly.
 
 Cuts 5 nm short
    KLayout found 324 mcon cuts under 0.17 um (ct.1_a). Every edge was snapped to the 5 nm grid

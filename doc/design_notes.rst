@@ -411,10 +411,29 @@ thermosensor.typical`` at commit b5b0e26. ``analysis/schematic.toml`` runs the m
 schematic core in place of the extraction.
 
 On the schematic the networks are now alike to 4 ppm. On the extracted core H runs 0.41 % slower,
-so the row misses there. The chain nets of H carry more wiring a node than those of G (7 to 11 fF
-on each inner unit node of H against 6 to 8.5 fF on G's, and 88 against 79 fF on the off network's
-far end at x), from the capacitances of ``build/core/ts_core.spice`` at commit b5b0e26. Which of
-them sets the 0.41 % has not been isolated.
+so the row misses there. The difference is the wiring on the chain nets, the nets of the resistor
+pieces other than zn, y and x, and it acts mostly through the network that is off:
+
+.. list-table:: Held rho at tt with the wiring of the chain nets taken out
+   :header-rows: 1
+
+   * - Wiring
+     - rho
+   * - As extracted
+     - 1.004085
+   * - None on the H chains
+     - 1.009120
+   * - None on the G chains
+     - 0.984659
+   * - None on either
+     - 0.999926
+
+Taking the H chains' wiring out makes G faster than H, because the off H network hangs on zn, y
+and x through its own resistors, and the G chains' wiring slows H by about 1.5 % the same way. The
+G chains carry 264 fF on 40 nets (with the pieces' own nodes) and the H chains 233 fF on 10, each
+share weighted by how far down the chain it sits. So the layout must give both networks' chain nets
+the same wiring, node for node along the chain, and less of it. From ``python3 -m analysis.likeness``
+on the rc run of ``python3 -m thermosensor.typical`` at commit b5b0e26.
 
 The body capacitance on the off G network also lengthens the H period, so k0 rose from 0.9254 to
 0.9606 and K from code 2288 to 2328 (``make curvature`` and ``python3 -m thermosensor.typical`` at

@@ -430,9 +430,9 @@ pieces other than zn, y and x, and it acts mostly through the network that is of
 
 Taking the H chains' wiring out makes G faster than H, because the off H network hangs on zn, y
 and x through its own resistors, and the G chains' wiring slows H by about 1.5 % the same way. The
-G chains carry 264 fF on 40 nets (with the pieces' own nodes) and the H chains 233 fF on 10, each
-share weighted by how far down the chain it sits. So the layout must give both networks' chain nets
-the same wiring, node for node along the chain, and less of it. From ``python3 -m analysis.likeness``
+G chains carry 264 fF on 40 nets (with the pieces' own nodes) and the H chains 233 fF on 10. So
+the layout must give both networks' chain nets the same wiring, node for node along the chain, and
+less of it. From ``python3 -m analysis.likeness``
 on the rc run of ``python3 -m thermosensor.typical`` at commit b5b0e26.
 
 The body capacitance on the off G network also lengthens the H period, so k0 rose from 0.9254 to

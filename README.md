@@ -98,6 +98,13 @@ On a fresh machine, two commands do everything:
 | `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 56 minutes on 8 cores (doc/simulation_time.rst) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
+The kit's res_generic_po model carries no capacitance to the substrate, and Magic extracts none
+for a resistor's body, although the film sits on field oxide like res_high_po. `make build` therefore
+adds the kit's poly-over-field capacitor (sky130_fd_pr__model__parasitic__cap_p2ps), half of each
+piece's area at each end, to every res_generic_po piece of the bridge schematic and of the extracted
+core (`thermosensor/body_capacitance.py`), and every bench simulates those netlists. LVS compares the
+layout with the plain schematic.
+
 The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) by
 `python3 flow/run_flow.py`, which is the `flow` bench of `signoff/thermosensor.toml`. The design's
 `flow/config.mk` and `flow/constraint.sdc` set a 100 MHz clock with 5 % early and late derates on
@@ -122,7 +129,7 @@ benches at three crossing cases). `make curvature` rewrites K.
 |---|---|
 | `spice/` | one subcircuit a block, with the reason for each size beside the device |
 | `layout/` | the klayout.db script of the drawn core, its picture, and the merge of Magic's parallel fingers |
-| `analysis/` | analysis-only runs behind the design notes: the period accounting and the per-die figures |
+| `analysis/` | analysis-only runs behind the design notes: the period accounting, the per-die figures, and `analysis/schematic.toml`, which runs the main benches on the schematic core |
 | `model/` | the Verilog-A model of the oscillator, compiled by OpenVAF in the model bench |
 | `flow/` | the stock OpenROAD flow's configuration and constraints for ts_logic, and the script that runs it |
 | `rtl/` | the logic, synthesisable SystemVerilog |

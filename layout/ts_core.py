@@ -11,7 +11,6 @@ CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # six pieces in series for each 540 um offse
 RL_W, RL_L = 0.35, 35.0
 CS_SIDE = CP_SIDE = 34.49
 CC_SIDE, CL_SIDE = 4.3, 8.0
-STRIPS, STRIP_W = 3, 0.8            # met4 strips on the top plate of Cs and Cp
 SWITCH_ZP_N, SWITCH_ZP_P = 64, 32   # nfet and pfet width of a Rz or Rp gate
 SWITCH_X_N, SWITCH_X_P = 240, 120   # the same for Rx
 
@@ -36,64 +35,64 @@ SWITCH_XN = [("SXHN", NL, "xh_end", "sel_b", "xref", SWITCH_X_N, 0.15, 16),
              ("SXGN", NL, "xg_end", "sel_t", "xref", SWITCH_X_N, 0.15, 16)]
 SWITCH_XP = [("SXHP", PL, "xh_end", "sel_t", "xref", SWITCH_X_P, 0.35, 8),
              ("SXGP", PL, "xg_end", "sel_b", "xref", SWITCH_X_P, 0.35, 8)]
-# Each cascode stands beside its mirror device, in a mirrored order
+# Each cascode stands beside its mirror device, in a mirrored order. The pairs whose cascode node is
+# joined inside the row stand in the middle, the a pairs next to them.
 CONVEYOR_P = [("Minp", PV, "enb", "en", "avdd", 1, 0.15, 1),
               ("Moffb", PV, "bias_ccii", "en", "avdd", 1, 0.15, 1),
               ("Moffc", PV, "pcas", "en", "avdd", 1, 0.15, 1),
               ("Mpc", PL, "pcas", "pcas", "avdd", 0.5, 4, 1),
               ("Mb", PL, "bias_ccii", "bias_ccii", "avdd", 8, 1, 1),
               ("Mbn", PL, "nb", "bias_ccii", "avdd", 1, 1, 1),
-              ("Mpa", PL, "pa", "bias_ccii", "avdd", 4, 1, 1),
-              ("Mpac", PL, "a", "pcas", "pa", 4, 0.5, 1),
               ("Mpz", PL, "pz", "bias_ccii", "avdd", 4, 1, 1),
               ("Mpzc", PL, "zn", "pcas", "pz", 4, 0.5, 1),
               ("Mz", PL, "sz", "a", "avdd", 4, 1, 1),
               ("Mzc", PL, "zn", "pcas", "sz", 4, 0.5, 1),
+              ("Mpa", PL, "pa", "bias_ccii", "avdd", 4, 1, 1),
+              ("Mpac", PL, "a", "pcas", "pa", 4, 0.5, 1),
               ("M2", PL, "s2", "a", "avdd", 4, 1, 1),
               ("M2c", PL, "x", "pcas", "s2", 4, 0.5, 1),
               ("M2cb", PL, "x", "pcas", "s2", 4, 0.5, 1),
               ("M2b", PL, "s2", "a", "avdd", 4, 1, 1),
+              ("Mpacb", PL, "a", "pcas", "pa", 4, 0.5, 1),
+              ("Mpab", PL, "pa", "bias_ccii", "avdd", 4, 1, 1),
               ("Mzcb", PL, "zn", "pcas", "sz", 4, 0.5, 1),
               ("Mzb", PL, "sz", "a", "avdd", 4, 1, 1),
               ("Mpzcb", PL, "zn", "pcas", "pz", 4, 0.5, 1),
               ("Mpzb", PL, "pz", "bias_ccii", "avdd", 4, 1, 1),
-              ("Mpacb", PL, "a", "pcas", "pa", 4, 0.5, 1),
-              ("Mpab", PL, "pa", "bias_ccii", "avdd", 4, 1, 1),
               ("Mbnb", PL, "nb", "bias_ccii", "avdd", 1, 1, 1),
               ("Mbb", PL, "bias_ccii", "bias_ccii", "avdd", 8, 1, 1),
               ("Mpcb", PL, "pcas", "pcas", "avdd", 0.5, 4, 1)]
-# The clamp stands left of the conveyor in both rows, so that its own nets run straight up, with its
-# zn devices on the conveyor's side and its zn nfet next to the z cascode, so that zn's tracks stay short
-CLAMP_P = [("MPR", PL, "nref", "bias_clamp", "avdd", 1, 4, 1),
-           ("MPN", PL, "gn", "bias_clamp", "avdd", 1, 4, 1),
-           ("MPB", PL, "bias_clamp", "bias_clamp", "avdd", 4, 4, 4),
-           ("MPS", PL, "sp", "bias_clamp", "avdd", 3, 4, 3),
+# The clamp stands right of the conveyor in both rows, with its zn devices first, on the conveyor's side
+CLAMP_P = [("MCP", PL, "vcm", "gp", "zn", 12, 1, 3),
            ("MRP", PL, "gp", "gp", "sp", 4, 1, 1),
-           ("MCP", PL, "vcm", "gp", "zn", 12, 1, 3),
            ("MDP", PV, "avdd", "gp", "avdd", 5, 5, 1),
+           ("MPS", PL, "sp", "bias_clamp", "avdd", 3, 4, 3),
+           ("MPB", PL, "bias_clamp", "bias_clamp", "avdd", 4, 4, 4),
+           ("MPN", PL, "gn", "bias_clamp", "avdd", 1, 4, 1),
+           ("MPR", PL, "nref", "bias_clamp", "avdd", 1, 4, 1),
            ("MI1P", PV, "sel_b", "sel", "avdd", 8, 0.15, 2),
            ("MI2P", PV, "sel_t", "sel_b", "avdd", 8, 0.15, 2)]
-CLAMP_N = [("MI1N", NV, "sel_b", "sel", "avss", 4, 0.15, 2),
-           ("MI2N", NV, "sel_t", "sel_b", "avss", 4, 0.15, 2),
-           ("MNR", NL, "nref", "nref", "avss", 1, 4, 1),
-           ("MNG", NL, "gp", "nref", "avss", 1, 4, 1),
-           ("MNS", NL, "snc", "nref", "avss", 3, 4, 3),
-           ("MDN", NV, "avss", "gn", "avss", 5, 5, 1),
+CLAMP_N = [("MCN", NL, "vcm", "gn", "zn", 3, 1, 3),
            ("MRN", NL, "gn", "gn", "snc", 1, 1, 1),
-           ("MCN", NL, "vcm", "gn", "zn", 3, 1, 3)]
+           ("MDN", NV, "avss", "gn", "avss", 5, 5, 1),
+           ("MNS", NL, "snc", "nref", "avss", 3, 4, 3),
+           ("MNG", NL, "gp", "nref", "avss", 1, 4, 1),
+           ("MNR", NL, "nref", "nref", "avss", 1, 4, 1),
+           ("MI2N", NV, "sel_t", "sel_b", "avss", 4, 0.15, 2),
+           ("MI1N", NV, "sel_b", "sel", "avss", 4, 0.15, 2)]
 # The x sinks stand next to the follower, the sn sinks inside them
-SUBSTRATE_N = [("Ms", NV, "x", "nb", "avss", 16, 2, 1),
-               ("Ms2", NV, "sn", "nb", "avss", 16, 2, 1),
-               ("Ms2b", NV, "sn", "nb", "avss", 16, 2, 1),
-               ("Msb", NV, "x", "nb", "avss", 16, 2, 1),
-               ("Mndb", NV, "nb", "nb", "avss", 2, 2, 1),
-               ("Mncb", NV, "pcas", "nb", "avss", 2, 2, 1),
-               ("Mnc", NV, "pcas", "nb", "avss", 2, 2, 1),
-               ("Mnd", NV, "nb", "nb", "avss", 2, 2, 1),
+SUBSTRATE_N = [("Minn", NV, "enb", "en", "avss", 0.5, 0.15, 1),
                ("Moffn", NV, "nb", "enb", "avss", 1, 0.15, 1),
-               ("Minn", NV, "enb", "en", "avss", 0.5, 0.15, 1)]
-FOLLOWER_N = [("M1", NL, "a", "y", "x", 8, 0.5, 1),
-              ("M1b", NL, "a", "y", "x", 8, 0.5, 1)]
+               ("Mnd", NV, "nb", "nb", "avss", 2, 2, 1),
+               ("Mnc", NV, "pcas", "nb", "avss", 2, 2, 1),
+               ("Mncb", NV, "pcas", "nb", "avss", 2, 2, 1),
+               ("Mndb", NV, "nb", "nb", "avss", 2, 2, 1),
+               ("Msb", NV, "x", "nb", "avss", 16, 2, 1),
+               ("Ms2b", NV, "sn", "nb", "avss", 16, 2, 1),
+               ("Ms2", NV, "sn", "nb", "avss", 16, 2, 1),
+               ("Ms", NV, "x", "nb", "avss", 16, 2, 1)]
+# M1 and M1b as one device of two fingers on a shared drain, so that a and the x p-well stay small
+FOLLOWER_N = [("M1", NL, "a", "y", "x", 16, 0.5, 2)]
 Z_CASCODE_N = [("Mszc", NL, "zn", "y", "sn", 32, 0.5, 4)]
 
 # Layers
@@ -106,9 +105,11 @@ M3_LABEL = (70, 5)
 PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii", "bias_clamp"]
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
-ARRAY_CHANNEL = 25.5   # room for the tracks under the resistor array
-QUIET = {"x", "s2"}    # the conveyor's fast nodes: free tracks and spine places on each side
+ARRAY_CHANNEL = 28.0   # room for the tracks under the resistor array
+QUIET = {"x", "s2", "a", "pa", "zn", "y"}    # the conveyor's nodes: free tracks and spine places on each side
 QUIET_SLOTS = 1
+# Cascode nodes of the conveyor's middle pairs, joined inside the row on these layers
+LOCAL = {"s2": M2, "pa": M3}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -161,7 +162,7 @@ def via1_landing(net, x, y):
 
 # Devices
 
-def mos(x, y, model, drain, gate, source, width, length, fingers):
+def mos(x, y, model, drain, gate, source, width, length, fingers, ring_net=None, ring_gap=0.0):
     """One MOS with its gate pad on the left, source strap below and drain strap above.
     (x, y) is the lower left corner. Returns (right edge, top edge, pins, diffusion box)."""
     finger = width / fingers
@@ -215,7 +216,11 @@ def mos(x, y, model, drain, gate, source, width, length, fingers):
             rect(M1, xc - 0.115, mcon_bottom - 0.06, xc + 0.115, top_edge - 0.1, net)
     rect(M1, diff_left + sd / 2 - 0.115, y, right, y + 0.32, source)
     rect(M1, diff_left + pitch + sd / 2 - 0.115, top_edge - 0.32, right, top_edge, drain)
-    pins.append(via1_landing(source, diff_right + 0.4, y + 0.16))
+    # A source on the ring's net is strapped to the ring, so that no supply stub rises beside the signal stubs.
+    if source == ring_net:
+        rect(M1, diff_left + sd / 2 - 0.115, y - ring_gap, right, y + 0.32, source)
+    else:
+        pins.append(via1_landing(source, diff_right + 0.4, y + 0.16))
     pins.append(via1_landing(drain, diff_right + 1.1, top_edge - 0.16))
     return right, top_edge, pins, diffusion
 
@@ -254,10 +259,27 @@ def group(x, y, devices, kind, body):
     bottom = y + margin + 0.7
     pins, height, cursor = [], 0, left
     for device in devices:
-        right, top_edge, device_pins, _ = mos(cursor, bottom, *device[1:])
+        right, top_edge, device_pins, _ = mos(cursor, bottom, *device[1:], ring_net=body, ring_gap=pad)
         pins += device_pins
         height = max(height, top_edge - bottom)
         cursor = right + 0.6
+    # A net that stays inside the row is joined by a bus along the source straps instead of a track.
+    for net, layer in LOCAL.items():
+        found = [pin for pin in pins if pin.net == net]
+        if not found:
+            continue
+        low, high = min(pin.x for pin in found), max(pin.x for pin in found)
+        bus = bottom + 0.16
+        if layer == M2:
+            rect(M2, low - 0.16, bus - 0.16, high + 0.16, bus + 0.16, net)
+        else:
+            rect(M3, low - 0.25, bus - 0.2, high + 0.25, bus + 0.2, net)
+        for pin in found:
+            reach = 0.16 if layer == M2 else 0.185
+            rect(M2, pin.x - 0.16, bus - reach, pin.x + 0.16, max(pin.y + 0.16, bus + reach), net)
+            if layer != M2:
+                square(VIA2, pin.x, bus, 0.2)
+        pins = [pin for pin in pins if pin.net != net]
     right_edge = cursor - 0.3 if kind == "deep" else cursor + 0.1
     inner = db.DBox(left - pad, bottom - pad, right_edge, bottom + height + pad)
     outer, pin = ring(inner, "n" if kind == "well" else "p", body)
@@ -331,14 +353,10 @@ def mim(x, y, side, top_net, bottom_net):
     capm = rect(CAPM, x + 0.5, y + 0.5, x + 0.5 + side, y + 0.5 + side)
     rect(M3, x, y, capm.right + 2.4, capm.top + 0.5, bottom_net)
     if side > 10:
-        # A large plate is reached by three met4 strips and a bar along its top: met4 over the bottom
-        # plate only adds capacitance across the MIM that does not follow its corner.
+        # A large plate is reached by one met4 bar along its top, because met4 over the bottom plate only
+        # adds capacitance across the MIM that does not follow its corner.
         bar = rect(M4, capm.left + 0.2, capm.top - 1.0, capm.right - 0.2, capm.top - 0.2, top_net)
         cuts(VIA3, bar.left + 0.4, bar.bottom, bar.right - 0.4, bar.top, 0.2, 0.8)
-        for k in range(STRIPS):
-            xc = capm.left + side * (2 * k + 1) / (2 * STRIPS)
-            strip = rect(M4, xc - STRIP_W / 2, capm.bottom + 0.2, xc + STRIP_W / 2, bar.bottom, top_net)
-            cuts(VIA3, strip.left, strip.bottom + 0.4, strip.right, strip.top - 0.4, 0.2, 0.8)
     else:
         cuts(VIA3, capm.left + 0.6, capm.bottom + 0.6, capm.right - 0.6, capm.top - 0.6, 0.2, 0.8)
         rect(M4, capm.left + 0.2, capm.bottom + 0.2, capm.right - 0.2, capm.top - 0.2, top_net)
@@ -436,40 +454,41 @@ right, cap_top, found = mim(0, 0, CS_SIDE, "zn", "y")
 pins += found
 right, _, found = mim(right + 2.0, 0, CP_SIDE, "y", "vcm")
 pins += found
-right, _, found = mim(right + 2.0, 0, CC_SIDE, "a", "x")
+# Cc and Cl hang from the row's top, so that their plates reach the tracks without long stubs
+right, _, found = mim(right + 2.0, CS_SIDE - CC_SIDE, CC_SIDE, "a", "x")
 pins += found
-right, _, found = mim(right + 2.0, 0, CL_SIDE, "xl", "avss")
+# Rl stands between Cc and Cl, so that x and xl stay short and x needs no track above the array
+lead_x = right + 2.0
+lead = hbar(lead_x, 0, RL_W, RL_L, "xl", "x", bottom_reach=1.5)
+right, _, found = mim(lead_x + 2.5, CS_SIDE - CL_SIDE, CL_SIDE, "xl", "avss")
 pins += found
 mim_pins = [pin.x for pin in pins]
-
-# Rl stands beside Cl, so that xl stays short and x needs no track above the array
-lead_x = right + 2.0
-pins += hbar(lead_x, 0, RL_W, RL_L, "xl", "x", bottom_reach=1.5)
+pins += lead
 cap_top = max(cap_top, RL_L + 4.16)
 # The tracks keep 1.34 um from the plates (capm.11).
 y = channel("caps", pins, cap_top + 0.8)
 y = max(y, cap_top + 5.0)
 
-# Substrate nfets, conveyor sinks and clamp
-box, pins = group(0, y, CLAMP_N, "sub", "avss")
+# Conveyor sinks, follower, z cascode and clamp
+box, pins = group(0, y, SUBSTRATE_N, "sub", "avss")
 row_top = box.top
-cascode, found = group(box.right + 2.0, y, Z_CASCODE_N, "deep", "sn")
-pins += found
-row_top = max(row_top, cascode.top)
-follower, found = group(cascode.right + 6.5, y, FOLLOWER_N, "deep", "x")
+follower, found = group(box.right + 2.0, y, FOLLOWER_N, "deep", "x")
 pins += found
 row_top = max(row_top, follower.top)
-box, found = group(follower.right + 2.0, y, SUBSTRATE_N, "sub", "avss")
+cascode, found = group(follower.right + 6.5, y, Z_CASCODE_N, "deep", "sn")
+pins += found
+row_top = max(row_top, cascode.top)
+box, found = group(cascode.right + 2.0, y, CLAMP_N, "sub", "avss")
 pins += found
 row_top = max(row_top, box.top)
 y = max(channel("nfets", pins, row_top), row_top + 5.0)
 
 # pfets on avdd
-clamp, pins = group(0, y, CLAMP_P, "well", "avdd")
-row_top = clamp.top
-box, found = group(clamp.right + 2.0, y, CONVEYOR_P, "well", "avdd")
+box, pins = group(0, y, CONVEYOR_P, "well", "avdd")
+row_top = box.top
+clamp, found = group(box.right + 2.0, y, CLAMP_P, "well", "avdd")
 pins += found
-row_top = max(row_top, box.top)
+row_top = max(row_top, clamp.top)
 y = max(channel("pfets", pins, row_top), row_top + 5.0)
 
 # Switches

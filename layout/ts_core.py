@@ -35,8 +35,9 @@ SWITCH_XN = [("SXHN", NL, "xh_end", "sel_b", "xref", SWITCH_X_N, 0.15, 16),
              ("SXGN", NL, "xg_end", "sel_t", "xref", SWITCH_X_N, 0.15, 16)]
 SWITCH_XP = [("SXHP", PL, "xh_end", "sel_t", "xref", SWITCH_X_P, 0.35, 8),
              ("SXGP", PL, "xg_end", "sel_b", "xref", SWITCH_X_P, 0.35, 8)]
-# Each cascode stands beside its mirror device, in a mirrored order. The pairs whose cascode node is
-# joined inside the row stand in the middle, the a pairs next to them.
+# Each cascode stands beside its mirror device, in a mirrored order. The M2, Mpa and Mz pairs stand in the
+# middle, in that order from the centre, so that a's pins stay together and their cascode nodes can be
+# joined inside the row.
 CONVEYOR_P = [("Minp", PV, "enb", "en", "avdd", 1, 0.15, 1),
               ("Moffb", PV, "bias_ccii", "en", "avdd", 1, 0.15, 1),
               ("Moffc", PV, "pcas", "en", "avdd", 1, 0.15, 1),
@@ -106,10 +107,10 @@ PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii"
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
 ARRAY_CHANNEL = 28.0   # room for the tracks under the resistor array
-QUIET = {"x", "s2", "a", "pa", "zn", "y"}    # the conveyor's nodes: free tracks and spine places on each side
+QUIET = {"x", "a", "zn", "y"}    # free tracks and spine places on each side
 QUIET_SLOTS = 1
-# Cascode nodes of the conveyor's middle pairs, joined inside the row on these layers
-LOCAL = {"s2": M2, "pa": M3}
+# Cascode nodes of the conveyor's middle pairs, joined inside the row: layer and side of their bus
+LOCAL = {"s2": (M2, "bottom"), "pa": (M3, "bottom"), "sz": (M3, "top")}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -263,20 +264,21 @@ def group(x, y, devices, kind, body):
         pins += device_pins
         height = max(height, top_edge - bottom)
         cursor = right + 0.6
-    # A net that stays inside the row is joined by a bus along the source straps instead of a track.
-    for net, layer in LOCAL.items():
+    # A net that stays inside the row is joined by a bus along the source straps or above the devices
+    # instead of a track.
+    for net, (layer, side) in LOCAL.items():
         found = [pin for pin in pins if pin.net == net]
         if not found:
             continue
         low, high = min(pin.x for pin in found), max(pin.x for pin in found)
-        bus = bottom + 0.16
+        bus = bottom + 0.16 if side == "bottom" else bottom + height + 0.3
         if layer == M2:
             rect(M2, low - 0.16, bus - 0.16, high + 0.16, bus + 0.16, net)
         else:
             rect(M3, low - 0.25, bus - 0.2, high + 0.25, bus + 0.2, net)
         for pin in found:
             reach = 0.16 if layer == M2 else 0.185
-            rect(M2, pin.x - 0.16, bus - reach, pin.x + 0.16, max(pin.y + 0.16, bus + reach), net)
+            rect(M2, pin.x - 0.16, min(pin.y - 0.16, bus - reach), pin.x + 0.16, max(pin.y + 0.16, bus + reach), net)
             if layer != M2:
                 square(VIA2, pin.x, bus, 0.2)
         pins = [pin for pin in pins if pin.net != net]

@@ -776,6 +776,58 @@ RC read, three layout attempts
    tt, 0.46 % at slow and 3.16 % at fast (``signoff sim signoff/thermosensor.toml rc --corner
    tt,slow,fast``), so the row still misses after three attempts.
 
+RC read, fourth layout attempt
+   The core with the new G units (The two networks alike) read 3.15 % at fast (k0 0.96062 at tt,
+   0.99085 at fast). The fourth attempt went after the conveyor's nodes a and pa, then zn and y. The
+   conveyor now stands at the left of the pfet row with the clamp to its right, M2, Mpa and Mz in the
+   middle, and the follower under the conveyor's middle. The cascode nodes s2, pa and sz are joined
+   by short buses along the devices instead of channel tracks, sources on a ring net are strapped
+   straight to the ring, M1 and M1b are one device of two 8 um fingers on a shared drain, and Cc and
+   Cl hang from the capacitor row's top with Rl between them. The MIMs' top plates are reached by the
+   met4 bar alone.
+
+   .. list-table:: Fourth attempt, change of k0 from tt to fast
+      :header-rows: 1
+
+      * - Layout
+        - Change (%)
+        - a, pa, zn, y, x (fF)
+        - Phase margin at tt, slow (deg)
+      * - New G units (commit b5b0e26)
+        - 3.15
+        - 65, 31, 107, 124, 81
+        - 60.56, 60.56
+      * - a and pa given free neighbour tracks
+        - 2.99
+        - 46, 18, 111, 125, 82
+        - 59.28, 59.26
+      * - Conveyor left, follower under it, Cc and Cl hung from the top
+        - 2.92
+        - 36, 15, 97, 124, 80
+        - 58.86, 58.79
+      * - s2 and pa buses, the MIMs reached by the bar alone (commit 2e93fc8)
+        - 2.76
+        - 32, 9, 71, 71, 58
+        - 60.29, 60.13
+      * - sz bus above the pfets (commit 462c2c8)
+        - 2.74
+        - 33, 9, 71, 71, 58
+        - 60.40, 60.23
+
+   Each change was measured on held H runs with the rc bench's netlist edited (they gave the bench's
+   k0 to 2e-5), and the kept rows with ``signoff sim signoff/thermosensor.toml rc --corner tt,fast
+   -j 2`` and ``signoff run signoff/ts_core.toml`` (63.87 degrees at fast). Drawing M1 and M1b as
+   4 um fingers read 2.54 %, but those fingers fall in another model bin than the schematic's and the
+   replica's 8 um units, which accounts for about 0.2 points, so it was undone. Placing Cc beside the
+   follower took the margin at slow to 59.90 degrees, and two free tracks beside each quiet net gave
+   nothing, so neither was kept.
+
+   On this layout the change is 1.10 % with no core wiring at all. Taking out one net's wiring gives
+   2.50 % for a, 2.65 % for pa, 2.39 % for zn, 2.51 % for y and 2.75 % for x, so x no longer matters
+   for k0. Node a's capacitance holds up the phase margin (about 0.08 degree per fF at slow) and x's
+   costs it, so cutting a further needs the x pole moved first. Building the follower from 4 um units
+   in the conveyor and in its replica alike would be worth about 0.2 points, and is not tried yet.
+
 Noise and skewed materials
 --------------------------
 

@@ -692,6 +692,59 @@ Supply change, third attempt
    not built. This is the third recorded attempt. The best figure so far is -0.55 C, on the extracted
    core before the servo, and the circuit in the project reads -0.81 C.
 
+Supply change, fourth attempt
+   With the networks made alike (The two networks alike) the held-period ladder on the schematic core
+   at tt gives -11.8 ppm of ln(rho) at 27 C but -258.9 ppm at 125 C, where the resistors differ by
+   3 %. Each period moves -0.25 % at 27 C and -0.5 % at 125 C from 1.62 to 1.98 V. We then tried the
+   clamp as the lever, nine candidates against the ladder (``python3 -m analysis.supply_ladder
+   --clamp FILE`` on the schematic core at commit 7e0abaa, sel-held runs).
+
+   .. list-table:: Clamp candidates, change from 1.62 to 1.98 V at tt
+      :header-rows: 1
+
+      * - Clamp
+        - 27 C: H, G (%), ln(rho) (ppm)
+        - 125 C: H, G (%), ln(rho) (ppm)
+      * - As drawn
+        - -0.249, -0.248, -11.8
+        - -0.508, -0.482, -258.9
+      * - Linear conductance at a fixed amplitude (ladder rung)
+        - -1.664, -1.664, -2.8
+        - -2.058, -2.057, -8.5
+      * - o5d1, the soft clamp of Clamp's harmonic pull
+        - -1.362, -1.363, +11
+        - -1.537, -1.481, -566
+      * - Gates switched by sel, no degeneration
+        - -0.250, -7 (ln(rho))
+        - -0.023, +0.007, -293
+      * - One 20 kOhm unit of the on network's own material as degeneration
+        - -1.057, -28 (ln(rho))
+        - -0.734, -0.694, -407
+      * - Two such units, five offset pieces
+        - -1.288, -1.290, +27
+        - -1.123, -1.087, -362
+      * - Cascoded nfet sinks, offset resistors centred again
+        - -0.438, -0.437, -11
+        - -0.496, -0.468, -286
+      * - G clamp devices 6 % narrower (a test only)
+        -
+        - -0.508, -0.503, -54
+
+   The linear rung shows where the change comes from. With the clamp at a fixed amplitude the ratio
+   hardly moves, but each period moves by 1.7 to 2 %, because the conveyor's small-signal loop gain
+   rises from 1.2413 to 1.2547 over the supply range (``loopgain`` bench). The hard clamp takes back
+   about 85 % of that move by changing its conductance, and at 125 C the G network needs about 6 %
+   less of it than H, although the resistors differ by 3 %. That difference is what reaches the ratio,
+   as the narrower G clamp devices show. Degeneration in the network's own material scales the clamp
+   with R once and only in part, so it removes little, and a clamp with at most 2 % pull cannot
+   cancel a 2 % move at all. The cascoded sinks centre the clamp's window (+1.0 and +0.1 mV at tt
+   against -4.6 and -8.6 mV) and hold its onsets within 3 mV over the supply, but they make both
+   figures slightly worse, so no clamp was kept. This is the fourth recorded attempt. The conveyor's
+   loop gain must be held against the supply first. On the core of the fourth RC layout attempt the
+   supply bench reads +1.02 C at tt (27.05 to 26.98 C at 27 C, 124.48 to 125.50 C at 125 C, from
+   ``signoff sim signoff/thermosensor.toml supply --corner tt`` at commit 2cdb2f0, on the core
+   before that attempt).
+
 Error at -40 C after the trim
    With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,
    -2.71 C at slow, -1.27 C at fast) were as large as those from the counts, so the curvature left

@@ -249,6 +249,97 @@ servo gives 15 % of the noise power at y at tt, and the bench's 3-sigma spread a
 46f03ca, against the same bench before the servo). Both are estimates from ``.noise``, and the row
 ``noise_jitter`` misses either way.
 
+Review of the drawn core and of the period budget
+-------------------------------------------------
+
+The drawn core was read as at a design review (DR18 to DR22), and a fresh reviewer then worked the
+failing cases through the Period budget of the plan (DR23 to DR29). These findings are the
+architecture's, and the table gives what this project has built against each so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - About a fifth of the period is not set by the network, and no budget held it.
+     - Serious
+     - The budget is measured share by share (The period budget in the design notes). The shares are
+       not yet within it.
+     - ``python3 -m analysis.period`` on the schematic core at tt, slow and fast, with the wiring
+       step from the extracted core, and the rows it moves.
+   * - DR19
+     - rc_corner was met on the schematic and then missed on the extracted core.
+     - Serious
+     - The core redrawn for less wiring on a, pa, zn and y (RC read, fourth layout attempt). The
+       change of k0 from tt to fast is 2.74 %.
+     - Row ``rc_corner`` at tt, slow and fast.
+   * - DR20
+     - The mismatch tail does not follow the offset at zn, and the 32-sample record read 23 samples.
+     - Serious
+     - Not fixed. ``make mismatch-32`` now runs two samples at a time so that none reaches the bench's
+       time limit. The per-sample figures of the tail are not taken yet.
+     - ``make mismatch-32`` (not run on this core) and ``mismatch_tail`` in ``signoff/pending``.
+   * - DR21
+     - The model's periods are 3 to 6.5 % long and its K 11 % low.
+     - Serious
+     - Not fixed. The model does not carry the G body capacitance yet.
+     - Rows ``ratio_residual`` and ``model_agreement``, open.
+   * - DR22
+     - The datasheet gave 70 cycles for the divider and the inversion.
+     - Minor
+     - The whole-circuit bench prints the time from start to done (``top.conversion_us``), and the
+       datasheet quotes it.
+     - The top bench at every corner.
+   * - DR23
+     - The k0 budget did not add up to the RC row.
+     - Serious
+     - The split into fixed capacitance, conveyor and clamp is measured (The period budget).
+     - The rc bench at three corners and the split in the design notes.
+   * - DR24
+     - A 1 % clamp pull, the loop gain and the follower's window cannot all hold.
+     - Serious
+     - Not fixed. Nine clamp candidates were run against the supply ladder (Supply change, fourth
+       attempt), and none held the period against the supply, because the conveyor's loop gain moves
+       with it.
+     - ``python3 -m analysis.supply_ladder``, rows ``loop_gain``, ``clamp_amplitude``,
+       ``follower_window``.
+   * - DR25
+     - Halving the resistor units breaks the class-A swing and the supply current.
+     - Serious
+     - The impedance level is not changed yet.
+     - Rows ``supply_current``, ``loop_gain``, ``conveyor_lag``, ``gate_resistance``, and
+       ``impedance_level`` in ``signoff/pending``.
+   * - DR26
+     - Detaching the off network puts gates on the signal nodes.
+     - Serious
+     - The gates stay at the quiet ends, and the off network's load is made alike by equal poly area
+       per unit. On the extracted core the chain wiring still differs (The two networks alike).
+     - Row ``network_likeness`` (``rc.likeness_pct`` at tt, within 0.3 %) and ``python3 -m
+       analysis.likeness``.
+   * - DR27
+     - An integrating servo cannot settle in the logic's wait.
+     - Serious
+     - Not built. The servo stays proportional.
+     - ``servo_integration`` in ``signoff/pending``.
+   * - DR28
+     - A soft clamp alone makes the supply row three times worse.
+     - Serious
+     - No soft clamp was kept. The supply ladder's common period change and its share in the ratio are
+       printed for the chosen circuit (Supply change, fourth attempt).
+     - Row ``supply_error`` and ``python3 -m analysis.supply_ladder``.
+   * - DR29
+     - The G network's body capacitance was in no simulation.
+     - Serious
+     - Every simulated netlist carries it from the kit's p2ps model, and the G units have the poly
+       area of an H unit.
+     - ``tests/test_body_capacitance.py``, the simulated bridge and core of ``make build``, and row
+       ``network_likeness``.
+
 Findings of the model, logic and trim work
 ------------------------------------------
 

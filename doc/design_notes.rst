@@ -740,10 +740,9 @@ Supply change, fourth attempt
    cancel a 2 % move at all. The cascoded sinks centre the clamp's window (+1.0 and +0.1 mV at tt
    against -4.6 and -8.6 mV) and hold its onsets within 3 mV over the supply, but they make both
    figures slightly worse, so no clamp was kept. This is the fourth recorded attempt. The conveyor's
-   loop gain must be held against the supply first. On the core of the fourth RC layout attempt the
+   loop gain must be held against the supply first. On the extracted core with the new G units the
    supply bench reads +1.02 C at tt (27.05 to 26.98 C at 27 C, 124.48 to 125.50 C at 125 C, from
-   ``signoff sim signoff/thermosensor.toml supply --corner tt`` at commit 2cdb2f0, on the core
-   before that attempt).
+   ``signoff sim signoff/thermosensor.toml supply --corner tt`` at commit 2cdb2f0).
 
 Error at -40 C after the trim
    With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,

@@ -2,10 +2,11 @@
 step by step, on the schematic core.
 
 Run from the repository root as `python3 -m analysis.supply_ladder --spiceinit=FILE --header=HEADER
-[--temps=27,125] [--jobs=2] [--rungs=NAME,...] [--extracted=CELLS] [--clamp=FILE] [--out=NAME]`, HEADER and
-FILE from a tt run of signoff. With --extracted the real circuit is also run on that netlist (signoff's cells.spice,
-holding the extracted core). --clamp runs a candidate clamp in place of spice/ts_clamp.spice in every rung that keeps
-the real clamp, and --out puts the runs in their own folder under build/analysis/supply_ladder. Each rung keeps the
+[--temps=27,125] [--jobs=2] [--rungs=NAME,...] [--extracted=CELLS] [--clamp=FILE] [--ccii=FILE] [--out=NAME]`,
+HEADER and FILE from a tt run of signoff. With --extracted the real circuit is also run on that netlist (signoff's
+cells.spice, holding the extracted core). --clamp runs a candidate clamp in place of spice/ts_clamp.spice in every
+rung that keeps the real clamp, --ccii a candidate conveyor in every rung that keeps the real one, and --out puts the
+runs in their own folder under build/analysis/supply_ladder. Each rung keeps the
 ones above it, so the steps add up to the whole change.
 """
 
@@ -63,10 +64,10 @@ print vcm_v xref_v
 """
 
 
-def operating_point(header, temp, supply, clamp=None):
+def operating_point(header, temp, supply, candidates):
     folder = WORK / "op" / f"{temp:g}_{supply:g}"
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = cells(folder / "cells.spice", {"ts_clamp": clamp} if clamp else None)
+    netlist = cells(folder / "cells.spice", candidates)
     text = samples.probe_deck(folder, "op", header, netlist, temp, supply, "h", OPERATING_POINT)
     return tools.figures(text, ["vcm_v", "xref_v"])
 
@@ -84,19 +85,20 @@ def held(name, header, netlist, temp, supply, network, levels, extra, settle_us)
     return found
 
 
-def rung_netlist(name, temp, supply, replaced, amplitude, point, clamp=None):
+def rung_netlist(name, temp, supply, replaced, amplitude, point, candidates):
     params = [f".param ideal_vcm={point['vcm_v']:.7f} ideal_xref={point['xref_v']:.7f}",
               f".param ideal_pin_caps=1 agc_amplitude={amplitude:.5f} agc_clamp_cap=13.6f"]
     blocks = {block: path for block, path in replaced.items() if block not in ("analog", "fixed")}
-    if clamp and "ts_clamp" not in blocks:
-        blocks["ts_clamp"] = clamp
+    for block, path in candidates.items():
+        blocks.setdefault(block, path)
     return cells(WORK / name / f"cells_{temp:g}_{supply:g}.spice", blocks, params)
 
 
 def main(argv):
     global WORK
     options = dict(item.split("=", 1) for item in argv if item.startswith("--"))
-    clamp = Path(options["--clamp"]).resolve() if "--clamp" in options else None
+    candidates = {block: Path(options[f"--{name}"]).resolve() for block, name in (("ts_clamp", "clamp"), ("ts_ccii", "ccii"))
+                  if f"--{name}" in options}
     if "--out" in options:
         WORK = WORK / options["--out"]
     use_spiceinit(options["--spiceinit"])
@@ -106,7 +108,7 @@ def main(argv):
     rungs = [rung for rung in RUNGS + SIDE if rung in RUNGS and chosen is None
              or chosen is not None and rung[0] in chosen.split(",")]
     jobs = int(options.get("--jobs", 2))
-    points = {(temp, supply): operating_point(header, temp, supply, clamp) for temp in temps for supply in SUPPLIES_V + (1.8,)}
+    points = {(temp, supply): operating_point(header, temp, supply, candidates) for temp in temps for supply in SUPPLIES_V + (1.8,)}
     results = {}
 
     if "--extracted" in options:
@@ -133,7 +135,7 @@ def main(argv):
                     for network in rho_sweep.NETWORKS:
                         netlist = rung_netlist(name, temp, supply, replaced,
                                                amplitude.get((temp, network), 0.3),
-                                               points[temp, 1.8 if "fixed" in replaced else supply], clamp)
+                                               points[temp, 1.8 if "fixed" in replaced else supply], candidates)
                         futures[temp, supply, network] = pool.submit(held, name, header, netlist, temp, supply,
                                                                      network, levels, extra, settle)
             results[name] = {key: future.result() for key, future in futures.items()}

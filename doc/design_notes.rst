@@ -744,6 +744,35 @@ Supply change, fourth attempt
    supply bench reads +1.02 C at tt (27.05 to 26.98 C at 27 C, 124.48 to 125.50 C at 125 C, from
    ``signoff sim signoff/thermosensor.toml supply --corner tt`` at commit 2cdb2f0).
 
+Supply change, fifth attempt
+   The conveyor's loop gain at the oscillation frequency rises by 1.29 % at 27 C and 2.11 % at 125 C
+   from 1.62 to 1.98 V (H, code 16, schematic core at tt). Split into its factors with probe decks,
+   the loaded current gain from x to z gives +1.03 and +1.62 %, the y-to-x gain +0.22 and +0.23 %
+   (rx falls from 159 to 140 Ohm and from 246 to 222 Ohm), the x-side admittance +0.1 % and the load
+   on zn outside the conveyor -0.04 and +0.28 %. Most of the current gain's rise is the z output
+   resistance, 2.72 to 4.66 MOhm at 125 C, nearly all of it in the Mz and Mzc stack. The pcas diode
+   (Mpc, Vsg 1.03 V) holds Mz's Vsd near 0.4 V, which leaves Mzc only 0.35 to 0.51 V at 125 C against
+   a Vdsat of 0.2 V, and at 1.62 V the +0.3 V peak of zn drives Mzc and Mpzc into triode. A
+   small-signal model accounts for 1.0 to 1.1 % of the 1.66 to 2.06 % period change of the linear
+   rung, so about 40 % of it is that excursion at the peaks. With an ideal conveyor the linear rung's
+   period change is about zero, and with the real clamp, no servo and ideal returns ln(rho) at 125 C
+   falls from -383 to -2 ppm.
+
+   Resizing within the present topology helps only in part. The best version (M2, M2b, Mz and Mzb
+   8/1 instead of 4/1, their cascodes 8/0.5, Mpc 0.7/4 in the conveyor and in the replica of ts_vcm,
+   Cc 5.5 um and Cl 9.1 um square) takes ln(rho) from -12 to +4 ppm at 27 C and from -259 to
+   -200 ppm at 125 C, and the linear rung's period change to -1.35 and -1.33 %. It keeps every block
+   row on the schematic (smallest loop gain 1.219, lag -0.37 to +0.47 degree, y-to-x deviation
+   1.49 %, phase margin 62.1 degrees, 125.5 uA at tt). A stronger pcas diode put Mz in triode, wider
+   cascodes alone put Mpac in triode at 125 C, larger sinks cancelled the servo's help, and larger
+   cascodes without a larger Cc took the phase margin to 54.6 degrees. The figures are from
+   ``python3 -m analysis.supply_ladder --ccii FILE`` and the block benches on the schematic core at
+   commit 7c48023. At -200 ppm the row would still miss (154 ppm is 0.5 C), and the resizing would
+   have to be drawn into the core again, against the RC read's layout, so it was not kept. This is
+   the fifth recorded attempt. Mpac already sits in triode at 125 C at both supplies (0.09 V of Vsd
+   against 0.21 V of Vdsat), because one pcas line serves both the z stack and Mpac, so the next step
+   is a cascode bias of its own for Mpac and regulated cascodes at z, which add devices.
+
 Error at -40 C after the trim
    With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,
    -2.71 C at slow, -1.27 C at fast) were as large as those from the counts, so the curvature left

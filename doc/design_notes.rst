@@ -767,7 +767,7 @@ Supply change, fifth attempt
    cascodes alone put Mpac in triode at 125 C, larger sinks cancelled the servo's help, and larger
    cascodes without a larger Cc took the phase margin to 54.6 degrees. The figures are from
    ``python3 -m analysis.supply_ladder --ccii FILE`` and the block benches on the schematic core of
-   commit 2cdb2f0, the resized conveyor being commit d7f939d of a side branch that was not merged. At -200 ppm the row would still miss (154 ppm is 0.5 C), and the resizing would
+   commit 2cdb2f0 with ts_ccii and ts_vcm resized as above. At -200 ppm the row would still miss (154 ppm is 0.5 C), and the resizing would
    have to be drawn into the core again, against the RC read's layout, so it was not kept. This is
    the fifth recorded attempt. Mpac already sits in triode at 125 C at both supplies (0.09 V of Vsd
    against 0.21 V of Vdsat), because one pcas line serves both the z stack and Mpac, so the next step

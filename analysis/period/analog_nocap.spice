@@ -1,4 +1,4 @@
-* ts_analog for the period accounting (analysis only): no wire loads, and the comparator sees zn through an ideal buffer
+* ts_analog for the period accounting (analysis only): no wire loads, no servo, and the comparator sees zn through an ideal buffer
 .subckt ts_analog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp
 Xbias avdd avss en ibias trim0 trim1 trim2 trim3 trim4 bias_ccii bias_vcm bias_comp bias_clamp ts_bias
 Xvcm avdd avss en bias_vcm vcm xref ts_vcm

@@ -43,7 +43,7 @@ RS = 2 * RX * RP / (RP - RX)
 NOMINAL_S = 2 * math.pi * C * math.sqrt(RS * RP)
 
 IDEAL_R = "bridge_bare_r_{network}.spice"
-LINEAR = {"ts_bridge": IDEAL_R, "ts_clamp": "clamp_agc.spice"}
+LINEAR = {"ts_bridge": IDEAL_R, "ts_clamp": "clamp_agc_quadrature.spice"}
 RETURNS = LINEAR | {"ts_vcm": "vcm_ideal.spice"}
 CONVEYOR = RETURNS | {"ts_ccii": "ccii_ideal.spice"}
 NO_CAPS = CONVEYOR | {"analog": "analog_nocap.spice"}
@@ -63,7 +63,8 @@ RUNGS = [
 ]
 EXTRA_RUNGS = [
     ("extracted", "the drawn core's extraction in place of the schematic core", {}),
-    ("clamp_alone", "clamp of the real circuit replaced by the linear conductance", {"ts_clamp": "clamp_agc.spice"}),
+    ("clamp_alone", "clamp of the real circuit replaced by the linear conductance",
+     {"ts_clamp": "clamp_agc_quadrature.spice"}),
 ]
 
 PROBE = """* period accounting: operating point and unit values at {temp} C, {supply} V
@@ -193,6 +194,7 @@ def probe(folder, header, temp, supply, clamp):
     for key, members in groups.items():
         values[key] = sum(arms[f"c_{key}_{index}"] for index in range(len(members)))
     values["rc_s"] = math.sqrt(values["rz"] * values["rp"] * values["cs"] * values["cp"])
+    values["ideal_period_s"] = bench_rc.network_period(values["rx"], values["rp"]) * math.sqrt(values["cs"] * values["cp"])
     return values
 
 
@@ -234,36 +236,52 @@ def main(argv):
           f"units H {corner['unit_h']:.1f} G {corner['unit_g']:.1f} Ohm  "
           f"Cs {corner['cs'] * 1e12:.4f} Cp {corner['cp'] * 1e12:.4f} pF", flush=True)
     results = {"order": names, "temp": temp, "supply": supply, "header": str(header), "probe": corner}
-    amplitude = {}
+    amplitude, omega = {}, {}
+    critical_us = 1e6 * (1 / (2 * corner["rx"] * corner["rp"] / (corner["rp"] - corner["rx"])) - 1 / corner["rz"])
     for name in names:
         about, replaced = known[name]
         core = options.extracted.resolve() if name == "extracted" else SPICE / "ts_core.spice"
         levels = {"core": core,
                   "analog": HERE / replaced["analog"] if "analog" in replaced else SPICE / "ts_analog.spice"}
-        extra = ".ic v(xanalog.xcore.xclamp.gain_node)=8" if "ts_clamp" in replaced else ""
+        # The amplitude loop starts from the conductance that an ideal conveyor would need
+        extra = f".ic v(xanalog.xcore.xclamp.gain_node)={critical_us:.4f}" if "ts_clamp" in replaced else ""
         if "ts_ccii" in replaced:
             # The ideal conveyor sits at an exact equilibrium, so a short pulse into zn starts it
             extra += "\nIkick avss xanalog.zn pulse(0 1u 200n 10n 10n 100n)"
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            futures = {}
-            for network in rho_sweep.NETWORKS:
-                params = {"ideal_vcm": corner["vcm"], "ideal_xref": corner["xref"],
-                          "ideal_unit_h": corner["unit_h"], "ideal_unit_g": corner["unit_g"],
-                          "ideal_pin_caps": 0 if "analog" in replaced else 1,
-                          "agc_amplitude": amplitude.get(network, 0.3),
-                          "agc_clamp_cap": 0 if "analog" in replaced else options.clamp_cap}
-                cells = netlist(work / name, network, replaced, params, clamp)
-                futures[network] = pool.submit(rho_sweep.run, work / name / network, header, cells, temp, supply,
-                                               network, levels=levels, extra=extra, settle_us=20.0, window_us=16.0)
-            found = {network: future.result() for network, future in futures.items()}
+
+        def attempt(guess):
+            with ThreadPoolExecutor(max_workers=2) as pool:
+                futures = {}
+                for network in rho_sweep.NETWORKS:
+                    params = {"ideal_vcm": corner["vcm"], "ideal_xref": corner["xref"],
+                              "ideal_unit_h": corner["unit_h"], "ideal_unit_g": corner["unit_g"],
+                              "ideal_pin_caps": 0 if "analog" in replaced else 1,
+                              "agc_amplitude": amplitude.get(network, 0.3),
+                              "agc_omega": guess.get(network, 2 * math.pi / corner["ideal_period_s"]),
+                              "agc_clamp_cap": 0 if "analog" in replaced else options.clamp_cap}
+                    cells = netlist(work / name, network, replaced, params, clamp)
+                    futures[network] = pool.submit(rho_sweep.run, work / name / network, header, cells, temp, supply,
+                                                   network, levels=levels, extra=extra, settle_us=20.0, window_us=16.0)
+                return {network: future.result() for network, future in futures.items()}
+
+        found = attempt(omega)
+        retry = {}
+        if "ts_clamp" in replaced:
+            # The loop senses the envelope without ripple only at the frequency that it is given, so the
+            # rung runs again at the frequency of its own first run
+            first = found
+            found = attempt({network: 2 * math.pi / first[network].period_s for network in first})
+            retry = {network: (found[network].period_s - first[network].period_s) * 1e9 for network in found}
         if "ts_clamp" not in replaced:
             amplitude = {network: found[network].amplitude_v for network in found}
+        omega = {network: 2 * math.pi / found[network].period_s for network in found}
         results[name] = {network: vars(found[network]) | {"period_ns": found[network].period_s * 1e9}
-                         for network in found}
+                         | ({"retry_change_ns": retry[network]} if retry else {}) for network in found}
         results[name]["about"] = about
         print(f"{name:16s} H {found['h'].period_s * 1e9:9.3f} ns  G {found['g'].period_s * 1e9:9.3f} ns  "
               f"amp {found['h'].amplitude_v:.3f} {found['g'].amplitude_v:.3f} V  "
-              f"h3 {found['h'].h3_db:6.1f} {found['g'].h3_db:6.1f} dB", flush=True)
+              f"h3 {found['h'].h3_db:6.1f} {found['g'].h3_db:6.1f} dB"
+              + (f"  second run {retry['h']:+.3f} {retry['g']:+.3f} ns" if retry else ""), flush=True)
     print(f"{'nominal':16s} {NOMINAL_S * 1e9:9.3f} ns")
     work.mkdir(parents=True, exist_ok=True)
     (work / "results.json").write_text(json.dumps(results, indent=1, default=float))

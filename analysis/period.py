@@ -4,12 +4,14 @@ Run from the repository root as `python3 -m analysis.period HEADER SPICEINIT`, w
 header of a run that signoff wrote (the lines of a dcop deck up to its `.include cells.spice`) and
 SPICEINIT the .spiceinit of that run. The header's .temp and vdd set the temperature and supply unless
 --temp and --supply are given. Every rung keeps the ones above it, so the steps add up to the whole
-gap. `python3 -m analysis.period --table --out NAME` prints the steps of a run again, and
-`python3 -m analysis.period_budget` holds them against the Period budget.
+gap. `python3 -m analysis.period --table --out NAME` prints the steps of a run again (of the rungs in
+--rungs where it is given), and `python3 -m analysis.period_budget` holds them against the Period budget.
 
 The ideal units, vcm and xref take their values from an operating point of the real circuit at the
-header's corner and temperature, so the ladder runs at every corner. The pin and clamp capacitances
-of the stand-ins stay at their tt, 27 C values, and the exact rung means something only at tt.
+header's corner and temperature, so the ladder runs at every corner. Rungs with the linear clamp run
+twice, the second time with the amplitude loop tuned to the frequency of the first. The pin and clamp
+capacitances of the stand-ins stay at their tt, 27 C values, and the exact rung means something only
+at tt.
 The rung extracted puts the drawn core's extracted netlist (--extracted) in place of the schematic
 core and goes first, so that the wiring shows as its step to real. clamp_alone replaces the clamp of
 the real circuit alone, and --clamp runs a candidate clamp file in place of spice/ts_clamp.spice.
@@ -213,7 +215,10 @@ def main(argv):
     options = parser.parse_args(argv)
     work = WORK / options.out
     if options.table:
-        print(table(json.loads((work / "results.json").read_text())))
+        results = json.loads((work / "results.json").read_text())
+        if options.rungs:
+            results["order"] = [name for name in results["order"] if name in options.rungs.split(",")]
+        print(table(results))
         return
     if not options.header or not options.spiceinit:
         raise tools.RunError("usage: python3 -m analysis.period HEADER SPICEINIT [options]")
@@ -296,8 +301,12 @@ def table(results):
         rows.append((results[after]["about"], {network: results[before][network]["period_ns"]
                                                 - results[after][network]["period_ns"]
                                                 for network in rho_sweep.NETWORKS}, after))
-    rows.append(("left against 2 pi C sqrt(Rs Rp)", {network: results[names[-1]][network]["period_ns"]
-                                                     - NOMINAL_S * 1e9 for network in rho_sweep.NETWORKS}, "nominal"))
+    if names[-1] == "exact" or "probe" not in results:
+        about, formula = "left against 2 pi C sqrt(Rs Rp)", NOMINAL_S
+    else:
+        about, formula = "left against 2 pi sqrt(Rs Rp Cs Cp) of the instances", results["probe"]["ideal_period_s"]
+    rows.append((about, {network: results[names[-1]][network]["period_ns"] - formula * 1e9
+                         for network in rho_sweep.NETWORKS}, "formula"))
     top = {network: results[names[0]][network]["period_ns"] for network in rho_sweep.NETWORKS}
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Step (rung)", "     - H (ns)", "     - H (%)",
              "     - G (ns)", "     - G (%)"]

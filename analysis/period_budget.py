@@ -1,10 +1,12 @@
 """The period accounting's shares held against the Period budget, and the split of k0's change from tt.
 
 Run as `python3 -m analysis.period_budget TT [CORNER ...]`, each name a --out folder of analysis.period.
-The first must be at tt and 27 C. k0 is the H period of the top rung over 2 pi sqrt(Rz Rp Cs Cp) of
+The first must be at tt and 27 C. --top real reads runs that start at the extracted rung as the
+schematic core's. k0 is the H period of the top rung over 2 pi sqrt(Rz Rp Cs Cp) of
 the instances at the corner, as the rc bench takes it.
 """
 
+import argparse
 import json
 import math
 import sys
@@ -34,11 +36,16 @@ class BudgetError(ValueError):
     pass
 
 
-def load(name):
+def load(name, top=None):
     path = WORK / name / "results.json"
     if not path.is_file():
         raise tools.RunError(f"{path} is missing: run analysis.period with --out {name}")
-    return json.loads(path.read_text())
+    results = json.loads(path.read_text())
+    if top:
+        if top not in results["order"]:
+            raise BudgetError(f"{name} has no rung {top}")
+        results["order"] = results["order"][results["order"].index(top):]
+    return results
 
 
 def steps(results, network):
@@ -111,9 +118,12 @@ def list_table(title, header, rows):
 
 
 def main(argv):
-    if not argv:
-        raise tools.RunError("usage: python3 -m analysis.period_budget TT [CORNER ...]")
-    runs = {name: load(name) for name in argv}
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("runs", nargs="+", help="--out folders of analysis.period, tt at 27 C first")
+    parser.add_argument("--top", help="rung to read each run from")
+    options = parser.parse_args(argv)
+    argv = options.runs
+    runs = {name: load(name, options.top) for name in argv}
     reference = runs[argv[0]]
     if reference["temp"] != 27.0:
         raise BudgetError(f"{argv[0]} is at {reference['temp']} C, the reference must be at 27 C")

@@ -9,7 +9,9 @@ the instances at the corner, as the rc bench takes it.
 import argparse
 import json
 import math
+import re
 import sys
+from pathlib import Path
 
 from thermosensor import bench_rc, tools
 
@@ -26,7 +28,7 @@ GROUPS = {
     "conveyor": ["ideal_returns", "ideal_conveyor"],
     "clamp": ["linear_clamp"],
 }
-FIXED_PARTS = [("real", "wiring of the drawn core"), ("detached", "off network"),
+FIXED_PARTS = [("real", "drawn core against the schematic (wiring)"), ("detached", "off network"),
                ("no_body_cap", "resistors' body capacitance"), ("no_node_caps", "pins, clamp, comparator, servo")]
 GROUP_NAMES = {"whole": "Whole change of k0", "fixed": "Fixed capacitance", "conveyor": "Conveyor (rx, xref, alpha, lag)",
                "clamp": "Change of the clamp's pull", "rest": "Rest (resistor model, switches, left against the formula)"}
@@ -46,6 +48,14 @@ def load(name, top=None):
             raise BudgetError(f"{name} has no rung {top}")
         results["order"] = results["order"][results["order"].index(top):]
     return results
+
+
+def label(name, results):
+    """Process, supply and temperature from the title line of the run's header, else the folder name."""
+    header = Path(results["header"])
+    title = header.read_text().splitlines()[0] if header.is_file() else ""
+    found = re.match(r"\*\s*run at (\w+), ([-+0-9.]+ V), ([-+0-9.]+ C)", title)
+    return ", ".join(found.groups()) if found else name
 
 
 def steps(results, network):
@@ -124,6 +134,7 @@ def main(argv):
     options = parser.parse_args(argv)
     argv = options.runs
     runs = {name: load(name, options.top) for name in argv}
+    labels = {name: label(name, results) for name, results in runs.items()}
     reference = runs[argv[0]]
     if reference["temp"] != 27.0:
         raise BudgetError(f"{argv[0]} is at {reference['temp']} C, the reference must be at 27 C")
@@ -131,7 +142,8 @@ def main(argv):
     if len(tops) != 1:
         raise BudgetError(f"the runs start from different rungs ({', '.join(sorted(tops))})")
 
-    header = ["Share of the period (%)", "Budget"] + [f"{name}, {network.upper()}" for name in argv for network in "hg"]
+    header = ["Share of the period (%)", "Budget"] + [f"{labels[name]}, {network.upper()}" for name in argv
+                                                      for network in "hg"]
     found = {(name, network): shares(results, network) for name, results in runs.items() for network in "hg"}
     rows = [["Clamp's harmonic pull (linear_clamp)", f"at most {CLAMP_PULL_PCT:g}"]
             + [cell(found[name, network]["clamp"]) + verdict(found[name, network]["clamp"], CLAMP_PULL_PCT)
@@ -146,7 +158,7 @@ def main(argv):
 
     rho, own, off = likeness(reference)
     print()
-    print(list_table("Likeness of the networks at 27 C", ["Figure", "Budget", argv[0]],
+    print(list_table("Likeness of the networks at 27 C", ["Figure", "Budget", labels[argv[0]]],
                      [["rho, top rung", "", f"{rho:.5f}"], ["rho of the resistors alone", "", f"{own:.5f}"],
                       ["rho against the resistors' own ratio (%)", f"at most {LIKENESS_PCT:g}",
                        f"{off:.3f}{verdict(off, LIKENESS_PCT)}"]]))
@@ -155,7 +167,7 @@ def main(argv):
     if not corners:
         return
     splits = {name: k0_split(reference, runs[name]) for name in corners}
-    rows = [[f"k0 at {argv[0]}", "", f"{k0_terms(reference)['whole']:.5f}"] + [""] * (len(corners) - 1)]
+    rows = [[f"k0 at {labels[argv[0]]}", "", f"{k0_terms(reference)['whole']:.5f}"] + [""] * (len(corners) - 1)]
     rows += [[f"k0 at the corner", ""] + [f"{k0_terms(runs[name])['whole']:.5f}" for name in corners]]
     for key in ["whole", "fixed", "conveyor", "clamp", "rest"]:
         limit = K0_PCT.get(key)
@@ -163,7 +175,8 @@ def main(argv):
                     + [f"{splits[name][key]:.2f}" + ("" if limit is None else verdict(splits[name][key], limit))
                        for name in corners])
     print()
-    print(list_table(f"Change of k0 from {argv[0]}", ["Figure", "Budget"] + corners, rows))
+    print(list_table(f"Change of k0 from {labels[argv[0]]}", ["Figure", "Budget"] + [labels[name] for name in corners],
+                     rows))
 
 
 if __name__ == "__main__":

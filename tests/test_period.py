@@ -99,3 +99,12 @@ def test_shares_are_of_the_top_period():
     assert found["clamp"] == pytest.approx(100 * 0.05 / 0.82)
     assert found["fixed"] == pytest.approx(100 * 0.03 / 0.82)
     assert found["real"] is None
+
+
+def test_linear_clamp_keeps_the_gate_line_of_the_servo():
+    def diode(text):
+        return [line for line in text.splitlines() if line.startswith("XMPB ")]
+
+    real = diode((period.SPICE / "ts_clamp.spice").read_text())
+    assert len(real) == 1
+    assert diode((period.HERE / period.LINEAR["ts_clamp"]).read_text()) == real

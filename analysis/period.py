@@ -56,7 +56,7 @@ RUNGS = [
     ("ideal_r", "resistors ideal at the units' own value, their body capacitance kept",
      {"ts_bridge": "bridge_ideal_r_{network}.spice"}),
     ("no_body_cap", "resistors' body capacitance removed", {"ts_bridge": IDEAL_R}),
-    ("linear_clamp", "clamp replaced by a linear conductance held by a slow amplitude loop", LINEAR),
+    ("linear_clamp", "clamp replaced by a linear conductance held by an amplitude loop", LINEAR),
     ("ideal_returns", "vcm and xref from ideal sources", RETURNS),
     ("ideal_conveyor", "ideal conveyor with the real pin capacitances", CONVEYOR),
     ("no_node_caps", "no capacitance at zn, y and x", NO_CAPS),
@@ -297,8 +297,9 @@ def table(results):
     """The steps between rungs as a reStructuredText list table, shares in ns and in % of the top rung's period."""
     rows = []
     names = results.get("order", [name for name, _, _ in RUNGS])
+    about = {name: text for name, text, _ in RUNGS + EXTRA_RUNGS}
     for before, after in zip(names, names[1:]):
-        rows.append((results[after]["about"], {network: results[before][network]["period_ns"]
+        rows.append((about.get(after, results[after]["about"]), {network: results[before][network]["period_ns"]
                                                 - results[after][network]["period_ns"]
                                                 for network in rho_sweep.NETWORKS}, after))
     if names[-1] == "exact" or "probe" not in results:

@@ -298,7 +298,7 @@ def table(results):
     rows = []
     names = results.get("order", [name for name, _, _ in RUNGS])
     about = {name: text for name, text, _ in RUNGS + EXTRA_RUNGS}
-    about["real"] = "schematic core in place of the extraction, which is the wiring"
+    about["real"] = "schematic core in place of the drawn core's extraction, the wiring"
     for before, after in zip(names, names[1:]):
         rows.append((about.get(after, results[after]["about"]), {network: results[before][network]["period_ns"]
                                                 - results[after][network]["period_ns"]

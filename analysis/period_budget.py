@@ -28,7 +28,7 @@ GROUPS = {
     "conveyor": ["ideal_returns", "ideal_conveyor"],
     "clamp": ["linear_clamp"],
 }
-FIXED_PARTS = [("real", "drawn core against the schematic (wiring)"), ("detached", "off network"),
+FIXED_PARTS = [("real", "wiring of the drawn core"), ("detached", "off network"),
                ("no_body_cap", "resistors' body capacitance"), ("no_node_caps", "pins, clamp, comparator, servo")]
 GROUP_NAMES = {"whole": "Whole change of k0", "fixed": "Fixed capacitance", "conveyor": "Conveyor (rx, xref, alpha, lag)",
                "clamp": "Change of the clamp's pull", "rest": "Rest (resistor model, switches, left against the formula)"}

@@ -304,11 +304,14 @@ def table(results):
                                                 - results[after][network]["period_ns"]
                                                 for network in rho_sweep.NETWORKS}, after))
     if names[-1] == "exact" or "probe" not in results:
-        about, formula = "left against 2 pi C sqrt(Rs Rp)", NOMINAL_S
+        text, formula = "left against 2 pi C sqrt(Rs Rp)", {network: NOMINAL_S for network in rho_sweep.NETWORKS}
     else:
-        about, formula = "left against 2 pi sqrt(Rs Rp Cs Cp) of the instances", results["probe"]["ideal_period_s"]
-    rows.append((about, {network: results[names[-1]][network]["period_ns"] - formula * 1e9
-                         for network in rho_sweep.NETWORKS}, "formula"))
+        probe = results["probe"]
+        text = "left against 2 pi sqrt(Rs Rp Cs Cp) of the instances"
+        formula = {network: bench_rc.network_period(probe["rx" + suffix], probe["rp" + suffix])
+                   * math.sqrt(probe["cs"] * probe["cp"]) for network, suffix in (("h", ""), ("g", "_g"))}
+    rows.append((text, {network: results[names[-1]][network]["period_ns"] - formula[network] * 1e9
+                        for network in rho_sweep.NETWORKS}, "formula"))
     top = {network: results[names[0]][network]["period_ns"] for network in rho_sweep.NETWORKS}
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Step (rung)", "     - H (ns)", "     - H (%)",
              "     - G (ns)", "     - G (%)"]

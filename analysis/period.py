@@ -211,6 +211,7 @@ def main(argv):
     parser.add_argument("--clamp", type=Path, default=SPICE / "ts_clamp.spice", help="clamp file to run as the real one")
     parser.add_argument("--clamp-cap", type=float, default=CLAMP_CAP_F, help="clamp capacitance at zn (F)")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="extracted core for the rung extracted")
+    parser.add_argument("--settle-us", type=float, default=20.0, help="wait before the measured window (us)")
     parser.add_argument("--out", default="", help="folder under build/analysis/period")
     options = parser.parse_args(argv)
     work = WORK / options.out
@@ -240,7 +241,8 @@ def main(argv):
     print(f"probe            vcm {corner['vcm']:.5f} V  xref {corner['xref']:.5f} V  "
           f"units H {corner['unit_h']:.1f} G {corner['unit_g']:.1f} Ohm  "
           f"Cs {corner['cs'] * 1e12:.4f} Cp {corner['cp'] * 1e12:.4f} pF", flush=True)
-    results = {"order": names, "temp": temp, "supply": supply, "header": str(header), "probe": corner}
+    results = {"order": names, "temp": temp, "supply": supply, "header": str(header), "settle_us": options.settle_us,
+               "probe": corner}
     amplitude, omega = {}, {}
     critical_us = 1e6 * (1 / (2 * corner["rx"] * corner["rp"] / (corner["rp"] - corner["rx"])) - 1 / corner["rz"])
     for name in names:
@@ -266,7 +268,8 @@ def main(argv):
                               "agc_clamp_cap": 0 if "analog" in replaced else options.clamp_cap}
                     cells = netlist(work / name, network, replaced, params, clamp)
                     futures[network] = pool.submit(rho_sweep.run, work / name / network, header, cells, temp, supply,
-                                                   network, levels=levels, extra=extra, settle_us=20.0, window_us=16.0)
+                                                   network, levels=levels, extra=extra, settle_us=options.settle_us,
+                                                   window_us=16.0)
                 return {network: future.result() for network, future in futures.items()}
 
         found = attempt(omega)

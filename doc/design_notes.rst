@@ -294,6 +294,17 @@ The table comes from ``python3 -m analysis.period HEADER SPICEINIT`` with the tt
 ``.spiceinit`` of ``signoff sim signoff/thermosensor.toml dcop --corner tt --samples 8 -j 3 --out
 build/dcop8``, on the circuit before the zn servo below.
 
+Linear clamp without its bias diode
+   The clamp's stand-in of the ladder (``analysis/period/clamp_agc.spice``) had no bias diode, and
+   since the servo came in, the servo's tail mirrors that diode's gate line. So every run of the
+   linear-clamp rungs with the servo in place had the servo unbiased, among them the 6.2 % pull
+   below and the shares of the oNdD candidates. With the diode kept (``clamp_agc_quadrature.spice``)
+   the clamp's step at tt is 93.9 ns, against 81.6 ns with the gate line floating. The old
+   stand-in's amplitude loop also hunted on an 8 us cycle in the last rungs and let the oscillation
+   die at fast. The new one senses the envelope without ripple (the signal squared plus its
+   integral squared) and damps the loop. The supply ladder still uses the old file, but only in
+   rungs without the servo.
+
 Clamp's harmonic pull
    With the servo the hard clamp still held 6.2 % of the H period at tt (1160.7 ns against 1088.8 ns
    with the clamp alone replaced by the linear conductance, zn's third harmonic at -18.3 dB). Source
@@ -440,6 +451,103 @@ The body capacitance on the off G network also lengthens the H period, so k0 ros
 commit b5b0e26, on the redrawn core). The kit's own coefficients give code 2330. On that core the
 trim bench reads -0.13, +0.25 and -0.56 C at tt, slow and fast (``signoff sim
 signoff/thermosensor.toml trim --corner slow`` and ``--corner fast`` at commit 2cdb2f0).
+
+The period budget
+-----------------
+
+The Period budget of the plan holds each share of the period that the resistors do not scale, at
+tt, slow and fast and on both networks. We measure the shares with the period ladder, now run at
+every corner: the ideal units, vcm and xref take their values from an operating point of the real
+circuit at the corner, each linear-clamp rung runs twice with its amplitude loop tuned to the first
+run's frequency, and a rung ``extracted`` at the top puts the drawn core's extraction in place of
+the schematic core, so that the core's wiring shows as its own step. The rung ``no_body_cap``
+removes the resistors' body capacitance after ``ideal_r`` has made the resistors ideal.
+
+.. list-table:: Period steps on the schematic core, in % of each network's period
+   :header-rows: 1
+
+   * - Step (rung)
+     - tt H
+     - tt G
+     - slow H
+     - slow G
+     - fast H
+     - fast G
+   * - Settled period, real (ns)
+     - 1199.7
+     - 1199.7
+     - 1501.1
+     - 1551.8
+     - 974.7
+     - 980.9
+   * - Off network removed (detached)
+     - 3.04
+     - 3.03
+     - 2.94
+     - 2.98
+     - 2.86
+     - 2.83
+   * - Resistors ideal, body capacitance kept (ideal_r)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - Resistors' body capacitance removed (no_body_cap)
+     - 1.06
+     - 1.07
+     - 1.09
+     - 1.09
+     - 1.04
+     - 1.05
+   * - Clamp replaced by a linear conductance (linear_clamp)
+     - 7.82
+     - 7.82
+     - 5.96
+     - 5.75
+     - 4.98
+     - 4.99
+   * - vcm and xref from ideal sources (ideal_returns)
+     - 1.16
+     - 1.16
+     - 0.81
+     - 0.77
+     - 2.57
+     - 2.54
+   * - Ideal conveyor with the real pin capacitances (ideal_conveyor)
+     - 1.17
+     - 1.17
+     - 4.88
+     - 4.87
+     - 3.33
+     - 3.30
+   * - No capacitance at zn, y and x (no_node_caps)
+     - 3.64
+     - 3.63
+     - 3.55
+     - 3.58
+     - 3.66
+     - 3.67
+   * - Left against 2 pi sqrt(Rs Rp Cs Cp) of the instances
+     - -0.01
+     - -0.01
+     - -0.03
+     - -0.03
+     - 0.07
+     - 0.07
+
+At tt the last rung, ideal 20 kOhm units and 2.4 pF with the switches shorted, moves the period by
+0.2 ns more, and the ladder closes on 2 pi C sqrt(Rs Rp) = 985.0 ns to within 0.1 ns. The runs are
+``python3 -m analysis.period HEADER SPICEINIT --rungs extracted,real,detached,ideal_r,no_body_cap,linear_clamp,ideal_returns,ideal_conveyor,no_node_caps,exact
+--extracted NETLIST --settle-us 40`` at commit f768f08, with the header and ``.spiceinit`` of a dcop
+run of ``analysis/schematic.toml`` at each corner (without ``exact`` at slow and fast), and
+``--table`` prints each column.
+
+The clamp's pull is the largest share, 5 to 7.8 % against 2 %. The conveyor's step grows from
+1.2 % at tt to 4.9 % at slow and 3.3 % at fast. The off network, the resistors' body capacitance
+and the capacitance of pins, clamp, comparator and servo add up to 7.7 % of fixed capacitance on
+the schematic core against 5 %, and they are alike on both networks to 0.05 points.
 
 Oscillator model
 ----------------

@@ -106,7 +106,7 @@ M3_LABEL = (70, 5)
 PORTS = ["avdd", "avss", "en", "sel", "zn", "y", "x", "vcm", "xref", "bias_ccii", "bias_clamp"]
 SPACE = {LI: 0.17, M1: 0.14, M2: 0.14, M3: 0.3, M4: 0.3, POLY: 0.21}
 TRACK = 0.8   # channel track pitch, met3 0.4 wide
-ARRAY_CHANNEL = 28.0   # room for the tracks under the resistor array
+ARRAY_CHANNEL = 24.0   # room for the tracks under the resistor array
 QUIET = {"x", "a", "zn", "y"}    # free tracks and spine places on each side
 QUIET_SLOTS = 1
 # Cascode nodes of the conveyor's middle pairs, joined inside the row: layer and side of their bus
@@ -345,8 +345,11 @@ def gpiece(xc, y, bottom_net, top_net, length=G_PIECE_L):
             square(LICON, xc + offset, yc, 0.17)
             square(MCON, xc + offset, yc, 0.17)
         rect(NPC, xc - 0.385, yc - 0.185, xc + 0.385, yc + 0.185)
-        rect(LI, xc - 0.4, yc - 0.165, xc + 0.4, yc + 0.165, net)
-        heads.append(rect(M1, xc - 0.45, yc - 0.2, xc + 0.45, yc + 0.2, net))
+        # A narrow piece's head is drawn no wider than its one contact needs, so that the piece's own
+        # nodes stay small.
+        reach = 0.4 if G_W >= 0.61 else 0.165
+        rect(LI, xc - reach, yc - 0.165, xc + reach, yc + 0.165, net)
+        heads.append(rect(M1, xc - reach - 0.035, yc - 0.2, xc + reach + 0.035, yc + 0.2, net))
     return heads
 
 
@@ -375,19 +378,29 @@ tracks = {}   # (channel, net) -> [y, x low, x high]
 channels = []
 
 
-def channel(name, pins, y0):
-    """Give every net of the pins its own track, from y0 up, and draw each pin's stub to it. Returns the top edge."""
-    nets = sorted({pin.net for pin in pins}, key=lambda net: min(pin.x for pin in pins if pin.net == net))
+def channel(name, pins, y0, shared=()):
+    """Give every net of the pins its own track, from y0 up, and draw each pin's stub to it. Returns the top edge.
+    Nets in shared whose pins do not overlap along x take turns on one track."""
+    span = {net: [pin.x for pin in pins if pin.net == net] for net in {pin.net for pin in pins}}
+    nets = sorted(span, key=lambda net: min(span[net]))
     # A quiet net takes the track nearest its pins, so that its stubs cross no other track.
     below = [net for net in nets if net in QUIET and all(pin.y < y0 for pin in pins if pin.net == net)]
     above = [net for net in nets if net in QUIET and net not in below]
     nets = below + [net for net in nets if net not in QUIET] + above
     # The conveyor's fast nodes get free neighbours.
     slot = 0
+    ends = []    # slot, right end and sharing of every track so far
     for net in nets:
+        low, high = min(span[net]), max(span[net])
+        free = next((end for end in ends if net in shared and end[2] and end[1] + 1.6 < low), None)
+        if free is not None:
+            tracks[(name, net)] = [y0 + 0.8 + free[0] * TRACK, low, high]
+            free[1] = high
+            continue
+        ends.append([slot, high, net in shared])
         if net in QUIET and slot > 0:
             slot += QUIET_SLOTS
-        tracks[(name, net)] = [y0 + 0.8 + slot * TRACK, 1e9, -1e9]
+        tracks[(name, net)] = [y0 + 0.8 + slot * TRACK, low, high]
         slot += 1 + QUIET_SLOTS if net in QUIET else 1
     channels.append(name)
     for pin in pins:
@@ -526,9 +539,17 @@ def g_unit(positions, first_net, last_net, name):
     second = gpiece(positions[1], high, nets[1], nets[2])
     third = gpiece(positions[2], high, nets[3], nets[2])
     fourth = gpiece(positions[3], low, nets[4], nets[3])
-    rect(M1, first[1].right - 0.1, second[0].bottom, second[0].left + 0.1, first[1].top, nets[1])
-    rect(M1, second[1].left, second[1].bottom, third[1].right, third[1].top, nets[2])
-    rect(M1, third[0].right - 0.1, third[0].bottom, fourth[1].left + 0.1, fourth[1].top, nets[3])
+    # The joints are drawn narrow, because these nodes have no twin in the H bar.
+    for lower, upper, net in [(first[1], second[0], nets[1]), (fourth[1], third[0], nets[3])]:
+        left, right = min(lower.right, upper.right) - 0.1, max(lower.left, upper.left) + 0.1
+        middle = (left + right) / 2
+        rect(M1, left, lower.bottom, right, lower.top, net)
+        rect(M1, left, upper.bottom, right, upper.top, net)
+        via1_landing(net, middle, lower.center().y)
+        via1_landing(net, middle, upper.center().y)
+        rect(M2, middle - 0.1, upper.center().y, middle + 0.1, lower.center().y, net)
+    middle = second[1].center().y
+    rect(M1, second[1].left, middle - 0.1, third[1].right, middle + 0.1, nets[2])
     bottom_pins.append(via1_landing(first_net, positions[0], first[0].center().y))
     bottom_pins.append(via1_landing(last_net, positions[3], fourth[0].center().y))
 
@@ -596,9 +617,15 @@ array_top = array_bottom + array_height
 _, pin = ring(db.DBox(-0.6, array_bottom - 1.0, x, array_top + 1.0), "p", "avss")
 top_pins.append(pin)
 
-if channel("array_bottom", bottom_pins, y) > array_bottom - 1.9:
+# The chain nodes of both networks take the tracks right under the array, so that their stubs stay short and
+# alike; zn, y, x and the supplies reach the tracks below through them.
+chain_nets = {net for h_nets, g_nets in chains.values() for net in h_nets[1:] + g_nets[1:]}
+unit_nets = {net for net in chain_nets if not net.endswith("_end")}
+chain_pins = [pin for pin in bottom_pins if pin.net in chain_nets]
+y = channel("array_bottom", [pin for pin in bottom_pins if pin.net not in chain_nets], y)
+if channel("array_chains", chain_pins, y - 0.4, unit_nets) > array_bottom - 1.9:
     sys.exit("the tracks under the resistor array need a larger ARRAY_CHANNEL")
-channel("array_top", top_pins, array_top + 1.9)
+channel("array_top", top_pins, array_top + 1.9, unit_nets)
 
 spines(2.0, mim_pins)
 draw_tracks()

@@ -378,26 +378,30 @@ tracks = {}   # (channel, net) -> [y, x low, x high]
 channels = []
 
 
-def channel(name, pins, y0, shared=()):
+def channel(name, pins, y0, groups=()):
     """Give every net of the pins its own track, from y0 up, and draw each pin's stub to it. Returns the top edge.
-    Nets in shared whose pins do not overlap along x take turns on one track."""
+    The nets of groups come first, group by group, and nets of one group whose pins do not overlap along x
+    take turns on one track."""
     span = {net: [pin.x for pin in pins if pin.net == net] for net in {pin.net for pin in pins}}
     nets = sorted(span, key=lambda net: min(span[net]))
+    grouped = [net for group in groups for net in nets if net in group]
+    nets = [net for net in nets if net not in grouped]
     # A quiet net takes the track nearest its pins, so that its stubs cross no other track.
     below = [net for net in nets if net in QUIET and all(pin.y < y0 for pin in pins if pin.net == net)]
     above = [net for net in nets if net in QUIET and net not in below]
-    nets = below + [net for net in nets if net not in QUIET] + above
+    nets = grouped + below + [net for net in nets if net not in QUIET] + above
+    group_of = {net: number for number, group in enumerate(groups) for net in group}
     # The conveyor's fast nodes get free neighbours.
     slot = 0
-    ends = []    # slot, right end and sharing of every track so far
+    rows = []    # slot, right end and group of every track so far
     for net in nets:
         low, high = min(span[net]), max(span[net])
-        free = next((end for end in ends if net in shared and end[2] and end[1] + 1.6 < low), None)
+        free = next((row for row in rows if net in group_of and row[2] == group_of[net] and row[1] + 1.6 < low), None)
         if free is not None:
             tracks[(name, net)] = [y0 + 0.8 + free[0] * TRACK, low, high]
             free[1] = high
             continue
-        ends.append([slot, high, net in shared])
+        rows.append([slot, high, group_of.get(net)])
         if net in QUIET and slot > 0:
             slot += QUIET_SLOTS
         tracks[(name, net)] = [y0 + 0.8 + slot * TRACK, low, high]
@@ -618,14 +622,17 @@ _, pin = ring(db.DBox(-0.6, array_bottom - 1.0, x, array_top + 1.0), "p", "avss"
 top_pins.append(pin)
 
 # The chain nodes of both networks take the tracks right under the array, so that their stubs stay short and
-# alike; zn, y, x and the supplies reach the tracks below through them.
+# alike. Each chain's nodes share one track, and the far ends lie between the Rz and Rp tracks to keep them
+# apart, with Rz nearer the array above and below it. The stubs of zn, y, x and the supplies pass these
+# tracks on the way to their own.
 chain_nets = {net for h_nets, g_nets in chains.values() for net in h_nets[1:] + g_nets[1:]}
-unit_nets = {net for net in chain_nets if not net.endswith("_end")}
+far_ends = [{net} for net in sorted(chain_nets) if net.endswith("_end")]
+p_h, p_g, z_h, z_g = [set(chains[role][network][1:-1]) for role in "PZ" for network in (0, 1)]
 chain_pins = [pin for pin in bottom_pins if pin.net in chain_nets]
 y = channel("array_bottom", [pin for pin in bottom_pins if pin.net not in chain_nets], y)
-if channel("array_chains", chain_pins, y - 0.4, unit_nets) > array_bottom - 1.9:
+if channel("array_chains", chain_pins, y - 0.4, [p_g, p_h, *far_ends, z_h, z_g]) > array_bottom - 1.9:
     sys.exit("the tracks under the resistor array need a larger ARRAY_CHANNEL")
-channel("array_top", top_pins, array_top + 1.9, unit_nets)
+channel("array_top", top_pins, array_top + 1.9, [z_h, *far_ends, p_h])
 
 spines(2.0, mim_pins)
 draw_tracks()

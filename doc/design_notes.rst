@@ -446,6 +446,58 @@ the layout must give both networks' chain nets the same wiring, node for node al
 less of it. From ``python3 -m analysis.likeness``
 on the rc run of ``python3 -m thermosensor.typical`` at commit b5b0e26.
 
+Chain wiring redrawn
+   The chain nets now run on their own tracks right under the array, each chain's nodes sharing one
+   track, with the far ends between the Rz and Rp tracks (below the array Rp of G, Rp of H, the far
+   ends, Rz of H, Rz of G, going up). The stubs fell from about 26 um to a few um. The G pieces' own
+   nodes are joined by a narrow met2 strip, and their heads are only as wide as their one contact.
+
+   .. list-table:: Held rho at tt against the resistors' own ratio, extracted core
+      :header-rows: 1
+
+      * - Layout
+        - Difference (%)
+        - Chain wiring H, G and G's inner nodes (fF)
+        - Change of k0 at fast (%)
+      * - Before (commit 8047760)
+        - 0.442
+        - 231, 208, 58
+        - 2.74
+      * - Chain tracks under the array
+        - 0.242
+        - 222, 188, 58
+        -
+      * - G tracks stretched to the H bars' length
+        - 0.286
+        - 222, 198, 58
+        -
+      * - G unit nodes and far ends made as large as H's
+        - 0.206
+        - 229, 222, 53
+        -
+      * - Narrow met1 joints on the G pieces
+        - 0.163
+        - 222, 188, 53
+        -
+      * - The joints on met2, narrow G heads (commit b6a372b)
+        - 0.055
+        - 222, 187, 48
+        - 2.61
+      * - Tracks grouped by chain (commit 0d27efc)
+        - 0.049
+        - 219, 181, 48
+        - 2.62
+
+   Node for node the two networks are still not alike. Each H unit node carries 2 to 3 fF more than
+   its G twin, and the far ends differ by 8.7 fF at Rz and 7.4 fF at Rx, because the five-unit Rz
+   and one-unit Rx chains end at the top of the array and their spines cross it to the switches.
+   The G pieces' own nodes (about 0.6 fF a pair of heads) have no twin in the H bar and weigh as much
+   as that difference, so raising G's unit nodes and far ends to H's made the likeness worse (0.21 %)
+   and added 25 fF. Taking the wiring out moves rho by +0.57 % for H and -1.42 % for G, so the off
+   networks still load the on one unequally. The phase margin stays at 60.42, 60.25 and 63.89
+   degrees (``signoff run signoff/ts_core.toml``), and the figures come from the rc bench at tt and
+   fast and ``python3 -m analysis.likeness`` on each layout.
+
 The body capacitance on the off G network also lengthens the H period, so k0 rose from 0.9254 to
 0.9606 and K from code 2288 to 2328 (``make curvature`` and ``python3 -m thermosensor.typical`` at
 commit b5b0e26, on the redrawn core). The kit's own coefficients give code 2330. On that core the

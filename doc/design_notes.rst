@@ -1247,22 +1247,24 @@ with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It meas
    * - Capacitors
      - Cs and Cp side by side, then Cc, Cl and Rl
    * - nfets
-     - select drivers and clamp nfets on the substrate, Mszc and the M1 pair in isolated p-wells,
-       then the x and sn sinks and the conveyor bias on the substrate
+     - the conveyor bias and the x and sn sinks on the substrate, the M1 pair and Mszc in isolated
+       p-wells, then the clamp nfets and select drivers on the substrate
    * - pfets
-     - clamp pfets and select drivers, then the conveyor mirrors with each cascode beside its mirror
-       device, all in n-well
+     - the conveyor mirrors with each cascode beside its mirror device (M2, Mpa and Mz in the
+       middle), then the clamp pfets and select drivers, all in n-well
    * - Switches
      - Rz and Rp switch nfets (p-well at vcm), Rx switch nfets (p-well at xref), their pfets in
        n-wells at vcm and xref
    * - Resistors
      - both Wien networks, then the clamp's offset resistors, in one substrate ring
 
-Cs and Cp are reached on their top plates by three met4 strips and a bar, not a full met4 plate
-(RC read at the fast corner, below). Every net has one met3 track in the channel above each row it
+Cs and Cp are reached on their top plates by a met4 bar, not a full met4 plate (RC read at the
+fast corner, below). Every net has one met3 track in the channel above each row it
 reaches, and met4 spines join the channels. Each H chain turns its zn, y or x end down, so those
-nets need no track above the array. x and s2 (the conveyor's fast nodes) keep a free track on each side, take the track
-nearest their pins and keep 1.6 um between their spine and any other.
+nets need no track above the array. x, a, zn and y keep a free track on each side, take the track
+nearest their pins and keep 1.6 um between their spine and any other. The cascode nodes s2, pa and
+sz are joined by short buses along their devices, and the chain nets run on their own tracks right
+under the array (Chain wiring redrawn, above).
 
 The network array holds ten blocks in the order Z P Z P X Z P Z P Z. A block is one unit of both
 sets, the H bar in the middle and two of the four G pieces on each side, so H and G of every unit
@@ -1310,10 +1312,14 @@ an offset resistor are 89.07 um long rather than 90 um.
      - 60.84 deg
      - 61.00 deg
      - 64.82 deg
-   * - As drawn now
+   * - Before the fourth RC layout attempt
      - 60.66 deg
      - 60.40 deg
      - 64.51 deg
+   * - As drawn now
+     - 60.42 deg
+     - 60.25 deg
+     - 63.89 deg
 
 The last two rows come from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
 signoff/ts_core.toml stability --corner NAME``, with ``--schematic`` for the first and at commit

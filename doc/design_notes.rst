@@ -1312,7 +1312,7 @@ an offset resistor are 89.07 um long rather than 90 um.
      - 60.84 deg
      - 61.00 deg
      - 64.82 deg
-   * - Before the fourth RC layout attempt
+   * - Core of commit c4d4402
      - 60.66 deg
      - 60.40 deg
      - 64.51 deg

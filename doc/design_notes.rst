@@ -1321,7 +1321,7 @@ an offset resistor are 89.07 um long rather than 90 um.
      - 60.25 deg
      - 63.89 deg
 
-The last two rows come from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
+The last three rows come from ``signoff run signoff/ts_core.toml``, the others from ``signoff sim
 signoff/ts_core.toml stability --corner NAME``, with ``--schematic`` for the first and at commit
 be3ea16 for the second. The figure is the worse of H and G.
 

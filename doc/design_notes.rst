@@ -601,6 +601,111 @@ The clamp's pull is the largest share, 5 to 7.8 % against 2 %. The conveyor's st
 and the capacitance of pins, clamp, comparator and servo add up to 7.7 % of fixed capacitance on
 the schematic core against 5 %, and they are alike on both networks to 0.05 points.
 
+On the drawn core as it stands the shares are these, in % of each network's extracted period
+(``python3 -m analysis.period_budget final_tt final_slow final_fast`` on the ladders above run
+again with ``--extracted build/core/ts_core.spice`` at commit de2a8d9):
+
+.. list-table:: Shares against the Period budget, drawn core
+   :header-rows: 1
+
+   * - Share of the period (%)
+     - Budget
+     - tt H
+     - tt G
+     - slow H
+     - slow G
+     - fast H
+     - fast G
+   * - Clamp's harmonic pull
+     - 2
+     - 7.39
+     - 7.39
+     - 5.68
+     - 5.48
+     - 4.62
+     - 4.63
+   * - Fixed capacitance at zn, y and x
+     - 5
+     - 12.88
+     - 12.84
+     - 11.94
+     - 11.99
+     - 14.29
+     - 14.23
+   * - of it the core's wiring
+     -
+     - 5.59
+     - 5.54
+     - 4.72
+     - 4.69
+     - 7.27
+     - 7.22
+   * - of it the off network
+     -
+     - 2.87
+     - 2.86
+     - 2.80
+     - 2.84
+     - 2.65
+     - 2.63
+   * - of it the resistors' body capacitance
+     -
+     - 1.00
+     - 1.01
+     - 1.04
+     - 1.04
+     - 0.96
+     - 0.98
+   * - of it pins, clamp, comparator and servo
+     -
+     - 3.43
+     - 3.43
+     - 3.38
+     - 3.41
+     - 3.40
+     - 3.41
+
+.. list-table:: Change of k0 from tt, drawn core
+   :header-rows: 1
+
+   * - Part (%)
+     - Budget
+     - slow
+     - fast
+   * - Whole change
+     - 2.2
+     - 0.73
+     - 2.62
+   * - Fixed capacitance
+     - 0.65
+     - -0.86
+     - 1.78
+   * - Conveyor (rx, xref, alpha, lag)
+     - 1.0
+     - 3.26
+     - 3.42
+   * - Change of the clamp's pull
+     - 0.5
+     - -1.66
+     - -2.64
+   * - Rest (resistor model, switches, against the formula)
+     -
+     - -0.02
+     - 0.07
+
+The fixed capacitance counts its share of the period, as the plan's budget does, and includes the
+resistors' body capacitance. rho at tt is 1.00041 against 0.99992 for the resistors alone, 0.049 %
+against the 0.3 % of the budget. Only that share and the whole k0 change at slow are within their
+budgets. The RC row (3 %) holds at fast at 2.62 %, because the conveyor's rise (+3.4 %) and the
+clamp's falling pull (-2.6 %) cancel most of each other and the wiring's 1.8 points are what is
+left. The fixed capacitance on the schematic core moves k0 by only -0.03 to -0.11 %, because the
+device and body capacitances there follow their own corners in the same direction as the MIM, while
+the extracted wiring follows none. The supply ladder's two figures for this circuit are in Supply
+change, fourth attempt: each period moves -0.25 % at 27 C and -0.5 % at 125 C between 1.62 and
+1.98 V, and the share of it in the ratio is 0.5 % at 27 C and 5 % at 125 C (-12 and -259 ppm of
+ln(rho)) on the schematic core. The impedance level is unchanged, so the share of fixed capacitance
+is still about two and a half times its budget.
+
 Oscillator model
 ----------------
 

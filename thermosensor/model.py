@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench_rc, netlist, tools, waveform
+from . import bench_rc, body_capacitance, netlist, tools, waveform
 
 SOURCE = tools.ROOT / "model" / "ts_oscillator.va"
 HIGH_PO = "sky130_fd_pr__res_high_po"
@@ -172,16 +172,20 @@ ARMS = {"zh": "zn", "ph": "y", "xh": "x", "zg": "zn", "pg": "y", "xg": "x"}
 
 
 def arms(text):
-    """Resistor instances of each arm of ts_bridge by name (XRZH..., XRPG...), with their models and nodes."""
+    """Resistor instances of each arm of ts_bridge by name (XRZH..., XRPG...), with their models and nodes.
+
+    The G pieces' body capacitors (XBRZG..., written by body_capacitance) belong to the arm of their piece.
+    """
     bridge = netlist.subcircuit(text, "ts_bridge")
     found = {key: [] for key in ARMS}
-    for model_name in (HIGH_PO, GENERIC_PO):
+    for model_name in (HIGH_PO, GENERIC_PO, body_capacitance.BODY):
+        prefix = "XBR" if model_name == body_capacitance.BODY else "XR"
         for name, nodes, parameters in netlist.instances(bridge, model_name):
-            key = name[2:4].lower()
-            if name[:2].upper() == "XR" and key in found:
+            key = name[len(prefix):len(prefix) + 2].lower()
+            if name.upper().startswith(prefix) and key in found:
                 found[key].append((name, model_name, nodes, parameters))
     for key, members in found.items():
-        if not members:
+        if not any(member[1] != body_capacitance.BODY for member in members):
             raise netlist.NetlistError(f"ts_bridge has no resistor of arm {key}")
     return found
 
@@ -189,7 +193,9 @@ def arms(text):
 def arm_lines(key, members):
     """The arm re-instantiated alone: its port end driven, its switch end grounded."""
     ends = {}
-    for _, _, nodes, _ in members:
+    for _, model_name, nodes, _ in members:
+        if model_name == body_capacitance.BODY:
+            continue
         for node in nodes[:2]:
             ends[node.lower()] = ends.get(node.lower(), 0) + 1
     port = ARMS[key]
@@ -199,7 +205,10 @@ def arm_lines(key, members):
     rename = lambda node: "0" if node.lower() == far[0] else f"{key}_{node.lower()}"
     lines = [f"Varm_{key} {key}_{port} 0 dc 0.1 ac 1"]
     for name, model_name, nodes, parameters in members:
-        terminals = [rename(node) for node in nodes[:2]] + (["0"] if model_name == HIGH_PO else [])
+        if model_name == body_capacitance.BODY:
+            terminals = [rename(nodes[0]), "0"]
+        else:
+            terminals = [rename(node) for node in nodes[:2]] + (["0"] if model_name == HIGH_PO else [])
         words = " ".join(f"{k}={v}" for k, v in parameters.items())
         lines.append(f"{name}_{key} {' '.join(terminals)} {model_name} {words}")
     return lines

@@ -177,24 +177,7 @@ def probe(folder, header, temp, supply, clamp):
         analog=SPICE / "ts_analog.spice", drivers=oscillator.DRIVERS, trim=oscillator.trim_lines(16)))
     values = tools.figures(tools.run(["ngspice", "-b", "op.sp"], folder, "op.log"), ["vcm", "xref", "unit_h", "unit_g"])
 
-    groups = bench_rc.capacitors(cells.read_text())
-    lines, currents, prints = [], [], []
-    for key, members in groups.items():
-        for index, parameters in enumerate(members):
-            node = f"{key}_{index}"
-            lines.append(f"V{node} {node} 0 dc 0 ac 1\nXC{node} {node} 0 {bench_rc.MIM} {parameters}")
-            currents.append(f"i(v{node})")
-            prints.append(f"let c_{node} = abs(imag(i(v{node}))) / (2 * pi * {bench_rc.FREQUENCY_HZ})\n"
-                          f"echo \"c_{node} = $&c_{node}\"")
-    (folder / "rc.sp").write_text(bench_rc.DECK.format(
-        temp=temp, header=header, netlist=cells, supply=supply, mid=supply / 2, caps="\n".join(lines),
-        cap_currents=" ".join(currents), frequency=bench_rc.FREQUENCY_HZ, cap_prints="\n".join(prints)))
-    names = ["rz", "rp", "rx", "rx_g", "rp_g"] + [f"c_{key}_{index}" for key, members in groups.items()
-                                                   for index in range(len(members))]
-    arms = tools.figures(tools.run(["ngspice", "-b", "rc.sp"], folder, "rc.log"), names)
-    values |= {name: arms[name] for name in ["rz", "rp", "rx", "rx_g", "rp_g"]}
-    for key, members in groups.items():
-        values[key] = sum(arms[f"c_{key}_{index}"] for index in range(len(members)))
+    values |= bench_rc.passives(folder / "rc", header, cells, temp, supply)
     values["rc_s"] = math.sqrt(values["rz"] * values["rp"] * values["cs"] * values["cp"])
     values["ideal_period_s"] = bench_rc.network_period(values["rx"], values["rp"]) * math.sqrt(values["cs"] * values["cp"])
     return values

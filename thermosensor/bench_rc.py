@@ -3,6 +3,7 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 from . import counting, netlist, oscillator, reference, rho_sweep, tools, waveform
 from .rc_constant import K0
@@ -85,12 +86,9 @@ def capacitors(text):
     return groups
 
 
-def main():
-    env = oscillator.environment()
-    temp = float(env["SIGNOFF_TEMP"])
-    supply = float(env["SIGNOFF_VDD"])
-    groups = capacitors(open(env["SIGNOFF_NETLIST"]).read())
-
+def passives(folder, header, net, temp, supply):
+    """Rz, Rp and Rx of H, Rx and Rp of G, and Cs and Cp, of the instances in net at temp."""
+    groups = capacitors(Path(net).read_text())
     lines, currents, prints = [], [], []
     for key, members in groups.items():
         for index, parameters in enumerate(members):
@@ -99,18 +97,27 @@ def main():
             currents.append(f"i(v{node})")
             prints.append(f"let c_{node} = abs(imag(i(v{node}))) / (2 * pi * {FREQUENCY_HZ})\n"
                           f"echo \"c_{node} = $&c_{node}\"")
-    folder = tools.work_dir() / "rc_passives"
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(DECK.format(
-        temp=temp, header=env["SIGNOFF_HEADER"], netlist=env["SIGNOFF_NETLIST"], supply=supply, mid=supply / 2,
+        temp=temp, header=header, netlist=net, supply=supply, mid=supply / 2,
         caps="\n".join(lines), cap_currents=" ".join(currents), frequency=FREQUENCY_HZ, cap_prints="\n".join(prints)))
     text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
 
-    names = ["rz", "rp", "rx", "rx_g", "rp_g"] + [f"c_{key}_{i}" for key, members in groups.items()
-                                                   for i in range(len(members))]
-    values = tools.figures(text, names)
-    cs = sum(values[f"c_cs_{i}"] for i in range(len(groups["cs"])))
-    cp = sum(values[f"c_cp_{i}"] for i in range(len(groups["cp"])))
+    arms = ["rz", "rp", "rx", "rx_g", "rp_g"]
+    found = tools.figures(text, arms + [f"c_{key}_{i}" for key, members in groups.items() for i in range(len(members))])
+    values = {name: found[name] for name in arms}
+    for key, members in groups.items():
+        values[key] = sum(found[f"c_{key}_{i}"] for i in range(len(members)))
+    return values
+
+
+def main():
+    env = oscillator.environment()
+    temp = float(env["SIGNOFF_TEMP"])
+    supply = float(env["SIGNOFF_VDD"])
+    values = passives(tools.work_dir() / "rc_passives", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], temp, supply)
+    cs, cp = values["cs"], values["cp"]
     rc_kit = math.sqrt(values["rz"] * values["rp"] * cs * cp)
 
     run = oscillator.run("rc_period", temp, supply, high_only=True)

@@ -724,8 +724,9 @@ compile it with OpenVAF into their own run folder and fit every parameter from b
      - res_high_po body on the kit's tc1 and tc2 plus a head with none, res_generic_po body on its own
        coefficients, per arm, so that an arm of mixed material is modelled as drawn
      - each arm of ts_bridge re-instantiated alone, DC at -40, 42.5 and 125 C
-   * - res_high_po's own capacitance
-     - half of each unit's share at either end, along the chain
+   * - Body capacitance of both films
+     - half of each unit's share at either end, along the chain (res_high_po's from its model, the G
+       pieces' from the p2ps capacitors of the simulated bridge)
      - the same arm runs at 1 MHz
    * - Off network's load
      - the off arms as open chains with the switch capacitance at their far ends
@@ -869,6 +870,36 @@ Planted Rx fault on the extracted core
    -4.08 mV and the row it must fail passed. It now makes the same slip in the layout script's device
    table, with the switch wells left at xref so that LVS still matches, and zn sits 387 mV from vcm at
    tt.
+
+Model on the redrawn core
+   With the networks alike and the G pieces' body capacitance in each arm, the model's residual is
+   0.34, 0.34 and 0.39 % of span at tt, slow and fast (limit 0.6 %), and its own K is code 2155 at
+   tt, 6.8 % below the circuit's 2311 (11.4 % before). The agreement with the extracted core is
+   -0.13, -0.11 and +0.28 % (limit 0.1 %), and its periods are still 3 to 6.7 % long. The model
+   has no term for the core's chain wiring, which moves the held rho by +0.57 % through H's chains
+   and -1.42 % through G's (The two networks alike). From ``signoff sim signoff/thermosensor.toml
+   model agree --corner tt,slow,fast -j 2`` at commit 586b8dc. Before the body capacitance entered
+   the arms the same run gave 0.33, 0.32 and 0.38 % and an agreement of -0.15, -0.13 and +0.27 %.
+
+Model fault on the drawn core
+   The model fault plants one H Rp unit of res_generic_po in the bridge schematic. The model bench
+   lists ts_core for its wiring estimate, and with the fault planted signoff refuses the extracted
+   core as no extraction of the patched schematic, so the bench gives no figure, which the faults
+   check rightly does not count as a catch. Drawing the slip into the layout as well would need a
+   215 um G bar in the H chain. The fault stays open.
+
+Planted Rx fault out of step with the layout
+   The layout attempts of this round moved the lines that the Rx fault patches in
+   ``layout/ts_core.py``, and its hunk no longer applied, so the faults check could not plant it. The
+   patch was made again from the new script, and ``tests/test_fault_patches.py`` now applies every
+   planted patch to the tree in a dry run.
+
+Mismatch at slow and fast
+   The trim bench's eight mismatch samples, which CI runs at tt only, read -2.38 to +3.06 C at slow
+   (sample 6 outside the limit) and -1.88 to +1.06 C at fast, against -1.69 to +1.50 C at tt
+   (``signoff sim signoff/thermosensor.toml trim --corner slow,fast`` and ``--corner tt --samples
+   8``, commit de2a8d9). The spread at slow is about twice that at tt. Its cause is not isolated
+   yet, and the per-sample figures of the tail are still to be taken.
 
 Accuracy rows still open
 ------------------------

@@ -275,8 +275,8 @@ architecture's, and the table gives what this project has built against each so 
    * - DR19
      - rc_corner was met on the schematic and then missed on the extracted core.
      - Serious
-     - The core redrawn for less wiring on a, pa, zn and y (RC read, fourth layout attempt). The
-       change of k0 from tt to fast is 2.74 %.
+     - The core redrawn for less wiring on a, pa, zn and y (RC read, fourth layout attempt), then
+       its chain wiring (Chain wiring redrawn). The change of k0 from tt to fast is 2.62 %.
      - Row ``rc_corner`` at tt, slow and fast.
    * - DR20
      - The mismatch tail does not follow the offset at zn, and the 32-sample record read 23 samples.
@@ -287,8 +287,9 @@ architecture's, and the table gives what this project has built against each so 
    * - DR21
      - The model's periods are 3 to 6.5 % long and its K 11 % low.
      - Serious
-     - Not fixed. The model does not carry the G body capacitance yet.
-     - Rows ``ratio_residual`` and ``model_agreement``, open.
+     - In part. The model's arms carry the G body capacitance, its K is 6.8 % below the circuit's
+       (11.4 % before), and its periods are still 3 to 6.7 % long (Model on the redrawn core).
+     - Rows ``ratio_residual`` (met) and ``model_agreement`` (open).
    * - DR22
      - The datasheet gave 70 cycles for the divider and the inversion.
      - Minor
@@ -318,7 +319,8 @@ architecture's, and the table gives what this project has built against each so 
      - Detaching the off network puts gates on the signal nodes.
      - Serious
      - The gates stay at the quiet ends, and the off network's load is made alike by equal poly area
-       per unit. On the extracted core the chain wiring still differs (The two networks alike).
+       per unit and by chain wiring redrawn alike. rho at tt is 0.049 % off the resistors' own ratio
+       on the extracted core (The two networks alike).
      - Row ``network_likeness`` (``rc.likeness_pct`` at tt, within 0.3 %) and ``python3 -m
        analysis.likeness``.
    * - DR27

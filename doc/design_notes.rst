@@ -502,7 +502,9 @@ The body capacitance on the off G network also lengthens the H period, so k0 ros
 0.9606 and K from code 2288 to 2328 (``make curvature`` and ``python3 -m thermosensor.typical`` at
 commit b5b0e26, on the redrawn core). The kit's own coefficients give code 2330. On that core the
 trim bench reads -0.13, +0.25 and -0.56 C at tt, slow and fast (``signoff sim
-signoff/thermosensor.toml trim --corner slow`` and ``--corner fast`` at commit 2cdb2f0).
+signoff/thermosensor.toml trim --corner slow`` and ``--corner fast`` at commit 2cdb2f0). On the core
+as drawn now (RC read, fourth layout attempt, and Chain wiring redrawn) k0 is 0.94195 and K code
+2311, and the trim bench reads +0.06, 0.00 and -1.00 C (commit de2a8d9).
 
 The period budget
 -----------------

@@ -114,7 +114,8 @@ oscillator to settle, discards 16 periods, measures 64, switches to G, discards 
 again. The comparator is sampled on both clock edges, so edge times are resolved to 5 ns, and each
 window is fitted to its 65 edge times. The conversion arithmetic (divider, sequential multiplier
 and inversion) then takes 747 clock cycles (7.5 us) and done rises. The whole-circuit bench prints
-the time from the rising edge of start to done as ``top.conversion_us``: CONVERSION_FIGURES.
+the time from the rising edge of start to done as ``top.conversion_us``: 252.7 us at tt, 305.4 us
+at slow and 218.6 us at fast in the clean-clone CI run of commit 47646b3.
 
 The code is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), with rho = count_h / count_g
 in 16 fractional bits. K is 2311 x 2^-20 per C, taken from the typical circuit by ``make
@@ -269,5 +270,8 @@ What was not simulated
 - The supply change is judged at tt. At slow and fast it is the recorded sweep ``make
   supply-corners`` (``doc/records/supply_corners.txt``).
 - Skewed materials are simulated at tt with the two films at opposite res corners of the kit.
+- The res_generic_po pieces' capacitance to the substrate is in no kit model and no extraction. Every
+  bench adds it from the kit's p2ps model, half of each piece's area at each end, as the kit does
+  for res_high_po.
 - Ageing, package stress, substrate noise from the motor-control chip and the self-heating of the
   macro are not modelled.

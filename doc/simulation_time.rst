@@ -117,3 +117,16 @@ added since that run:
 
 Starting the flow bench first, or running it on more threads, would take most of the wall time
 back. Neither was tried in this run.
+
+The clean-clone run of 47646b3
+------------------------------
+
+A clean clone of commit 47646b3 ran ``bash .ci/run`` with an empty HOME under ``/usr/bin/time -v``
+on the eight-core machine, with nothing else of ours running. It took 21 minutes 37 seconds of wall
+time and 127 user CPU-minutes (7,638 s user and 174 s system), and ended ``SIGNOFF OPEN`` with
+``signoff run signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,266 s. That
+is within the 30 minutes aimed at. Against the run of a2912bf (55.6 minutes, 343 CPU-minutes) the
+flow bench took 630 s of wall time and 909 s of CPU instead of 1,470 and 2,210 s, with the same RTL
+and configuration. We have not found why. The rc bench now runs both networks held at each corner,
+two runs of about 35 s each, and every netlist carries the G pieces' 80 body capacitors, which
+added no time that the run shows.

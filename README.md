@@ -33,45 +33,45 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit a2912bf (`signoff run
+The figures below come from the clean-clone run of `.ci/run` at commit 47646b3 (`signoff run
 signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
-schematics, at the corners tt = tt/1.8 V/27 C, slow = ss/res and cap high/1.62 V/-40 C and
-fast = ff/res and cap low/1.98 V/125 C. Rows marked open are in `signoff/pending` with their reason.
-`doc/datasheet.rst` has every row.
+schematics, every netlist with the G pieces' body capacitance, at the corners tt = tt/1.8 V/27 C,
+slow = ss/res and cap high/1.62 V/-40 C and fast = ff/res and cap low/1.98 V/125 C. Rows marked open
+are in `signoff/pending` with their reason. `doc/datasheet.rst` has every row.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Error at -40 C after the 27/125 C trim (C) | +-2.5 | +0.19 | 0.00 | -0.88 | met |
-| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.88 to -0.06 | | | met |
-| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | -1.34 | | | open |
-| Start-up from en, worse network (us) | 30 | 1.81 | 1.59 | 1.82 | met |
-| RC read from the H period (%) | +-3 | 0.00 | 0.46 | 3.16 | open |
+| Error at -40 C after the 27/125 C trim (C) | +-2.5 | +0.06 | 0.00 | -1.00 | met |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -1.69 to +1.50 | | | met |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | +1.04 | | | open |
+| Start-up from en, worse network (us) | 30 | 1.83 | 1.55 | 1.82 | met |
+| RC read from the H period (%) | +-3 | 0.00 | 0.72 | 2.63 | met |
 | Worst phase margin, schematic blocks (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
-| avdd current at code 16 (uA) | 150 | 125.4 | 122.3 | 133.1 | met |
-| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | +0.31 | | | met |
-| Logic count against the simulated 64-period time (half-cycles) | +-2 | -0.92 | -0.12 | 0.31 | met |
+| avdd current at code 16 (uA) | 150 | 125.4 | 122.1 | 133.1 | met |
+| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | +0.19 | | | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.48 | 0.68 | -0.23 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
-| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.295, 0.105 | | | met |
-| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.27 | 2.23 | 2.47 | open |
-| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +5.13 and -7.88 | | | open |
-| Model: ratio residual (% of span) | 0.6 | 0.557 | 0.705 | 0.424 | open |
-| Model: error after trim, stretch (C) | +-1 | 1.88 | 2.19 | 1.38 | printed |
-| Model against the extracted core (%) | +-0.1 | -0.09 | -0.31 | +0.16 | open |
+| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.510, 0.107 | | | met |
+| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.29 | 2.23 | 2.49 | open |
+| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +4.88 and -7.25 | | | open |
+| Model: ratio residual (% of span) | 0.6 | 0.338 | 0.342 | 0.395 | met |
+| Model: error after trim, stretch (C) | +-1 | 1.06 | 0.88 | 1.31 | printed |
+| Model against the extracted core (%) | +-0.1 | -0.13 | -0.11 | +0.28 | open |
 
 The drawn core's conveyor phase margin (`signoff run signoff/ts_core.toml`, same CI run) passes its
-row of 60 degrees, with 60.74 degrees as its worst figure in `signoff run signoff/ts_core.toml` at
-commit c4d4402.
+row of 60 degrees with 60.42, 60.25 and 63.88 degrees at tt, slow and fast.
 
 Design-review rows of the project, from the same run:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0367 | | |
+| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0362 | | |
 | zn - vcm at DC (mV), DR2 | +-50 | 2.4 | -0.8 | 7.2 |
-| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.257 | 1.213 | 1.217 |
+| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.250 | 1.204 | 1.213 |
 | y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.27 | 0.85 | 1.29 |
-| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.284 | 0.282 | 0.253 |
+| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.278 | 0.277 | 0.246 |
 | Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.02 | -0.29 | 0.44 |
+| rho of the held networks against their resistors' own ratio (%), DR26, DR29 | +-0.3 | 0.049 | | |
 | Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
 | Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
 
@@ -79,8 +79,7 @@ The loop gain, follower, lag, switch and stability rows come from benches built 
 blocks (`core_rows_on_schematic` in `signoff/pending`). The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
-`make supply-corners` (`doc/records/supply_corners.txt`, commit 3774d82, on the core before this
-one): +0.58 C at slow and -0.68 C at fast.
+`make supply-corners` (`doc/records/supply_corners.txt`, commit 3774d82, on an earlier core).
 
 ## Using it
 
@@ -95,7 +94,7 @@ On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 56 minutes on 8 cores (doc/simulation_time.rst) |
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 21.6 minutes on 8 cores at commit 47646b3 (doc/simulation_time.rst) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
 The kit's res_generic_po model carries no capacitance to the substrate, and Magic extracts none
@@ -113,9 +112,9 @@ cells and nets, and the flow repairs and times the slow (ss, -40 C, 1.60 V) and 
 routing, the script runs the flow's KLayout DRC on one thread and prints `violations` (detailed
 routing, antenna and DRC) and `slack_slow_ns` and `slack_fast_ns`, each the worse of setup and
 hold at that corner. A missing or unreadable report fails the bench. The bench run at commit f82f0bf took
-25.5 minutes and 42.6 CPU-minutes on two threads, about 13.5 minutes of it in detailed routing. It
-printed 0 violations, 0.553 ns at slow (hold; setup 0.567 ns) and 0.102 ns at fast (hold; setup
-2.19 ns). To run it alone:
+25.5 minutes and 42.6 CPU-minutes on two threads, about 13.5 minutes of it in detailed routing. In
+the clean-clone CI run of commit 47646b3 it took 630 s of wall time and 909 s of CPU, and printed 0
+violations, 0.510 ns at slow and 0.107 ns at fast. To run it alone:
 `signoff sim signoff/thermosensor.toml flow`.
 
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record

@@ -126,7 +126,7 @@ on the eight-core machine, with nothing else of ours running. It took 21 minutes
 time and 127 user CPU-minutes (7,638 s user and 174 s system), and ended ``SIGNOFF OPEN`` with
 ``signoff run signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,266 s. That
 is within the 30 minutes aimed at. Against the run of a2912bf (55.6 minutes, 343 CPU-minutes) the
-flow bench took 630 s of wall time and 909 s of CPU instead of 1,470 and 2,210 s, with the same RTL
-and configuration. We have not found why. The rc bench now runs both networks held at each corner,
-two runs of about 35 s each, and every netlist carries the G pieces' 80 body capacitors, which
-added no time that the run shows.
+flow bench took 630 s of wall time and 909 s of CPU instead of 1,470 and 2,210 s, with the same flow
+configuration and an RTL that differs only in the value of K. We have not found why. The rc bench
+now also runs both networks held at each corner, two runs of about 35 s each, and every netlist
+carries the G pieces' 80 body capacitors. Their cost was not measured apart.

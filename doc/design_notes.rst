@@ -702,11 +702,35 @@ budgets. The RC row (3 %) holds at fast at 2.62 %, because the conveyor's rise (
 clamp's falling pull (-2.6 %) cancel most of each other and the wiring's 1.8 points are what is
 left. The fixed capacitance on the schematic core moves k0 by only -0.03 to -0.11 %, because the
 device and body capacitances there follow their own corners in the same direction as the MIM, while
-the extracted wiring follows none. The supply ladder's two figures for this circuit are in Supply
-change, fourth attempt: each period moves -0.25 % at 27 C and -0.5 % at 125 C between 1.62 and
-1.98 V, and the share of it in the ratio is 0.5 % at 27 C and 5 % at 125 C (-12 and -259 ppm of
-ln(rho)) on the schematic core. The impedance level is unchanged, so the share of fixed capacitance
-is still about two and a half times its budget.
+the extracted wiring follows none. The impedance level is unchanged, so the share of fixed
+capacitance is still about two and a half times its budget.
+
+The supply ladder's two figures for this circuit, from ``python3 -m analysis.supply_ladder
+--rungs=real --extracted=CELLS`` with the cells.spice of the supply bench of the clean-clone CI run
+of commit 47646b3 (the schematic row is the fourth supply attempt's):
+
+.. list-table:: Change from 1.62 to 1.98 V at tt, held networks
+   :header-rows: 1
+
+   * - Core
+     - 27 C: H, G period (%)
+     - 27 C: ln(rho) (ppm), share of the common change
+     - 125 C: H, G period (%)
+     - 125 C: ln(rho) (ppm), share of the common change
+   * - Drawn
+     - -0.344, -0.342
+     - -14, 0.4 %
+     - -0.657, -0.628
+     - -287, 4.4 %
+   * - Schematic
+     - -0.249, -0.248
+     - -12, 0.5 %
+     - -0.508, -0.482
+     - -259, 5.2 %
+
+Both networks move alike to within 5 % of the common change, as the budget asks, but each period
+moves three to six times the 0.1 % that the budget allows, so the ratio still moves 287 ppm at
+125 C against its 100 ppm.
 
 Oscillator model
 ----------------

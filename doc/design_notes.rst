@@ -421,8 +421,8 @@ analysis/schematic.toml rc --corner tt`` at commit 2cdb2f0 and the rc run of ``p
 thermosensor.typical`` at commit b5b0e26. ``analysis/schematic.toml`` runs the main benches with the
 schematic core in place of the extraction.
 
-On the schematic the networks are now alike to 4 ppm. On the extracted core H runs 0.41 % slower,
-so the row misses there. The difference is the wiring on the chain nets, the nets of the resistor
+On the schematic the networks are now alike to 4 ppm. On the extracted core of commit b5b0e26 H ran
+0.41 % slower, which missed the row. The difference is the wiring on the chain nets, the nets of the resistor
 pieces other than zn, y and x, and it acts mostly through the network that is off:
 
 .. list-table:: Held rho at tt with the wiring of the chain nets taken out
@@ -492,8 +492,9 @@ Chain wiring redrawn
    its G twin, and the far ends differ by 8.7 fF at Rz and 7.4 fF at Rx, because the five-unit Rz
    and one-unit Rx chains end at the top of the array and their spines cross it to the switches.
    The G pieces' own nodes (about 0.6 fF a pair of heads) have no twin in the H bar and weigh as much
-   as that difference, so raising G's unit nodes and far ends to H's made the likeness worse (0.21 %)
-   and added 25 fF. Taking the wiring out moves rho by +0.57 % for H and -1.42 % for G, so the off
+   as that difference. Stretching G's tracks to the H bars' length made the likeness worse (0.286
+   against 0.242 %), and raising G's unit nodes and far ends to H's on the kept layout moved it from
+   0.055 to 0.057 % and added 25 fF, so neither was kept. Taking the wiring out moves rho by +0.57 % for H and -1.42 % for G, so the off
    networks still load the on one unequally. The phase margin stays at 60.42, 60.25 and 63.89
    degrees (``signoff run signoff/ts_core.toml``), and the figures come from the rc bench at tt and
    fast and ``python3 -m analysis.likeness`` on each layout.

@@ -471,11 +471,11 @@ Chain wiring redrawn
         - 0.286
         - 222, 198, 58
         -
-      * - G unit nodes and far ends made as large as H's
+      * - And narrow met1 joints on the G pieces, G's far ends raised to H's
         - 0.206
         - 229, 222, 53
         -
-      * - Narrow met1 joints on the G pieces
+      * - Narrow joints kept, the stretch and the raised ends dropped
         - 0.163
         - 222, 188, 53
         -

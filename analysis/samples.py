@@ -117,7 +117,11 @@ def held(folder, header, netlist, temp, supply, network):
         deck = (folder / "run.sp").read_text()
         if str(header) in deck and str(netlist) in deck and f"at {temp} C, {supply} V" in deck:
             return rho_sweep.read(wave, supply)
-    return rho_sweep.run(folder, header, netlist, temp, supply, network)
+    # Blocks without a core (the probes bring their own) take the schematic core here
+    levels = None
+    if not tools.defines_subckt(netlist, "ts_core"):
+        levels = dict(oscillator.LEVELS, core=tools.ROOT / "spice" / "ts_core.spice")
+    return rho_sweep.run(folder, header, netlist, temp, supply, network, levels=levels)
 
 
 def die(name, header, netlist, supply, jobs):

@@ -925,8 +925,20 @@ Mismatch at slow and fast
    The trim bench's eight mismatch samples, which CI runs at tt only, read -2.38 to +3.06 C at slow
    (sample 6 outside the limit) and -1.88 to +1.06 C at fast, against -1.69 to +1.50 C at tt
    (``signoff sim signoff/thermosensor.toml trim --corner slow,fast`` and ``--corner tt --samples
-   8``, commit de2a8d9). The spread at slow is about twice that at tt. Its cause is not isolated
-   yet, and the per-sample figures of the tail are still to be taken.
+   8``, commit de2a8d9). The spread at slow is about twice that at tt.
+
+   Per-sample figures at slow point at zn's offset again. We ran the eight slow seeds on the
+   schematic core at 1.62 V with ``python3 -m analysis.samples --supply=1.62`` (the trim bench's
+   headers of that run, the blocks of ``python3 -m analysis.common``, then ``--table=slow_``). The
+   schematic core draws other dies than the extracted one for the same seeds, and these readings are
+   from held periods at 1.62 V at all three temperatures, so they read -5.80 to +0.29 C (mean
+   -1.88 C). Over the eight, zn's DC level has a sigma of 9.1 mV at 27 C, against the budget's 2 mV,
+   and correlates with the error by -0.69 (-0.68 at -40 C). The clamp's skew seen from zn's own
+   centre correlates by +0.63 at every temperature, the clamp's onsets by +0.4 and +0.5, alpha by
+   -0.28, the y-to-z lag by +0.2 to +0.5 and rx not at all. So at slow the tail follows the offset
+   that the proportional servo leaves at zn and the clamp's asymmetry about it, which is what the
+   integrating servo of DR27 must take out. The samples script now takes the schematic core for its
+   held runs when the blocks it is given have none.
 
 Accuracy rows still open
 ------------------------

@@ -1127,7 +1127,12 @@ Mismatch beyond the eight samples
    samples were read. They average -0.19 C with a standard deviation of 0.82 C, and one of them (seed 22) reads
    -3.25 C (-3.03 C from interpolated edges), outside the limit. The eight samples of CI (seeds 1 to
    8, -0.81 to +0.81 C) do not show it. This is the case of review finding R1, a proportional servo
-   that leaves about a sixth of the offset. The summary is ``doc/records/mismatch_32.txt``.
+   that leaves about a sixth of the offset.
+
+   The record was taken again on the core as drawn now (``make mismatch-32``, two samples at a time,
+   started at commit 5f837fe, 21.6 minutes of wall time). All 32 samples were read and all lie
+   within the limit: mean -0.16 C, standard deviation 0.76 C, worst -1.69 C (seed 1). Seed 22 now
+   reads -1.44 C. The summary is ``doc/records/mismatch_32.txt``.
 
 RC read at the fast corner
    On the extracted core with the servo the RC read is -0.01 % at tt and 0.07 % at slow but 3.66 % at

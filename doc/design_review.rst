@@ -281,9 +281,13 @@ architecture's, and the table gives what this project has built against each so 
    * - DR20
      - The mismatch tail does not follow the offset at zn, and the 32-sample record read 23 samples.
      - Serious
-     - Not fixed. ``make mismatch-32`` now runs two samples at a time so that none reaches the bench's
-       time limit. The per-sample figures of the tail are not taken yet.
-     - ``make mismatch-32`` (not run on this core) and ``mismatch_tail`` in ``signoff/pending``.
+     - ``make mismatch-32`` runs two samples at a time so that none reaches the bench's time limit,
+       and on the redrawn core it reads all 32 samples at tt within the limit (worst -1.69 C). At slow
+       one of CI's eight seeds reads +3.06 C, and the per-sample figures put that tail on zn's offset
+       and the clamp's skew (Mismatch at slow and fast). The integrating servo that would take it out
+       is not built.
+     - ``make mismatch-32`` (``doc/records/mismatch_32.txt``), ``python3 -m analysis.samples``, and
+       ``mismatch_tail`` in ``signoff/pending``.
    * - DR21
      - The model's periods are 3 to 6.5 % long and its K 11 % low.
      - Serious

@@ -1292,6 +1292,62 @@ Skewed materials
    signoff/thermosensor.toml skew --corner tt -j 2``, the core of commit c4d4402 with the new gain
    unit). The row needs the share of the period outside the resistors about three times smaller.
 
+Skewed materials split by cause
+   To find which share moves the skewed readings we ran the period ladder with the materials skewed
+   as the skew bench skews them, on the schematic core with both networks held, at -40, 27 and 125 C,
+   for the nominal materials and both skew cases (``python3 -m analysis.period HEADER SPICEINIT
+   --temp T --rungs real,ideal_r,linear_clamp,ideal_returns,ideal_conveyor,no_node_caps --settle-us
+   30`` with the tt header of a dcop run and the skew bench's headers, at commit e096c6c; ``python3 -m
+   analysis.skew_split`` runs the nine ladders with ``--run`` and prints the split). Each rung's
+   reading at -40 C is formed from its three ratios with the logic's K, as the skew bench forms its
+   exact reading, and the skew effect is that reading less the nominal case's on the same rung.
+
+   .. list-table:: Skew effect on the reading at -40 C, schematic core, held networks
+      :header-rows: 1
+
+      * - Rung (everything above it kept)
+        - res_high_po high, res_generic_po low (C)
+        - res_high_po low, res_generic_po high (C)
+      * - Real circuit
+        - +5.36
+        - -6.59
+      * - Off network removed, resistors ideal with their body capacitance
+        - +5.87
+        - -6.84
+      * - Clamp replaced by a linear conductance
+        - +5.09
+        - -3.56
+      * - vcm and xref from ideal sources
+        - +2.92
+        - -3.45
+      * - Ideal conveyor with the real pin capacitances
+        - -0.24
+        - +0.20
+      * - No capacitance at zn, y and x
+        - -0.03
+        - -0.03
+
+   The conveyor (3.2 and 3.7 C) is the largest part in both cases, the returns take 2.2 C in the
+   first case and 0.1 C in the second, and the clamp 0.3 and 3.0 C. The off network and the body
+   capacitance move the readings by 0.5 C at most, and the capacitance at zn, y and x by 0.03 C. The
+   last figure is what the circuit's equations say. A capacitance scales the period with the
+   resistance that it sees, so a fixed capacitance moves both networks' periods in proportion to their
+   own resistors and leaves the ratio's temperature law alone. What does not scale is a resistance or
+   a delay. The conveyor's x terminal (rx 143 Ohm, the ccii_ac bench at tt) and the xref replica (197
+   Ohm at 1 MHz, the vcm_zout bench at tt) stand in series with the 20 kOhm of Rx, vcm's 111 Ohm at
+   1 MHz is in every return, and the period follows Rx to the power 2/3 here, because the frequency
+   is set by alpha Rp / Rx - 1. About 1.2 % of the period therefore follows no resistor's material.
+   When the two networks differ by 25 %, that share weighs their temperature coefficients
+   differently, and it varies with temperature itself (1/gm in weak inversion rises with T).
+
+   So lowering the impedance level does not help this row. It was meant to cut the share of fixed
+   capacitance, which does not move the skewed readings, and with the conveyor's and the returns'
+   currents unchanged it raises the resistive share by the same factor. The row needs rx, the xref
+   and vcm output impedances and the conveyor's lag about three times lower (or made to scale with
+   the on network), and the clamp's pull as the budget asks. At the present currents that takes
+   about three times the conveyor's and the vcm buffer's gm, which the 150 uA supply row does not
+   leave room for (125.4 uA today).
+
 Noise of the conveyor
    The noise bench read 4.81 C at tt (3 sigma at -40 C, one conversion at each trim point) at
    3d19f4a. Its

@@ -28,14 +28,14 @@ $(CORE_GDS): layout/ts_core.py
 
 # Magic's extraction of the core with its parallel fingers merged and the G pieces' body
 # capacitance added, which the benches simulate
-$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py thermosensor/body_capacitance.py
+$(CORE_NETLIST): $(CORE_GDS) layout/merge_fingers.py benches/body_capacitance.py
 	signoff extract signoff/ts_core.toml ts_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ts_core.spice build/core/ts_core_merged.spice
-	$(PYTHON) -m thermosensor.body_capacitance build/core/ts_core_merged.spice avss $@
+	$(PYTHON) -m benches.body_capacitance build/core/ts_core_merged.spice avss $@
 
 # The bridge schematic as the benches simulate it, with the same body capacitance
-$(BRIDGE_NETLIST): spice/ts_bridge.spice thermosensor/body_capacitance.py
-	$(PYTHON) -m thermosensor.body_capacitance spice/ts_bridge.spice avss $@
+$(BRIDGE_NETLIST): spice/ts_bridge.spice benches/body_capacitance.py
+	$(PYTHON) -m benches.body_capacitance spice/ts_bridge.spice avss $@
 
 # One conversion of the whole circuit at typical, printing the temperature code
 # One conversion of the whole circuit at tt, with the logic's progress lines as it runs
@@ -61,16 +61,16 @@ test: build pytest
 
 # Longer sweeps outside CI, each recorded in doc/records with the run that made it
 supply-corners: deps build
-	$(PYTHON) -m thermosensor.record supply_corners -- signoff sim signoff/thermosensor.toml supply --corner slow,fast -j 4 --out build/records/supply_corners
+	$(PYTHON) -m benches.record supply_corners -- signoff sim signoff/thermosensor.toml supply --corner slow,fast -j 4 --out build/records/supply_corners
 
 # Two samples at a time: each runs three single-threaded conversions, and eight at once put 24 runs
 # on eight cores, which took seven samples past the trim bench's 90-minute limit
 mismatch-32: deps build
-	$(PYTHON) -m thermosensor.record mismatch_32 -- $(PYTHON) -m thermosensor.mismatch 32 2
+	$(PYTHON) -m benches.record mismatch_32 -- $(PYTHON) -m benches.mismatch 32 2
 
 # Rewrites the second-order term K (rtl/ts_curvature.svh, thermosensor/curvature_constant.py) from the circuit at tt
 curvature: deps
-	$(PYTHON) -m thermosensor.curvature
+	$(PYTHON) -m benches.curvature
 
 # Each block's short benches at three crossings of process with the res, cap and supply corners.
 # The corners live in a configuration under build that includes ours, because a corner in
@@ -85,7 +85,7 @@ crossings: deps build
 	  '[[corner]]' 'name = "ss_low"' 'process = "ss"' 'vdd = 1.62' 'temp = -40' 'res = "low"' 'cap = "low"' \
 	  '[[corner]]' 'name = "ff_high"' 'process = "ff"' 'vdd = 1.98' 'temp = 125' 'res = "high"' 'cap = "high"' \
 	  > $(CROSSINGS)
-	$(PYTHON) -m thermosensor.record crossings -- signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_1v62,ss_low,ff_high -j 2 --out build/records/crossings
+	$(PYTHON) -m benches.record crossings -- signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner ff_1v62,ss_low,ff_high -j 2 --out build/records/crossings
 
 clean:
 	rm -rf build

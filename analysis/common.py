@@ -4,7 +4,7 @@ import os
 import shutil
 from pathlib import Path
 
-from thermosensor import tools
+from benches import tools
 
 HOME = tools.ROOT / "build" / "analysis" / "home"
 

@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thermosensor import rho_sweep, tools
+from benches import rho_sweep, tools
 
 MATERIALS = {"h": "res_high_po", "g": "res_generic_po"}
 SHARED = {"zn", "y", "x", "avss"}

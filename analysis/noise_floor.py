@@ -8,7 +8,9 @@ import math
 import sys
 from pathlib import Path
 
-from thermosensor import bench_noise, curvature_constant, jitter, tools, trim, waveform
+from thermosensor import curvature_constant, trim
+
+from benches import bench_noise, jitter, tools, waveform
 
 CONDITIONS = ("27", "125", "m40")
 

@@ -12,7 +12,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thermosensor import rho_sweep, tools
+from benches import rho_sweep, tools
 
 from .common import use_spiceinit
 from .samples import TEMPS, WORK as SAMPLES

@@ -25,7 +25,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thermosensor import bench_rc, body_capacitance, oscillator, rho_sweep, tools
+from benches import bench_rc, body_capacitance, oscillator, rho_sweep, tools
 
 from .common import block_source, use_spiceinit
 

@@ -13,7 +13,7 @@ import re
 import sys
 from pathlib import Path
 
-from thermosensor import bench_rc, tools
+from benches import bench_rc, tools
 
 from .period import WORK
 

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thermosensor import oscillator, rho_sweep, tools
+from benches import oscillator, rho_sweep, tools
 
 from .common import use_spiceinit
 

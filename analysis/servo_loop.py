@@ -7,7 +7,7 @@ spice/ with analysis/servo/ts_servo.spice in place of the servo, which must be k
 import sys
 from pathlib import Path
 
-from thermosensor import tools
+from benches import tools
 
 from . import samples
 from .common import cells, use_spiceinit

@@ -18,7 +18,9 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thermosensor import bench_skew, bench_trim, curvature_constant, tools
+from thermosensor import curvature_constant
+
+from benches import bench_skew, bench_trim, tools
 
 from .period import WORK
 

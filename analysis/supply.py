@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thermosensor import rho_sweep, tools
+from benches import rho_sweep, tools
 
 from .common import use_spiceinit
 from .samples import WORK as SAMPLES, held

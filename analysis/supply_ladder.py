@@ -16,7 +16,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thermosensor import rho_sweep, tools
+from benches import rho_sweep, tools
 
 from . import samples
 from .common import cells, use_spiceinit

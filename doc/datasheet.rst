@@ -124,7 +124,7 @@ equations.
 
 The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0), where k0 = 0.94195
 is the ratio, at tt and 27 C, of the simulated H period to 2 pi sqrt(Rz Rp Cs Cp) of the instances
-(``python3 -m thermosensor.typical``, commit de2a8d9).
+(``python3 -m benches.typical``, commit de2a8d9).
 
 Trim procedure
 --------------

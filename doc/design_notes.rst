@@ -380,7 +380,7 @@ end. A 1 x 391.7 um G unit carries about 42 fF of it against 13 fF for an H unit
 the period budget (Design review of the architecture, DR29) found rho at 27 C of 1.046 instead of
 0.9785 on the schematic core once it was placed.
 
-Every simulated netlist now carries it. ``thermosensor/body_capacitance.py`` adds the kit's
+Every simulated netlist now carries it. ``benches/body_capacitance.py`` adds the kit's
 sky130_fd_pr__model__parasitic__cap_p2ps, half of the piece's w x l at each end, to every
 res_generic_po piece of a netlist. ``make build`` runs it on the bridge schematic
 (``build/sim/ts_bridge.spice``, which the main configuration names as ts_bridge's schematic) and on
@@ -418,7 +418,7 @@ The resistors' own ratio is 2 pi sqrt(Rs Rp) of each network from its measured R
 Rs = 2 Rx Rp / (Rp - Rx). The figures come from the rc bench, which now prints them as
 ``likeness_pct`` for the row network_likeness (within 0.3 % at tt): ``signoff sim
 analysis/schematic.toml rc --corner tt`` at commit 2cdb2f0 and the rc run of ``python3 -m
-thermosensor.typical`` at commit b5b0e26. ``analysis/schematic.toml`` runs the main benches with the
+benches.typical`` at commit b5b0e26. ``analysis/schematic.toml`` runs the main benches with the
 schematic core in place of the extraction.
 
 On the schematic the networks are now alike to 4 ppm. On the extracted core of commit b5b0e26 H ran
@@ -444,7 +444,7 @@ and x through its own resistors, and the G chains' wiring slows H by about 1.5 %
 G chains carry 264 fF on 40 nets (with the pieces' own nodes) and the H chains 233 fF on 10. So
 the layout must give both networks' chain nets the same wiring, node for node along the chain, and
 less of it. From ``python3 -m analysis.likeness``
-on the rc run of ``python3 -m thermosensor.typical`` at commit b5b0e26.
+on the rc run of ``python3 -m benches.typical`` at commit b5b0e26.
 
 Chain wiring redrawn
    The chain nets now run on their own tracks right under the array, each chain's nodes sharing one
@@ -500,7 +500,7 @@ Chain wiring redrawn
    fast and ``python3 -m analysis.likeness`` on each layout.
 
 The body capacitance on the off G network also lengthens the H period, so k0 rose from 0.9254 to
-0.9606 and K from code 2288 to 2328 (``make curvature`` and ``python3 -m thermosensor.typical`` at
+0.9606 and K from code 2288 to 2328 (``make curvature`` and ``python3 -m benches.typical`` at
 commit b5b0e26, on the redrawn core). The kit's own coefficients give code 2330. On that core the
 trim bench reads -0.13, +0.25 and -0.56 C at tt, slow and fast (``signoff sim
 signoff/thermosensor.toml trim --corner slow`` and ``--corner fast`` at commit 2cdb2f0). On the core
@@ -739,7 +739,7 @@ Oscillator model
 ``model/ts_oscillator.va`` computes the settled H and G periods and their ratio at the simulator's
 temperature, so one ``.dc temp`` run sweeps it from -40 to 125 C. The ``model`` and ``agree`` benches
 compile it with OpenVAF into their own run folder and fit every parameter from block runs at the corner
-(``thermosensor/model.py``). The model carries the terms of the period accounting above:
+(``benches/model.py``). The model carries the terms of the period accounting above:
 
 .. list-table:: Terms of the model
    :header-rows: 1
@@ -832,7 +832,7 @@ Command benches on the schematic core
    schematic core. With the estimated wire loads gone from ts_analog they ran with no wiring load at
    all. Each of them now takes ts_core from signoff's netlist and refuses a netlist without it. On the
    extracted core the H period at tt and 27 C is 1335.4 ns against 1184.6 ns for the schematic core
-   without wire loads (sel held on H, ``thermosensor.rho_sweep`` on the two netlists of commit 1fd9232).
+   without wire loads (sel held on H, ``benches.rho_sweep`` on the two netlists of commit 1fd9232).
    Magic puts 218 fF on zn, 301 fF on y and 79 fF on x. About 115 fF of it lies between zn and y and
    105 fF between y and vcm, mostly as met4 over the met3 plates of the MIM pair. We have not checked
    whether the MIM's top plate shields that area in silicon. Both networks see it alike, so it moves

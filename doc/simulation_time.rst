@@ -76,7 +76,7 @@ Longer sweeps
 -------------
 
 Sweeps that take longer than CI allows are make targets, and each records its output, command,
-commit and wall time in ``doc/records`` through ``thermosensor/record.py``.
+commit and wall time in ``doc/records`` through ``benches/record.py``.
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from thermosensor import body_capacitance, tools
+from benches import body_capacitance, tools
 
 PIECES = """.subckt chain a b avss
 XR1 a m sky130_fd_pr__res_generic_po w=0.575 l=53.84
@@ -59,7 +59,7 @@ def test_garbled_piece_fails():
 def test_command_refuses_a_netlist_without_pieces(tmp_path):
     source = tmp_path / "none.spice"
     source.write_text("XH a b avss sky130_fd_pr__res_high_po w=1.41 l=85.63\n")
-    result = subprocess.run([sys.executable, "-m", "thermosensor.body_capacitance", str(source), "avss",
+    result = subprocess.run([sys.executable, "-m", "benches.body_capacitance", str(source), "avss",
                              str(tmp_path / "out.spice")], cwd=tools.ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
@@ -67,7 +67,7 @@ def test_command_refuses_a_netlist_without_pieces(tmp_path):
 
 def test_bridge_pieces_all_carry_it(tmp_path):
     target = tmp_path / "bridge.spice"
-    subprocess.run([sys.executable, "-m", "thermosensor.body_capacitance", str(tools.ROOT / "spice" / "ts_bridge.spice"),
+    subprocess.run([sys.executable, "-m", "benches.body_capacitance", str(tools.ROOT / "spice" / "ts_bridge.spice"),
                     "avss", str(target)], cwd=tools.ROOT, check=True, capture_output=True)
     text = target.read_text()
     pieces = text.count("sky130_fd_pr__res_generic_po w=")

@@ -3,7 +3,7 @@ import subprocess
 
 import pytest
 
-from thermosensor import tools
+from benches import tools
 
 PATCHES = sorted((tools.ROOT / "tests" / "faults").glob("*.patch"))
 

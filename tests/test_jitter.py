@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from thermosensor import bench_trim, jitter
+from benches import bench_trim, jitter
 
 BOLTZMANN = 1.380649e-23
 

@@ -2,7 +2,9 @@ import math
 import numpy as np
 import pytest
 
-from thermosensor import bench_rc, bench_trim, curvature_constant, netlist, oscillator, reference, settle, tools, top_post
+from thermosensor import curvature_constant, reference
+
+from benches import bench_rc, bench_trim, netlist, oscillator, settle, tools, top_post
 
 
 def test_worst_keeps_sign_in_both_orders():

@@ -4,7 +4,7 @@ import re
 import pytest
 
 from analysis import period, period_budget
-from thermosensor import body_capacitance
+from benches import body_capacitance
 
 STAND_INS = sorted(period.HERE.glob("*.spice"))
 PARAMS = {"ideal_vcm": 0.9, "ideal_xref": 0.4, "ideal_unit_h": 2e4, "ideal_unit_g": 2e4}

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from thermosensor import curvature_constant, kit, reference, trim
+from thermosensor import curvature_constant, reference, trim
+
+from benches import kit
 from thermosensor.reference import TrimCodes
 
 

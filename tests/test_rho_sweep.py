@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from thermosensor import kit, rho_sweep, waveform
+from benches import kit, rho_sweep, waveform
 
 SUPPLY = 1.8
 

@@ -1,6 +1,6 @@
 import pytest
 
-from thermosensor import bench_skew, tools
+from benches import bench_skew, tools
 
 SHEETS = {"nom": (325.0, 1.0, 48.2), "low": (277.0, 0.875, 42.1), "high": (370.0, 1.125, 55.6)}
 

@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from thermosensor import trim, tools
+from thermosensor import trim
+
+from benches import tools
 from thermosensor.reference import TrimCodes
 
 CASES = Path(__file__).resolve().parent / "cases" / "trim"

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from thermosensor import counting, waveform
+from thermosensor import counting
+
+from benches import waveform
 
 
 def square(period, phase, stop, step=0.1e-9, high=1.8, edge=0.2e-9):

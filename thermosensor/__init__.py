@@ -1,1 +1,1 @@
-"""Reference arithmetic, count forming, trim and bench measurements of the thermosensor."""
+"""Reference arithmetic, count forming and the two-point trim of the thermosensor."""

@@ -1,5 +1,5 @@
 * ts_bridge for the period accounting (analysis only): the on network alone, ideal resistors of the units' own value, the pieces' body capacitance kept (G)
-* Each piece keeps the p2ps halves at its ends that thermosensor/body_capacitance.py gives it.
+* Each piece keeps the p2ps halves at its ends that benches/body_capacitance.py gives it.
 .subckt ts_bridge avdd avss zn y x vcm xref sel
 XMI1N sel_b sel avss avss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI1P sel_b sel avdd avdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -6,7 +6,9 @@ import sys
 
 import numpy as np
 
-from . import counting, curvature_constant, oscillator, reference, tools, trim, waveform
+from thermosensor import counting, curvature_constant, reference, trim
+
+from . import oscillator, tools, waveform
 
 TRIM_SUPPLY_V = 1.8
 READ_C = -40.0

@@ -4,7 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import counting, oscillator, reference, tools, waveform
+from thermosensor import counting, reference
+
+from . import oscillator, tools, waveform
 
 
 def worst(values):

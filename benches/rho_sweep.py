@@ -14,7 +14,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import curvature_constant, oscillator, reference, tools, waveform
+from thermosensor import curvature_constant, reference
+
+from . import oscillator, tools, waveform
 
 SETTLE_US = 8.0
 WINDOW_US = 16.0

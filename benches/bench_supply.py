@@ -2,7 +2,9 @@
 
 import sys
 
-from . import bench_trim, counting, curvature_constant, oscillator, tools, trim, waveform
+from thermosensor import counting, curvature_constant, trim
+
+from . import bench_trim, oscillator, tools, waveform
 from .top_post import worst
 
 TRIM_SUPPLY_V = 1.8

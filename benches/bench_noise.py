@@ -6,7 +6,9 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from . import bench_trim, curvature_constant, jitter, oscillator, tools, trim, waveform
+from thermosensor import curvature_constant, trim
+
+from . import bench_trim, jitter, oscillator, tools, waveform
 
 TRIM_SUPPLY_V = 1.8
 READ_C = -40.0

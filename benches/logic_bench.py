@@ -3,7 +3,9 @@
 import re
 import sys
 
-from . import counting, curvature_constant, reference, tools, vectors
+from thermosensor import counting, curvature_constant, reference
+
+from . import tools, vectors
 
 RTL = ["ts_edge_sampler.sv", "ts_period.sv", "ts_sequencer.sv", "ts_divider.sv", "ts_multiply.sv", "ts_convert.sv", "ts_logic.sv"]
 

@@ -16,7 +16,7 @@ def main(argv):
     reuse = "--reuse" in argv
     argv = [arg for arg in argv if arg != "--reuse"]
     if len(argv) != 2:
-        raise tools.RunError("usage: python3 -m thermosensor.mismatch SAMPLES JOBS [--reuse]")
+        raise tools.RunError("usage: python3 -m benches.mismatch SAMPLES JOBS [--reuse]")
     samples, jobs = int(argv[0]), int(argv[1])
     out = tools.ROOT / "build" / "records" / f"mismatch_{samples}"
     command = ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", str(samples), "-j", str(jobs),

@@ -5,8 +5,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import counting, netlist, oscillator, reference, rho_sweep, tools, waveform
-from .rc_constant import K0
+from thermosensor import counting, reference
+
+from . import netlist, oscillator, rho_sweep, tools, waveform
+from thermosensor.rc_constant import K0
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 FREQUENCY_HZ = 1e6

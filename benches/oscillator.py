@@ -7,7 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import counting, tools, waveform
+from thermosensor import counting
+
+from . import tools, waveform
 
 LOGIC_VVP = tools.ROOT / "build" / "cosim" / "ts_logic_clocked.vvp"
 DRIVERS = tools.ROOT / "benches" / "common" / "drivers.spice"

@@ -2,7 +2,9 @@
 
 import sys
 
-from . import kit, oscillator, reference, rho_sweep, tools, waveform
+from thermosensor import reference
+
+from . import kit, oscillator, rho_sweep, tools, waveform
 
 TEMPS_C = (-40.0, -15.0, 10.0, 27.0, 50.0, 75.0, 100.0, 125.0)
 

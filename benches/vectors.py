@@ -2,7 +2,7 @@
 
 import random
 
-from . import counting, curvature_constant, reference
+from thermosensor import counting, curvature_constant, reference
 
 SEED = 20261222
 

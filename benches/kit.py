@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import reference
+from thermosensor import reference
 
 # libs.tech/combined continuous models: res_high_po body (tnom 30 C, the head has none) and res_generic_po (tnom 27 C)
 HIGH_PO_TC1 = 0.514e-3

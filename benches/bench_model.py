@@ -4,7 +4,9 @@ import sys
 
 import numpy as np
 
-from . import counting, curvature_constant, kit, model, netlist, oscillator, reference, tools, trim, waveform
+from thermosensor import counting, curvature_constant, reference, trim
+
+from . import kit, model, netlist, oscillator, tools, waveform
 
 
 def residual_pct_span(temps_c, rho, k_per_c):

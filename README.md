@@ -101,7 +101,7 @@ The kit's res_generic_po model carries no capacitance to the substrate, and Magi
 for a resistor's body, although the film sits on field oxide like res_high_po. `make build` therefore
 adds the kit's poly-over-field capacitor (sky130_fd_pr__model__parasitic__cap_p2ps), half of each
 piece's area at each end, to every res_generic_po piece of the bridge schematic and of the extracted
-core (`thermosensor/body_capacitance.py`), and every bench simulates those netlists. LVS compares the
+core (`benches/body_capacitance.py`), and every bench simulates those netlists. LVS compares the
 layout with the plain schematic.
 
 The logic goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform sky130hd) by
@@ -133,8 +133,8 @@ benches at three crossing cases). `make curvature` rewrites K.
 | `flow/` | the stock OpenROAD flow's configuration and constraints for ts_logic, and the script that runs it |
 | `rtl/` | the logic, synthesisable SystemVerilog |
 | `tb/` | the Icarus benches and the co-simulation wrappers of the logic |
-| `benches/` | ngspice decks of the sign-off and block benches |
-| `thermosensor/` | Python: the bit-exact reference arithmetic, the count model, the trim procedure, the command benches and their measurements |
+| `benches/` | ngspice decks of the sign-off and block benches, and beside them the Python package of the command benches: their measurements, the model's fit and the generators of the constants |
+| `thermosensor/` | Python, the product: the bit-exact reference arithmetic, the count model and the trim procedure, with the generated constants that they use |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet (`doc/datasheet.rst`) with its table generator and plot scripts, the design review table and the design notes |
@@ -163,7 +163,7 @@ curvature bench holds sel on each network at eight temperatures, fits the period
 quadratic and writes `rtl/ts_curvature.svh` for the logic and `thermosensor/curvature_constant.py`
 for the reference arithmetic. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
 where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
-network. `python3 -m thermosensor.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
+network. `python3 -m benches.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
 tt (0.9254 on the extracted core at commit c4d4402).
 
 ## Trim
@@ -212,4 +212,4 @@ anything was refused.
 and at 125 C, each one conversion or a list of successive ones, and returns the codes. The benches
 pass single conversions, since repeated conversions of a noiseless simulation are identical. The
 codes of the typical die used by the whole-circuit bench are written by `python3 -m
-thermosensor.typical` from the trim bench at tt.
+benches.typical` from the trim bench at tt.

@@ -1,0 +1,124 @@
+"""Servo loop bench: loop gain of the zn servo, opened at its filter input, on each network.
+
+The servo senses zn through the first resistor of its low-pass filter and drives zn back, so both of
+its paths are opened at that resistor's zn end. The bench copies the servo from signoff's netlist with
+that end moved to a net of its own and the loop broken there by an inductor for DC and a capacitor to
+a test source for AC, both analysis fixtures inside the copy. The rest of the circuit (the drawn core
+where signoff's netlist has its extraction) runs as in a conversion, enabled, at its DC operating point.
+"""
+
+import sys
+
+from . import netlist, oscillator, tools
+
+SERVO = "ts_servo"
+SENSED = "zn"
+
+DECK = """* servo loop: zn servo opened at its filter input, {network} network
+.include {header}
+.include cells.spice
+.include {analog}
+.include {drivers}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+
+Vavdd avdd 0 {{supply}}
+Vavss avss 0 0
+Iref avdd ibias 10u
+{trim}
+Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
+Xload comp avdd avss bench_input
+Ven en_l 0 {{supply}}
+Vsel sel_l 0 {select}
+Xen en_l en avdd avss bench_buffer
+Xsel sel_l sel avdd avss bench_buffer
+
+.control
+op
+ac dec 40 1 300k
+let loop = -v(xanalog.zn) / v(xanalog.xservo.servo_sense)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac dc_gain find vm(loop) at=1
+meas ac crossover_hz when loop_db=0
+meas ac phase_deg find loop_deg when loop_db=0
+let margin = 180 + phase_deg
+echo "margin_deg = $&margin"
+.endc
+.end
+"""
+
+
+def is_resistor_on(line, net):
+    """True for a kit resistor instance with one end on net."""
+    words = line.split()
+    positional = [word for word in words[1:] if "=" not in word]
+    return (words[0].lower().startswith("x") and len(positional) >= 3
+            and positional[-1].startswith("sky130_fd_pr__res_") and net in positional[:2])
+
+
+def opened_servo(text):
+    """The servo subcircuit with its one sensing resistor moved off zn and the loop broken there."""
+    lines = netlist.subcircuit(text, SERVO)
+    header = next(line for line in netlist.logical_lines(text)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == SERVO)
+    if SENSED not in header.split()[2:]:
+        raise netlist.NetlistError(f"{SERVO} has no port {SENSED}")
+    sensing = [line for line in lines if is_resistor_on(line, SENSED)]
+    if len(sensing) != 1:
+        raise netlist.NetlistError(f"{SERVO} has {len(sensing)} resistors on {SENSED}, expected its one filter input")
+    opened = [" ".join("servo_sense" if word == SENSED and line is sensing[0] else word for word in line.split())
+              for line in lines]
+    fixture = ["* loop break, analysis fixture: DC through the inductor, AC from the test source",
+               f"Lbreak {SENSED} servo_sense 1g", "Cbreak servo_sense servo_test 1", "Vtest servo_test vcm dc 0 ac 1"]
+    return "\n".join([header, *opened, *fixture, ".ends"])
+
+
+def replace_servo(text):
+    """signoff's netlist with the servo's subcircuit swapped for the opened one."""
+    out, skipping, done = [], False, False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == SERVO:
+            skipping = True
+            continue
+        if skipping:
+            if words and words[0].lower() == ".ends":
+                skipping, done = False, True
+                out.append(opened_servo(text))
+            continue
+        out.append(raw)
+    if not done:
+        raise netlist.NetlistError(f"signoff's netlist has no {SERVO}")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    env = oscillator.environment()
+    supply = float(env["SIGNOFF_VDD"])
+    folder = tools.work_dir()
+    (folder / "cells.spice").write_text(replace_servo(open(env["SIGNOFF_NETLIST"]).read()))
+
+    found = {}
+    for network, select in (("h", 0), ("g", 1)):
+        deck = DECK.format(network=network, header=env["SIGNOFF_HEADER"], analog=oscillator.LEVELS["analog"],
+                           drivers=oscillator.DRIVERS, temp=env["SIGNOFF_TEMP"], supply=supply,
+                           trim=oscillator.trim_lines(16), select=f"{{supply*{select}}}")
+        (folder / f"servo_{network}.sp").write_text(deck)
+        text = tools.run(["ngspice", "-b", f"servo_{network}.sp"], folder, f"servo_{network}.log")
+        found[network] = tools.figures(text, ["dc_gain", "crossover_hz", "margin_deg"])
+
+    for network, values in found.items():
+        print(f"dc_gain_{network} = {values['dc_gain']:.4g}")
+        print(f"crossover_{network}_hz = {values['crossover_hz']:.4g}")
+        print(f"margin_{network}_deg = {values['margin_deg']:.3f}")
+    print(f"phase_margin_deg = {min(values['margin_deg'] for values in found.values()):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tools.RunError, netlist.NetlistError, OSError, StopIteration) as error:
+        print(f"servo loop bench: {error}", file=sys.stderr)
+        sys.exit(1)

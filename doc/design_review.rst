@@ -316,9 +316,12 @@ architecture's, and the table gives what this project has built against each so 
    * - DR25
      - Halving the resistor units breaks the class-A swing and the supply current.
      - Serious
-     - The impedance level is not changed yet.
-     - Rows ``supply_current``, ``loop_gain``, ``conveyor_lag``, ``gate_resistance``, and
-       ``impedance_level`` in ``signoff/pending``.
+     - The impedance level is not changed. The period ladder with the materials skewed shows that the
+       fixed capacitance does not move the skewed readings (0.03 C), while the resistive shares that do
+       (rx, the xref and vcm outputs) would rise with a lower impedance at the same currents (Skewed
+       materials split by cause).
+     - ``python3 -m analysis.skew_split``, rows ``supply_current``, ``loop_gain``, ``conveyor_lag``,
+       ``gate_resistance``, and ``impedance_level`` in ``signoff/pending``.
    * - DR26
      - Detaching the off network puts gates on the signal nodes.
      - Serious

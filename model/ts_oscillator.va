@@ -56,6 +56,30 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real end_p_g = 0.0;
   parameter real end_x_g = 0.0;
 
+  // extracted wiring of the chain nets: each inner unit node with its arm on and off, the far end,
+  // and the first pieces' share at the port
+  parameter real chain_zh = 0.0;
+  parameter real chain_ph = 0.0;
+  parameter real chain_xh = 0.0;
+  parameter real chain_zg = 0.0;
+  parameter real chain_pg = 0.0;
+  parameter real chain_xg = 0.0;
+  parameter real chain_off_zh = 0.0;
+  parameter real chain_off_ph = 0.0;
+  parameter real chain_off_xh = 0.0;
+  parameter real chain_off_zg = 0.0;
+  parameter real chain_off_pg = 0.0;
+  parameter real chain_off_xg = 0.0;
+  parameter real chain_end_zh = 0.0;
+  parameter real chain_end_ph = 0.0;
+  parameter real chain_end_xh = 0.0;
+  parameter real chain_end_zg = 0.0;
+  parameter real chain_end_pg = 0.0;
+  parameter real chain_end_xg = 0.0;
+  parameter real chain_port_z = 0.0;
+  parameter real chain_port_p = 0.0;
+  parameter real chain_port_x = 0.0;
+
   // MIM pair
   parameter real cs = 2.4e-12 from (0:inf);
   parameter real cp = 2.4e-12 from (0:inf);
@@ -96,13 +120,11 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real czn2 = 0.0;
   parameter real czn3 = 0.0;
 
-  // wiring capacitance of the drawn core at zn, y and x beyond the schematic's, with each network on
-  parameter real wire_zn_h = 0.0;
-  parameter real wire_y_h = 0.0;
-  parameter real wire_x_h = 0.0;
-  parameter real wire_zn_g = 0.0;
-  parameter real wire_y_g = 0.0;
-  parameter real wire_x_g = 0.0;
+  // extracted wiring at zn, y and x to ground, and from zn to y beside Cs
+  parameter real wire_zn = 0.0;
+  parameter real wire_y = 0.0;
+  parameter real wire_x = 0.0;
+  parameter real wire_cs = 0.0;
 
   // clamp current i(v) = ip F((v - vp)/sp) - in F((-v - vn)/sn) + g v, F(u) = ln(1 + e^u)^2
   parameter real ip1 = 0.0;
@@ -156,12 +178,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     clamp_current = ip * softplus2((v - vp) / sp) - in * softplus2((-v - vn) / sn) + g * v;
   endfunction
 
-  // admittance of a chain of units, each r with c/2 at both ends; far end to AC ground, or open
-  // with the off switch's capacitance cend
+  // admittance of a chain of units, each r with c/2 at both ends and cwire at every inner node; far
+  // end to AC ground, or open with the off switch's capacitance and wiring cend
   analog function real chain;
-    input w, r, c, count, open, cend;
+    input w, r, c, count, open, cend, cwire;
     output im;
-    real w, r, c, cend, im;
+    real w, r, c, cend, cwire, im;
     integer count, open, k;
     real yr, yi, dr, di, m, nr, ni;
     begin
@@ -173,6 +195,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
           yr = 1.0 / r;
           yi = 0.0;
         end else begin
+          if (k > 0) yi = yi + w * cwire;
           yi = yi + w * c / 2.0;
           dr = 1.0 + r * yr;
           di = r * yi;
@@ -193,29 +216,30 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   analog function real loop_admittance;
     input w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off,
           ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx,
-          units_z, units_p, units_x;
+          units_z, units_p, units_x, wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
     output im;
     real w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off;
     real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx, im;
+    real wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
     integer units_z, units_p, units_x;
     real ar, ai, br, bi, znr, zni, yyr, yyi, yxr, yxi;
     real dr, di, m, hr, hi, csr, csi, dxr, dxi, qr, qi, alr, ali, tr, ti, convr, convi;
     begin
       // zn: Rz arms, conveyor output, servo, comparator and clamp capacitance
-      ar = chain(w, rz_on / units_z, cz_on / units_z, units_z, 0, 0.0, ai);
-      br = chain(w, rz_off / units_z, cz_off / units_z, units_z, 1, ez, bi);
+      ar = chain(w, rz_on / units_z, cz_on / units_z, units_z, 0, 0.0, wz_on, ai);
+      br = chain(w, rz_off / units_z, cz_off / units_z, units_z, 1, ez, wz_off, bi);
       znr = ar + br + gz + gzn;
       zni = ai + bi + w * (cz + czn);
 
       // y: Rp arms, Cp and the conveyor's input
-      ar = chain(w, rp_on / units_p, cp_on / units_p, units_p, 0, 0.0, ai);
-      br = chain(w, rp_off / units_p, cp_off / units_p, units_p, 1, ep, bi);
+      ar = chain(w, rp_on / units_p, cp_on / units_p, units_p, 0, 0.0, wp_on, ai);
+      br = chain(w, rp_off / units_p, cp_off / units_p, units_p, 1, ep, wp_off, bi);
       yyr = ar + br;
       yyi = ai + bi + w * (cp + cy);
 
       // x: Rx arms and wiring
-      ar = chain(w, rx_on / units_x, cx_on / units_x, units_x, 0, 0.0, ai);
-      br = chain(w, rx_off / units_x, cx_off / units_x, units_x, 1, ex, bi);
+      ar = chain(w, rx_on / units_x, cx_on / units_x, units_x, 0, 0.0, wx_on, ai);
+      br = chain(w, rx_off / units_x, cx_off / units_x, units_x, 1, ex, wx_off, bi);
       yxr = ar + br;
       yxi = ai + bi + w * cx;
 
@@ -290,6 +314,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   real alpha, lag, rx, lx, gz, cz, cy, gzn, czn, ip, vp, sp, in, vn, sn, gc;
   real rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off, ez, ep, ex;
   real czn_n, cy_n, cx_n, qh, qg, rzh, rph, rxh, rzg, rpg, rxg;
+  real wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, cs_n;
   real w, w_linear, gr, b, b_step, slope, step, target, rxp, rpp, rs;
   real g0, a, low, high, i1r, i1i, i2r, i2i, i3r, i3i, i4r, i4i, i5r, i5i;
   real v2r, v2i, v3r, v3i, v4r, v4i, v5r, v5i, yr, yi, m, vr, vi;
@@ -328,18 +353,21 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     rpg = high_pg * qh + head_pg + generic_pg * qg;
     rxg = high_xg * qh + head_xg + generic_xg * qg;
 
+    cs_n = cs + wire_cs;
     t_h = 0.0; t_g = 0.0; t_linear_h = 0.0; t_linear_g = 0.0; a_h = 0.0; a_g = 0.0;
     for (network = 0; network < 2; network = network + 1) begin
       if (network == 0) begin
         rz_on = rzh; rp_on = rph; rx_on = rxh; cz_on = csub_zh; cp_on = csub_ph; cx_on = csub_xh;
         rz_off = rzg; rp_off = rpg; rx_off = rxg; cz_off = csub_zg; cp_off = csub_pg; cx_off = csub_xg;
-        ez = end_z_g; ep = end_p_g; ex = end_x_g;
-        czn_n = czn + wire_zn_h; cy_n = cy + wire_y_h; cx_n = wire_x_h;
+        ez = end_z_g + chain_end_zg; ep = end_p_g + chain_end_pg; ex = end_x_g + chain_end_xg;
+        wz_on = chain_zh; wp_on = chain_ph; wx_on = chain_xh; wz_off = chain_off_zg; wp_off = chain_off_pg; wx_off = chain_off_xg;
+        czn_n = czn + wire_zn + chain_port_z; cy_n = cy + wire_y + chain_port_p; cx_n = wire_x + chain_port_x;
       end else begin
         rz_on = rzg; rp_on = rpg; rx_on = rxg; cz_on = csub_zg; cp_on = csub_pg; cx_on = csub_xg;
         rz_off = rzh; rp_off = rph; rx_off = rxh; cz_off = csub_zh; cp_off = csub_ph; cx_off = csub_xh;
-        ez = end_z_h; ep = end_p_h; ex = end_x_h;
-        czn_n = czn + wire_zn_g; cy_n = cy + wire_y_g; cx_n = wire_x_g;
+        ez = end_z_h + chain_end_zh; ep = end_p_h + chain_end_ph; ex = end_x_h + chain_end_xh;
+        wz_on = chain_zg; wp_on = chain_pg; wx_on = chain_xg; wz_off = chain_off_zh; wp_off = chain_off_ph; wx_off = chain_off_xh;
+        czn_n = czn + wire_zn + chain_port_z; cy_n = cy + wire_y + chain_port_p; cx_n = wire_x + chain_port_x;
       end
 
       // linear loop: Newton on Im Y(w) = 0 from 1 / (C sqrt(Rs Rp))
@@ -347,14 +375,16 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       rpp = rp_on;
       rs = 2.0 * rxp * rpp / (alpha * rpp - rxp);
       if (rs <= 0.0) rs = rpp;
-      w = 1.0 / sqrt(cs * cp * rs * rpp);
+      w = 1.0 / sqrt(cs_n * cp * rs * rpp);
       for (pass = 0; pass < 30; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy_n,
-                             gzn, czn_n, cx_n, units_z, units_p, units_x, b);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz, cy_n,
+                             gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b);
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz,
-                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, b_step);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz,
+                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = b / slope;
         if (step > 0.3 * w) step = 0.3 * w;
@@ -368,8 +398,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       a = 0.0;
       for (pass = 0; pass < iterations; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy_n,
-                             gzn, czn_n, cx_n, units_z, units_p, units_x, b);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz, cy_n,
+                             gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b);
 
         // amplitude at which the clamp's in-phase current cancels the loop's negative conductance
         low = 1e-4;
@@ -388,8 +419,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         // frequency at which the loop's susceptance takes the clamp's quadrature current
         target = -i1i / a;
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz,
-                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, b_step);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz,
+                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = (b - target) / slope;
         if (step > 0.1 * w) step = 0.1 * w;
@@ -399,8 +431,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         // harmonics at zn from I_n + Y(n w) V_n = 0, with the clamp's mean conductance moved to the
         // left so that the update converges where the clamp is as stiff as the loop; relaxed by half
         yr = loop_admittance(2 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i2r - g0 * v2r) * yr + (i2i - g0 * v2i) * yi) / m;
@@ -408,8 +441,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v2r = 0.5 * (v2r + vr);
         v2i = 0.5 * (v2i + vi);
         yr = loop_admittance(3 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i3r - g0 * v3r) * yr + (i3i - g0 * v3i) * yi) / m;
@@ -417,8 +451,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v3r = 0.5 * (v3r + vr);
         v3i = 0.5 * (v3i + vi);
         yr = loop_admittance(4 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i4r - g0 * v4r) * yr + (i4i - g0 * v4i) * yi) / m;
@@ -426,8 +461,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v4r = 0.5 * (v4r + vr);
         v4i = 0.5 * (v4i + vi);
         yr = loop_admittance(5 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i5r - g0 * v5r) * yr + (i5i - g0 * v5i) * yi) / m;

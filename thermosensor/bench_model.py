@@ -65,7 +65,7 @@ def main():
     for name, value in parameters.items():
         if name.startswith(("high_", "head_", "generic_")):
             print(f"{name}_ohm = {value:.2f}")
-        elif name.startswith(("csub_", "end_", "wire_")) or name in ("cs", "cp"):
+        elif name.startswith(("csub_", "end_", "wire_", "chain_")) or name in ("cs", "cp"):
             print(f"{name}_ff = {value * 1e15:.3f}")
     for index in (1, 2, 3):
         label = f"{parameters[f't{index}']:g}".replace("-", "m").replace(".", "p")

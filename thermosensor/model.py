@@ -118,27 +118,6 @@ Xv{n} avdd 0 avdd bv{n} vcm{n} xref{n} ts_vcm"""
 # Ports of the bridge test copies: name, driven port, select level
 BRIDGE_PORTS = [("hz", "zn", 0), ("hy", "y", 0), ("hx", "x", 0), ("gz", "zn", 1), ("gy", "y", 1), ("gx", "x", 1)]
 
-# Extracted core against the schematic core, each port driven alone with the other two held. Ideal bias
-# sinks and E copies of vcm and xref are fixtures of this analysis deck.
-WIRING = """* wiring capacitance of the drawn core at zn, y and x, {temp} C
-.include {header}
-.include {netlist}
-.temp {temp}
-.param supply={supply}
-.options num_threads=1
-Vavdd avdd 0 {{supply}}
-{bias_set}
-Evcmw vcmw 0 vcm0 0 1
-Exrefw xrefw 0 xref0 0 1
-{schematic_core}
-{copies}
-.control
-ac lin 3 1 {top}
-{prints}
-.endc
-.end
-"""
-
 MODEL_DECK = """* ts_oscillator swept from -40 to 125 C
 .model oscillator ts_oscillator {parameters}
 Nosc period_h period_g rho amplitude_h amplitude_g linear_h linear_g oscillator
@@ -293,13 +272,15 @@ def run_blocks(folder, header, net, supply_v, temp_c):
     return BlockRun(temp_c, values, groups, found, swing[order], vectors["i(vcl)"][falling][order])
 
 
-def chain(w, r, c, count, open_end, end_c=0.0):
-    """Admittance of count units, each r with c/2 at both ends, as the model's chain()."""
+def chain(w, r, c, count, open_end, end_c=0.0, wire_c=0.0):
+    """Admittance of count units, each r with c/2 at both ends and wire_c at every inner node, as the model's chain()."""
     y = 1j * w * end_c if open_end else 0j
     for index in range(count):
         if index == 0 and not open_end:
             y = 1 / r
         else:
+            if index > 0:
+                y += 1j * w * wire_c
             y += 1j * w * c / 2
             y = y / (1 + r * y)
         y += 1j * w * c / 2
@@ -423,39 +404,183 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
     return parameters, quality
 
 
-def schematic_core():
-    """spice/ts_core.spice under another name, built from the schematic blocks of the netlist."""
-    text = (tools.ROOT / "spice" / "ts_core.spice").read_text()
-    return re.sub(r"(\.(subckt|ends))\s+ts_core\b", r"\1 ts_core_schematic", text, flags=re.I)
+PORTS = {"z": "zn", "p": "y", "x": "x"}
+FAR_END = "xbridge_{key}_end"
+CORE_WIRE = re.compile(r"^c\S*$", re.I)
 
 
-def run_wiring(folder, header, net, supply_v, temp_c, w=2 * math.pi * FREQUENCY_HZ):
-    """Capacitance that the extracted core adds at zn and y over the schematic core, with each network on."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    copies, prints, names = [], [], []
-    for kind in ("ts_core", "ts_core_schematic"):
-        for network, select in (("h", 0), ("g", 1)):
-            # x is held against the running follower, whose output impedance swamps any wiring there
-            for driven in ("zn", "y"):
-                tag = f"{'e' if kind == 'ts_core' else 's'}{network}{driven}"
-                for port in ("zn", "y", "x"):
-                    reference = "xrefw" if port == "x" else "vcmw"
-                    ac = " ac 1" if port == driven else ""
-                    copies.append(f"V{port}_{tag} {port}_{tag} {reference} dc 0{ac}")
-                copies += [f"Ibc_{tag} bc_{tag} 0 10u", f"Ibl_{tag} bl_{tag} 0 2u",
-                           f"Vsel_{tag} sel_{tag} 0 {{supply*{select}}}",
-                           f"Xcore_{tag} avdd 0 avdd sel_{tag} zn_{tag} y_{tag} x_{tag} vcmw xrefw bc_{tag} bl_{tag} {kind}"]
-                prints.append(f"let w_{tag} = imag(-i(v{driven}_{tag})[1])\necho \"w_{tag} = $&w_{tag}\"")
-                names.append(f"w_{tag}")
-    deck = WIRING.format(temp=temp_c, header=Path(header).resolve(), netlist=Path(net).resolve(), supply=supply_v,
-                         bias_set=BIAS_SET.format(n=0), schematic_core=schematic_core(), copies="\n".join(copies),
-                         top=2 * FREQUENCY_HZ - 1, prints="\n".join(prints))
-    (folder / "run.sp").write_text(deck)
-    text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
-    values = tools.figures(text, names)
-    return {f"wire_{port}_{network}": (values[f"w_e{network}{port}"] - values[f"w_s{network}{port}"]) / w
-            for network in ("h", "g") for port in ("zn", "y")}
+@dataclass
+class ExtractedArm:
+    nodes: list
+    units: int
+
+    @property
+    def port(self):
+        return self.nodes[0]
+
+    @property
+    def far(self):
+        return self.nodes[-1]
+
+    @property
+    def pieces_per_unit(self):
+        return (len(self.nodes) - 1) // self.units
+
+    @property
+    def inner_nodes(self):
+        return [node for index, node in enumerate(self.nodes[1:-1], 1) if index % self.pieces_per_unit == 0]
+
+    @property
+    def piece_nodes(self):
+        return [node for index, node in enumerate(self.nodes[1:-1], 1) if index % self.pieces_per_unit]
+
+
+def core_lines(text):
+    return netlist.subcircuit(text, "ts_core")
+
+
+def extracted_arms(lines):
+    """Each arm of the extracted core as its chain of nodes from the port to the switch end.
+
+    The far ends keep the bridge's own names (xbridge_zh_end ...), the unit nodes between have none.
+    """
+    links = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x") or not any(
+                word.lower().startswith(("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_po"))
+                for word in words):
+            continue
+        a, b = words[1].lower(), words[2].lower()
+        links.setdefault(a, []).append(b)
+        links.setdefault(b, []).append(a)
+    found = {}
+    for key in ARMS:
+        port, far = PORTS[key[0]], FAR_END.format(key=key)
+        if far not in links:
+            raise netlist.NetlistError(f"the extracted core has no net {far}")
+        path = [far]
+        while path[-1] != port:
+            following = [node for node in links[path[-1]] if node not in path]
+            if len(following) != 1 or len(path) > 200:
+                raise netlist.NetlistError(f"arm {key} of the extracted core is not one chain from {far} to {port}")
+            path.append(following[0])
+        nodes = path[::-1]
+        units = UNITS[key[0]]
+        if (len(nodes) - 1) % units:
+            raise netlist.NetlistError(f"arm {key} has {len(nodes) - 1} pieces, not a whole number of {units} units")
+        found[key] = ExtractedArm(nodes, units)
+    return found
+
+
+def node_wiring(lines):
+    """The extracted core's capacitors as (net, net, farads)."""
+    pairs = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and CORE_WIRE.match(words[0]):
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise netlist.NetlistError(f"capacitor {words[0]} of the extracted core has value {words[3]!r}") from None
+            pairs.append((words[1].lower(), words[2].lower(), value))
+    return pairs
+
+
+def chain_wiring(lines, ratio):
+    """Wiring of the chain nets of the extracted core, as the model's chain terms.
+
+    Each capacitor counts at a chain node as the capacitance to ground that draws the same current,
+    C (1 - v_other / v_node), with the voltages of a plain chain: an on arm falls linearly from its
+    port to zero at the switch, an off arm sits at its port, and y and x are ratio times zn. The
+    wiring of a unit's inner piece nodes is split between the unit's two ends in proportion to the
+    position along the unit. Returns chain_ARM and chain_off_ARM (each inner unit node, the arm on and
+    off), chain_end_ARM (far end, arm off) and chain_port_z, _p, _x (the first pieces' share at the
+    port, averaged over both networks).
+    """
+    arms = extracted_arms(lines)
+    where = {node: (key, index / (len(arm.nodes) - 1)) for key, arm in arms.items()
+             for index, node in enumerate(arm.nodes) if index}
+    port_voltage = {"z": 1.0, "p": ratio, "x": ratio}
+    fixed = {"zn": 1.0, "y": ratio, "x": ratio}
+
+    def voltage(node, network):
+        if node in where:
+            key, position = where[node]
+            return port_voltage[key[0]] * ((1 - position) if key[1] == network else 1.0)
+        return fixed.get(node, 0.0)
+
+    pairs = node_wiring(lines)
+    parameters = {f"chain_port_{port}": 0.0 for port in PORTS}
+    for key, arm in arms.items():
+        for network in ("h", "g"):
+            load = {}
+            for a, b, value in pairs:
+                for node, other in ((a, b), (b, a)):
+                    here = voltage(node, network)
+                    if node in arm.nodes[1:] and here:
+                        load[node] = load.get(node, 0.0) + value * (1 - voltage(other, network) / here)
+            step = arm.pieces_per_unit
+            share = [0.0] * (arm.units + 1)
+            for index, node in enumerate(arm.nodes[1:], 1):
+                unit, offset = divmod(index, step)
+                fraction = offset / step
+                share[unit] += (1 - fraction) * load.get(node, 0.0)
+                if offset:
+                    share[unit + 1] += fraction * load.get(node, 0.0)
+            # an on arm passes a node's current to its port in proportion to 1 - position, so the
+            # mean over its nodes is weighted by the square of that
+            nodes = range(1, arm.units)
+            weight = [(1 - k / arm.units) ** 2 if network == key[1] else 1.0 for k in nodes]
+            inner = sum(w * share[k] for w, k in zip(weight, nodes)) / sum(weight) if arm.units > 1 else 0.0
+            if network == key[1]:
+                parameters[f"chain_{key}"] = inner
+            else:
+                parameters[f"chain_off_{key}"] = inner
+                parameters[f"chain_end_{key}"] = share[-1]
+            parameters[f"chain_port_{key[0]}"] += share[0] / 2
+    return parameters
+
+
+def port_ratio(parameters, temp_c):
+    """Real part of y / zn of a plain Wien network of the H arms at its own frequency."""
+    rp = arm_resistance(parameters, "ph", temp_c)
+    rx = arm_resistance(parameters, "xh", temp_c)
+    cs, cp = parameters["cs"], parameters["cp"]
+    rs = 2 * rx * rp / (rp - rx)
+    w = 1 / math.sqrt(cs * cp * rs * rp)
+    return (1j * w * cs / (1 / rp + 1j * w * (cs + cp))).real
+
+
+def port_wiring(lines):
+    """Wiring of the extracted core at zn, y and x, not counting what the chain terms already carry.
+
+    zn to y sits beside Cs. x follows y, so a capacitor between x and either other port carries
+    almost no current and is left out. Anything else counts as a capacitor to ground.
+    """
+    chains = {node for arm in extracted_arms(lines).values() for node in arm.nodes[1:]}
+    ports = {"zn": "wire_zn", "y": "wire_y", "x": "wire_x"}
+    parameters = {name: 0.0 for name in ports.values()}
+    parameters["wire_cs"] = 0.0
+    for a, b, value in node_wiring(lines):
+        if {a, b} == {"zn", "y"}:
+            parameters["wire_cs"] += value
+        elif a in ports and b in ports:
+            continue
+        else:
+            for node, other in ((a, b), (b, a)):
+                if node in ports and other not in chains:
+                    parameters[ports[node]] += value
+    return parameters
+
+
+def arm_resistance(parameters, key, temp_c):
+    from . import kit
+
+    high = kit_factor(temp_c, kit.HIGH_PO_TC1, kit.HIGH_PO_TC2, kit.HIGH_PO_TNOM)
+    generic = kit_factor(temp_c, kit.GENERIC_PO_TC1, kit.GENERIC_PO_TC2, kit.GENERIC_PO_TNOM)
+    return (parameters.get(f"high_{key}", 0.0) * high + parameters.get(f"head_{key}", 0.0)
+            + parameters.get(f"generic_{key}", 0.0) * generic)
 
 
 def blocks_and_fit(folder, header, net, supply_v):
@@ -463,10 +588,11 @@ def blocks_and_fit(folder, header, net, supply_v):
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         futures = [pool.submit(run_blocks, folder / f"blocks_{temp:g}", header, net, supply_v, temp)
                    for temp in BLOCK_TEMPS_C]
-        wiring = pool.submit(run_wiring, folder / "wiring", header, net, supply_v, BLOCK_TEMPS_C[1])
         runs = [future.result() for future in futures]
-        parameters, quality = fit(runs)
-        parameters.update(wiring.result())
+    parameters, quality = fit(runs)
+    core = core_lines(Path(net).read_text())
+    parameters.update(chain_wiring(core, port_ratio(parameters, BLOCK_TEMPS_C[1])))
+    parameters.update(port_wiring(core))
     return parameters, quality
 
 

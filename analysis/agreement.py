@@ -1,0 +1,119 @@
+"""Held periods of the extracted core with parts of its wiring taken out, against the model, from an agree run.
+
+    signoff sim signoff/thermosensor.toml agree --corner tt --out build/try/agree_tt
+    python3 -m analysis.agreement build/try/agree_tt/spec/agree/tt
+
+Analysis only: it reruns the agree bench's held decks (core_h, core_g) on edited copies of the run's
+cells.spice, and the model with some of its wiring terms set to zero.
+"""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from analysis import common
+from thermosensor import model, rho_sweep, tools
+
+CORE_WIRE = re.compile(r"^Cw\S*\s+(\S+)\s+(\S+)\s", re.I)
+
+
+def wiring_nets(lines):
+    """Chain nets of each network (unit nodes and far end) and the port nets, from the extracted core."""
+    arms = model.extracted_arms(lines)
+    nets = {"h": set(), "g": set()}
+    ends = set()
+    for key, arm in arms.items():
+        nets[key[1]].update(arm.inner_nodes + arm.piece_nodes + [arm.far])
+        ends.add(arm.far)
+    return nets, ends
+
+
+def without(lines, nets):
+    return [line for line in lines
+            if not ((match := CORE_WIRE.match(line)) and {match[1].lower(), match[2].lower()} & nets)]
+
+
+def schematic_cells(lines):
+    """cells.spice with the extracted ts_core replaced by the schematic one."""
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt ts_core "))
+    stop = next(i for i in range(start, len(lines)) if lines[i].lower().startswith(".ends"))
+    schematic = (tools.ROOT / "spice" / "ts_core.spice").read_text().splitlines()
+    return lines[:start] + schematic + lines[stop + 1:]
+
+
+def held(run, label, lines):
+    work = run / "agreement" / label
+    work.mkdir(parents=True, exist_ok=True)
+    cells = work / "cells.spice"
+    cells.write_text("\n".join(lines) + "\n")
+    periods = {}
+    for network in rho_sweep.NETWORKS:
+        deck = (run / "agree" / f"core_{network}" / "run.sp").read_text()
+        deck = deck.replace(str(run / "cells.spice"), str(cells.resolve()))
+        folder = work / network
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text(deck)
+        tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+        periods[network] = rho_sweep.read(folder / "wave.txt", supply_of(deck)).period_s
+    return periods
+
+
+def supply_of(deck):
+    for line in deck.splitlines():
+        if line.startswith(".param supply="):
+            return float(line.split("=", 1)[1])
+    raise tools.RunError("the held deck sets no supply")
+
+
+def temp_of(deck):
+    for line in deck.splitlines():
+        if line.startswith(".temp"):
+            return float(line.split()[1])
+    raise tools.RunError("the held deck sets no temperature")
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise tools.RunError("usage: python3 -m analysis.agreement AGREE_RUN_FOLDER")
+    run = Path(argv[0]).resolve()
+    common.use_spiceinit(run.parents[2] / "spice" / ".spiceinit")
+    lines = (run / "cells.spice").read_text().splitlines()
+    nets, ends = wiring_nets(model.core_lines("\n".join(lines)))
+    cases = {
+        "as extracted": lines,
+        "no H chain wiring": without(lines, nets["h"]),
+        "no G chain wiring": without(lines, nets["g"]),
+        "no chain wiring": without(lines, nets["h"] | nets["g"]),
+        "no far-end wiring": without(lines, ends),
+        "no port wiring": without(lines, {"zn", "y", "x"}),
+        "no wiring": [line for line in lines if not CORE_WIRE.match(line)],
+        "schematic core": schematic_cells(lines),
+    }
+    deck = (run / "agree" / "core_h" / "run.sp").read_text()
+    temp, supply = temp_of(deck), supply_of(deck)
+    parameters, _ = model.blocks_and_fit(run / "agreement" / "model", run / "header.spice", run / "cells.spice", supply)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {label: pool.submit(held, run, f"case{k}", case) for k, (label, case) in enumerate(cases.items())}
+        core_periods = {label: future.result() for label, future in futures.items()}
+    for label, periods in core_periods.items():
+        print(f"core  {label:22s} H {periods['h'] * 1e9:9.3f} ns  G {periods['g'] * 1e9:9.3f} ns  "
+              f"rho {periods['h'] / periods['g']:.6f}")
+
+    variants = {"full": parameters}
+    for prefixes, label in ((("chain_",), "no chain wiring terms"), (("wire_",), "no port wiring terms"),
+                            (("chain_", "wire_"), "no wiring terms")):
+        variants[label] = {name: (0.0 if name.startswith(prefixes) else value) for name, value in parameters.items()}
+    for k, (label, values) in enumerate(variants.items()):
+        result = model.sweep(run / "agreement" / f"model_{k}", values, start=temp - 1, stop=temp + 1, step=1.0)
+        at = int(abs(result.temps_c - temp).argmin())
+        print(f"model {label:22s} H {result.period_h_s[at] * 1e9:9.3f} ns  G {result.period_g_s[at] * 1e9:9.3f} ns  "
+              f"rho {result.rho[at]:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except (tools.RunError, rho_sweep.SweepError, model.ModelError, OSError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -764,9 +764,12 @@ compile it with OpenVAF into their own run folder and fit every parameter from b
    * - Capacitance at zn and y
      - conveyor pins, clamp, comparator and servo as conductance and capacitance
      - the blocks on a held zn at 1 MHz, three temperatures
-   * - Wiring of the drawn core
-     - extra capacitance at zn, y and x for each network
-     - extracted core minus schematic core, port admittances at 1 MHz
+   * - Wiring of the chain nets
+     - capacitance at each inner unit node of an arm, on and off, and at the off arm's far end
+     - the extracted core's capacitors on each arm's nodes, weighted by the voltage across them
+   * - Wiring at zn, y and x
+     - capacitance to ground at each port, and zn to y beside Cs
+     - the extracted core's capacitors on the ports
    * - Harmonic pull of the clamp
      - harmonic balance of the loop's admittance at zn with the clamp's current to the fifth harmonic,
        zn's mean held at vcm as the servo holds it

@@ -1,0 +1,97 @@
+import math
+
+import pytest
+
+from thermosensor import model, netlist
+
+PIECES = {"zh": 5, "ph": 4, "xh": 1, "zg": 20, "pg": 16, "xg": 4}
+PORT = {"z": "zn", "p": "y", "x": "x"}
+
+
+def node(key, index):
+    if index == 0:
+        return PORT[key[0]]
+    if index == PIECES[key]:
+        return f"xbridge_{key}_end"
+    return f"net_{key}_{index}"
+
+
+def core(extra=(), skip=()):
+    lines = [".subckt ts_core avdd avss en sel zn y x vcm xref bias_ccii bias_clamp"]
+    for key, count in PIECES.items():
+        for index in range(count):
+            if (key, index) in skip:
+                continue
+            if key[1] == "h":
+                lines.append(f"X{key}{index} {node(key, index)} {node(key, index + 1)} avss "
+                             f"sky130_fd_pr__res_high_po_1p41 l=85.63")
+            else:
+                lines.append(f"X{key}{index} {node(key, index)} {node(key, index + 1)} "
+                             f"sky130_fd_pr__res_generic_po w=0.575 l=53.84")
+    lines += list(extra)
+    lines.append(".ends ts_core")
+    return model.core_lines("\n".join(lines))
+
+
+def test_arms_follow_the_chain_from_port_to_switch():
+    arms = model.extracted_arms(core())
+    assert arms["zg"].pieces_per_unit == 4
+    assert arms["zg"].inner_nodes == [node("zg", k) for k in (4, 8, 12, 16)]
+    assert len(arms["zg"].piece_nodes) == 15
+    assert arms["xh"].nodes == ["x", "xbridge_xh_end"]
+
+
+def test_wiring_to_ground_on_a_unit_node():
+    # 10 fF at the second node of Rz H: weights 0.64, 0.36, 0.16, 0.04 with the arm on
+    found = model.chain_wiring(core(["Cw0 net_zh_2 avss 10e-15"]), 0.5)
+    assert found["chain_zh"] == pytest.approx(0.36 * 10e-15 / 1.2)
+    assert found["chain_off_zh"] == pytest.approx(10e-15 / 4)
+    assert found["chain_end_zh"] == 0
+
+
+def test_coupling_between_the_two_rz_arms():
+    # zh's last unit node sits at a fifth of zn with H on, the off G end at zn
+    found = model.chain_wiring(core(["Cw0 net_zh_4 xbridge_zg_end 4e-15"]), 0.5)
+    assert found["chain_zh"] == pytest.approx(0.04 * 4e-15 * (1 - 5) / 1.2)
+    assert found["chain_off_zh"] == pytest.approx(4e-15 / 4)
+    assert found["chain_end_zg"] == pytest.approx(4e-15 * (1 - 0.2))
+
+
+def test_piece_node_split_between_unit_ends():
+    found = model.chain_wiring(core(["Cw0 net_zg_2 avss 8e-15"]), 0.5)
+    assert found["chain_port_z"] == pytest.approx(4e-15)
+    assert found["chain_off_zg"] == pytest.approx(4e-15 / 4)
+    assert found["chain_zg"] == pytest.approx(0.64 * 4e-15 / 1.2)
+
+
+def test_port_wiring():
+    found = model.port_wiring(core(["Cw0 zn y 12e-15", "Cw1 x y 3e-15", "Cw2 zn avss 5e-15",
+                                    "Cw3 y net_zg_2 1e-15", "Cw4 x avdd 2e-15"]))
+    assert found == pytest.approx({"wire_zn": 5e-15, "wire_y": 0.0, "wire_x": 2e-15, "wire_cs": 12e-15})
+
+
+def test_port_ratio_of_a_plain_wien_network():
+    # w Cp Rp = sqrt(Rp / Rs) = sqrt(1.5) for Rp = 4 Rx, so Re(y / zn) = 3 / 7
+    parameters = {"head_ph": 80e3, "head_xh": 20e3, "cs": 1e-12, "cp": 1e-12}
+    assert model.port_ratio(parameters, 27.0) == pytest.approx(3 / 7)
+
+
+def test_chain_with_inner_wiring():
+    w, r, c = 2 * math.pi * 1e6, 20e3, 50e-15
+    expected = 1 / (r + 1 / (1j * w * c + 1 / r))
+    assert model.chain(w, r, 0.0, 2, False, wire_c=c) == pytest.approx(expected)
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(netlist.NetlistError):
+        model.chain_wiring(core(["Cw0 net_zh_2 avss ten"]), 0.5)
+
+
+def test_missing_far_end_fails():
+    with pytest.raises(netlist.NetlistError):
+        model.extracted_arms(core(skip=[("xg", 3)]))
+
+
+def test_broken_chain_fails():
+    with pytest.raises(netlist.NetlistError):
+        model.extracted_arms(core(skip=[("zh", 2)]))

@@ -19,12 +19,12 @@ CORE_WIRE = re.compile(r"^Cw\S*\s+(\S+)\s+(\S+)\s", re.I)
 
 
 def wiring_nets(lines):
-    """Chain nets of each network (unit nodes and far end) and the port nets, from the extracted core."""
+    """Chain nets of each network (the nodes between pieces and the far ends), and the far ends, from the extracted core."""
     arms = model.extracted_arms(lines)
     nets = {"h": set(), "g": set()}
     ends = set()
     for key, arm in arms.items():
-        nets[key[1]].update(arm.inner_nodes + arm.piece_nodes + [arm.far])
+        nets[key[1]].update(arm.nodes[1:])
         ends.add(arm.far)
     return nets, ends
 

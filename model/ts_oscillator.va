@@ -44,9 +44,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real head_xg = 0.0 from [0:inf);
   parameter real generic_xg = 0.0 from [0:inf);
   parameter real csub_xg = 0.0 from [0:inf);
-  parameter integer units_z = 5;
-  parameter integer units_p = 4;
-  parameter integer units_x = 1;
+  parameter integer pieces_zh = 5;
+  parameter integer pieces_ph = 4;
+  parameter integer pieces_xh = 1;
+  parameter integer pieces_zg = 20;
+  parameter integer pieces_pg = 16;
+  parameter integer pieces_xg = 4;
 
   // far-end capacitance of each arm while its network is off (switch junctions)
   parameter real end_z_h = 0.0;
@@ -56,8 +59,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real end_p_g = 0.0;
   parameter real end_x_g = 0.0;
 
-  // extracted wiring of the chain nets: each inner unit node with its arm on and off, the far end,
-  // and the first pieces' share at the port
+  // extracted wiring of the chain nets: each inner node with its arm on and off, and the far end
   parameter real chain_zh = 0.0;
   parameter real chain_ph = 0.0;
   parameter real chain_xh = 0.0;
@@ -76,9 +78,6 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real chain_end_zg = 0.0;
   parameter real chain_end_pg = 0.0;
   parameter real chain_end_xg = 0.0;
-  parameter real chain_port_z = 0.0;
-  parameter real chain_port_p = 0.0;
-  parameter real chain_port_x = 0.0;
 
   // MIM pair
   parameter real cs = 2.4e-12 from (0:inf);
@@ -89,7 +88,8 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real t2 = 42.5;
   parameter real t3 = 125.0;
 
-  // conveyor: i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, z output gz + j w cz, y input cy
+  // conveyor: i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, z output gz + j w cz, y input cy;
+  // i_x takes the x pin's own gx + j w cx as well as the load
   parameter real alpha1 = 1.0;
   parameter real alpha2 = 1.0;
   parameter real alpha3 = 1.0;
@@ -108,6 +108,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real cz1 = 0.0;
   parameter real cz2 = 0.0;
   parameter real cz3 = 0.0;
+  parameter real gx1 = 0.0;
+  parameter real gx2 = 0.0;
+  parameter real gx3 = 0.0;
+  parameter real cx1 = 0.0;
+  parameter real cx2 = 0.0;
+  parameter real cx3 = 0.0;
   parameter real cy1 = 0.0;
   parameter real cy2 = 0.0;
   parameter real cy3 = 0.0;
@@ -215,33 +221,33 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   // admittance at zn of the linear loop, conveyor current counted against it; real part returned
   analog function real loop_admittance;
     input w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off,
-          ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx,
-          units_z, units_p, units_x, wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
+          ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, gwx, cwx,
+          nz_on, np_on, nx_on, nz_off, np_off, nx_off, wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
     output im;
     real w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off;
-    real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx, im;
+    real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, gwx, cwx, im;
     real wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
-    integer units_z, units_p, units_x;
+    integer nz_on, np_on, nx_on, nz_off, np_off, nx_off;
     real ar, ai, br, bi, znr, zni, yyr, yyi, yxr, yxi;
     real dr, di, m, hr, hi, csr, csi, dxr, dxi, qr, qi, alr, ali, tr, ti, convr, convi;
     begin
       // zn: Rz arms, conveyor output, servo, comparator and clamp capacitance
-      ar = chain(w, rz_on / units_z, cz_on / units_z, units_z, 0, 0.0, wz_on, ai);
-      br = chain(w, rz_off / units_z, cz_off / units_z, units_z, 1, ez, wz_off, bi);
+      ar = chain(w, rz_on / nz_on, cz_on / nz_on, nz_on, 0, 0.0, wz_on, ai);
+      br = chain(w, rz_off / nz_off, cz_off / nz_off, nz_off, 1, ez, wz_off, bi);
       znr = ar + br + gz + gzn;
       zni = ai + bi + w * (cz + czn);
 
       // y: Rp arms, Cp and the conveyor's input
-      ar = chain(w, rp_on / units_p, cp_on / units_p, units_p, 0, 0.0, wp_on, ai);
-      br = chain(w, rp_off / units_p, cp_off / units_p, units_p, 1, ep, wp_off, bi);
+      ar = chain(w, rp_on / np_on, cp_on / np_on, np_on, 0, 0.0, wp_on, ai);
+      br = chain(w, rp_off / np_off, cp_off / np_off, np_off, 1, ep, wp_off, bi);
       yyr = ar + br;
       yyi = ai + bi + w * (cp + cy);
 
-      // x: Rx arms and wiring
-      ar = chain(w, rx_on / units_x, cx_on / units_x, units_x, 0, 0.0, wx_on, ai);
-      br = chain(w, rx_off / units_x, cx_off / units_x, units_x, 1, ex, wx_off, bi);
-      yxr = ar + br;
-      yxi = ai + bi + w * cx;
+      // x: Rx arms, wiring and the conveyor's own x pin
+      ar = chain(w, rx_on / nx_on, cx_on / nx_on, nx_on, 0, 0.0, wx_on, ai);
+      br = chain(w, rx_off / nx_off, cx_off / nx_off, nx_off, 1, ex, wx_off, bi);
+      yxr = ar + br + gwx;
+      yxi = ai + bi + w * cwx;
 
       // Cs into y: divider y/zn and the admittance it adds at zn
       dr = yyr;
@@ -311,7 +317,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   endfunction
 
   real temp, dh, dg;
-  real alpha, lag, rx, lx, gz, cz, cy, gzn, czn, ip, vp, sp, in, vn, sn, gc;
+  real alpha, lag, rx, lx, gx, cx, gz, cz, cy, gzn, czn, ip, vp, sp, in, vn, sn, gc;
   real rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off, ez, ep, ex;
   real czn_n, cy_n, cx_n, qh, qg, rzh, rph, rxh, rzg, rpg, rxg;
   real wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, cs_n;
@@ -319,7 +325,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   real g0, a, low, high, i1r, i1i, i2r, i2i, i3r, i3i, i4r, i4i, i5r, i5i;
   real v2r, v2i, v3r, v3i, v4r, v4i, v5r, v5i, yr, yi, m, vr, vi;
   real t_h, t_g, t_linear_h, t_linear_g, a_h, a_g;
-  integer network, pass, k;
+  integer network, pass, k, nz_on, np_on, nx_on, nz_off, np_off, nx_off;
 
   analog begin
     temp = $temperature - `P_CELSIUS0;
@@ -328,6 +334,8 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     lag = across(temp, t1, t2, t3, lag1, lag2, lag3);
     rx = across(temp, t1, t2, t3, rx1, rx2, rx3);
     lx = across(temp, t1, t2, t3, lx1, lx2, lx3);
+    gx = across(temp, t1, t2, t3, gx1, gx2, gx3);
+    cx = across(temp, t1, t2, t3, cx1, cx2, cx3);
     gz = across(temp, t1, t2, t3, gz1, gz2, gz3);
     cz = across(temp, t1, t2, t3, cz1, cz2, cz3);
     cy = across(temp, t1, t2, t3, cy1, cy2, cy3);
@@ -360,14 +368,16 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         rz_on = rzh; rp_on = rph; rx_on = rxh; cz_on = csub_zh; cp_on = csub_ph; cx_on = csub_xh;
         rz_off = rzg; rp_off = rpg; rx_off = rxg; cz_off = csub_zg; cp_off = csub_pg; cx_off = csub_xg;
         ez = end_z_g + chain_end_zg; ep = end_p_g + chain_end_pg; ex = end_x_g + chain_end_xg;
+        nz_on = pieces_zh; np_on = pieces_ph; nx_on = pieces_xh; nz_off = pieces_zg; np_off = pieces_pg; nx_off = pieces_xg;
         wz_on = chain_zh; wp_on = chain_ph; wx_on = chain_xh; wz_off = chain_off_zg; wp_off = chain_off_pg; wx_off = chain_off_xg;
-        czn_n = czn + wire_zn + chain_port_z; cy_n = cy + wire_y + chain_port_p; cx_n = wire_x + chain_port_x;
+        czn_n = czn + wire_zn; cy_n = cy + wire_y; cx_n = cx + wire_x;
       end else begin
         rz_on = rzg; rp_on = rpg; rx_on = rxg; cz_on = csub_zg; cp_on = csub_pg; cx_on = csub_xg;
         rz_off = rzh; rp_off = rph; rx_off = rxh; cz_off = csub_zh; cp_off = csub_ph; cx_off = csub_xh;
         ez = end_z_h + chain_end_zh; ep = end_p_h + chain_end_ph; ex = end_x_h + chain_end_xh;
+        nz_on = pieces_zg; np_on = pieces_pg; nx_on = pieces_xg; nz_off = pieces_zh; np_off = pieces_ph; nx_off = pieces_xh;
         wz_on = chain_zg; wp_on = chain_pg; wx_on = chain_xg; wz_off = chain_off_zh; wp_off = chain_off_ph; wx_off = chain_off_xh;
-        czn_n = czn + wire_zn + chain_port_z; cy_n = cy + wire_y + chain_port_p; cx_n = wire_x + chain_port_x;
+        czn_n = czn + wire_zn; cy_n = cy + wire_y; cx_n = cx + wire_x;
       end
 
       // linear loop: Newton on Im Y(w) = 0 from 1 / (C sqrt(Rs Rp))
@@ -379,11 +389,11 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       for (pass = 0; pass < 30; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz, cy_n,
-                             gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b);
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz,
-                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             cz, cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = b / slope;
@@ -399,7 +409,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       for (pass = 0; pass < iterations; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz, cy_n,
-                             gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b);
 
         // amplitude at which the clamp's in-phase current cancels the loop's negative conductance
@@ -420,7 +430,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         target = -i1i / a;
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz,
-                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             cz, cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = (b - target) / slope;
@@ -432,7 +442,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         // left so that the update converges where the clamp is as stiff as the loop; relaxed by half
         yr = loop_admittance(2 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
@@ -442,7 +452,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v2i = 0.5 * (v2i + vi);
         yr = loop_admittance(3 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
@@ -452,7 +462,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v3i = 0.5 * (v3i + vi);
         yr = loop_admittance(4 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
@@ -462,7 +472,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v4i = 0.5 * (v4i + vi);
         yr = loop_admittance(5 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
           cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
                              wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;

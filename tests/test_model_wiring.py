@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import pytest
@@ -35,13 +36,11 @@ def core(extra=(), skip=()):
 
 def test_arms_follow_the_chain_from_port_to_switch():
     arms = model.extracted_arms(core())
-    assert arms["zg"].pieces_per_unit == 4
-    assert arms["zg"].inner_nodes == [node("zg", k) for k in (4, 8, 12, 16)]
-    assert len(arms["zg"].piece_nodes) == 15
+    assert arms["zg"].nodes == [node("zg", k) for k in range(21)]
     assert arms["xh"].nodes == ["x", "xbridge_xh_end"]
 
 
-def test_wiring_to_ground_on_a_unit_node():
+def test_wiring_to_ground_on_an_inner_node():
     # 10 fF at the second node of Rz H: weights 0.64, 0.36, 0.16, 0.04 with the arm on
     found = model.chain_wiring(core(["Cw0 net_zh_2 avss 10e-15"]), 0.5)
     assert found["chain_zh"] == pytest.approx(0.36 * 10e-15 / 1.2)
@@ -50,18 +49,18 @@ def test_wiring_to_ground_on_a_unit_node():
 
 
 def test_coupling_between_the_two_rz_arms():
-    # zh's last unit node sits at a fifth of zn with H on, the off G end at zn
+    # zh's last inner node sits at a fifth of zn with H on, the off G end at zn
     found = model.chain_wiring(core(["Cw0 net_zh_4 xbridge_zg_end 4e-15"]), 0.5)
     assert found["chain_zh"] == pytest.approx(0.04 * 4e-15 * (1 - 5) / 1.2)
     assert found["chain_off_zh"] == pytest.approx(4e-15 / 4)
     assert found["chain_end_zg"] == pytest.approx(4e-15 * (1 - 0.2))
 
 
-def test_piece_node_split_between_unit_ends():
-    found = model.chain_wiring(core(["Cw0 net_zg_2 avss 8e-15"]), 0.5)
-    assert found["chain_port_z"] == pytest.approx(4e-15)
-    assert found["chain_off_zg"] == pytest.approx(4e-15 / 4)
-    assert found["chain_zg"] == pytest.approx(0.64 * 4e-15 / 1.2)
+def test_coupling_from_y_chain_to_zn():
+    # the on Rp H node at half of y = 0.5 zn, so a quarter of zn, against zn itself
+    found = model.chain_wiring(core(["Cw0 net_ph_2 zn 2e-15"]), 0.5)
+    assert found["chain_ph"] == pytest.approx(0.25 * 2e-15 * (1 - 4) / (0.5625 + 0.25 + 0.0625))
+    assert found["chain_off_ph"] == pytest.approx(2e-15 * (1 - 2) / 3)
 
 
 def test_port_wiring():
@@ -80,6 +79,22 @@ def test_chain_with_inner_wiring():
     w, r, c = 2 * math.pi * 1e6, 20e3, 50e-15
     expected = 1 / (r + 1 / (1j * w * c + 1 / r))
     assert model.chain(w, r, 0.0, 2, False, wire_c=c) == pytest.approx(expected)
+
+
+def test_conveyor_fit_recovers_its_own_terms():
+    w = 2 * math.pi * 1e6
+    alpha, terminal, pin = 0.97 * cmath.exp(-0.01j), complex(340, 160), complex(5e-8, w * 140e-15)
+    loads = [1 / model.LOAD_LOW_OHM, 1 / model.LOAD_HIGH_OHM, 1 / model.LOAD_LOW_OHM + 1j * w * model.LOAD_CAP_F]
+    currents = [alpha * (load + pin) / (1 + terminal * (load + pin)) for load in loads]
+    found = model.conveyor_fit(w, *currents)
+    assert found[0] == pytest.approx(alpha, rel=1e-9)
+    assert found[1] == pytest.approx(terminal, rel=1e-9)
+    assert found[2] == pytest.approx(pin, rel=1e-9)
+
+
+def test_conveyor_fit_refuses_a_dead_output():
+    with pytest.raises(model.ModelError):
+        model.conveyor_fit(2 * math.pi * 1e6, 1e-5, 0j, 1e-5)
 
 
 def test_garbled_capacitor_fails():

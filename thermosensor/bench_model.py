@@ -72,6 +72,7 @@ def main():
         print(f"alpha_{label} = {parameters[f'alpha{index}']:.5f}")
         print(f"rx_{label}_ohm = {parameters[f'rx{index}']:.1f}")
         print(f"lag_{label}_deg = {parameters[f'lag{index}'] * 360 * model.FREQUENCY_HZ:.3f}")
+        print(f"x_pin_{label}_ff = {parameters[f'cx{index}'] * 1e15:.2f}")
         print(f"czn_{label}_ff = {parameters[f'czn{index}'] * 1e15:.2f}")
         print(f"clamp_onset_p_{label}_v = {parameters[f'vp{index}']:.4f}")
         print(f"clamp_onset_n_{label}_v = {parameters[f'vn{index}']:.4f}")

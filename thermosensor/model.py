@@ -23,11 +23,12 @@ FIT_V = 0.45
 SWEEP_C = np.arange(-40.0, 125.0 + 1e-9, 5.0)
 PARALLEL_RUNS = 2
 
-# The two x loads that separate the conveyor's alpha from rx
+# The three x loads that separate the conveyor's alpha, its x terminal and its own x pin
 LOAD_LOW_OHM = 20e3
 LOAD_HIGH_OHM = 40e3
+LOAD_CAP_F = 400e-15
 
-# Units of each arm, as the model chains them
+# Units of each arm; the model chains an arm piece by piece, and a G unit has four pieces
 UNITS = {"z": 5, "p": 4, "x": 1}
 
 BLOCKS = """* model blocks at {temp} C: resistor units, bridge ports, conveyor and the loads at zn
@@ -53,7 +54,7 @@ Evcmb vcmb 0 vcm0 0 1
 Exrefb xrefb 0 xref0 0 1
 {bridges}
 
-* conveyor into two x loads, and its z output
+* conveyor into three x loads, and its z output
 Vy1 y1 vcm1 dc 0 ac 1
 Xc1 avdd 0 avdd y1 x1 z1 bc1 ts_ccii
 Rl1 x1 xref1 {load_low}
@@ -66,6 +67,11 @@ Vy3 y3 vcm3 0
 Xc3 avdd 0 avdd y3 x3 z3 bc3 ts_ccii
 Rl3 x3 xref3 {load_low}
 Vz3 z3 vcm3 dc 0 ac 1
+Vy5 y5 vcm5 dc 0 ac 1
+Xc5 avdd 0 avdd y5 x5 z5 bc5 ts_ccii
+Rl5 x5 xref5 {load_low}
+Cl5 x5 xref5 {load_cap}
+Vz5 z5 vcm5 0
 
 * clamp, servo and comparator on zn; Vcl carries the clamp's own current
 Vzn zn vcm4 dc 0 ac 1
@@ -224,17 +230,17 @@ def block_deck(temp_c, header, net, supply_v):
         lines.append(f"let y_{name} = -i(v{driven}_{name})")
     lines += [f"let y_arm_{key} = -i(varm_{key})" for key in found]
     prints += [f"y_arm_{key}" for key in found]
-    lines += ["let conv_low = i(vz1)", "let conv_high = i(vz2)",
+    lines += ["let conv_low = i(vz1)", "let conv_high = i(vz2)", "let conv_cap = i(vz5)",
               "let y_in = -i(vy1)", "let y_z = -i(vz3)", "let y_zn = -i(vzn)", "let y_clamp = i(vcl)"]
-    prints += ["conv_low", "conv_high", "y_in", "y_z", "y_zn", "y_clamp"]
+    prints += ["conv_low", "conv_high", "conv_cap", "y_in", "y_z", "y_zn", "y_clamp"]
     for name in prints:
         lines.append(f"let {name}_dc = real({name}[0])\nlet {name}_re = real({name}[1])\n"
                      f"let {name}_im = imag({name}[1])\necho \"{name}_dc = $&{name}_dc\"\n"
                      f"echo \"{name}_re = $&{name}_re\"\necho \"{name}_im = $&{name}_im\"")
     deck = BLOCKS.format(temp=temp_c, header=header, netlist=net, supply=supply_v,
-                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(5)), arms=arm_text,
+                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(6)), arms=arm_text,
                          caps="\n".join(caps), bridges="\n".join(bridges), load_low=LOAD_LOW_OHM,
-                         load_high=LOAD_HIGH_OHM, frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
+                         load_high=LOAD_HIGH_OHM, load_cap=LOAD_CAP_F, frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
     clamp = CLAMP.format(temp=temp_c, header=header, netlist=net, supply=supply_v, bias_set=BIAS_SET.format(n=0),
                          ramp_us=RAMP_US, ramp_end_us=RAMP_END_US, sweep=SWEEP_V)
     return deck, clamp, prints, groups, found
@@ -322,15 +328,36 @@ def clamp_fit(volts, amps):
     return sides
 
 
+def conveyor_fit(w, low, high, cap):
+    """alpha, x terminal and x pin from the z currents per volt at y into the three x loads.
+
+    The z output copies the current into the x load and into the follower's own x pin (y_pin), so
+    i_z / v_y = alpha (Y + y_pin) / (1 + z_x (Y + y_pin)) for a load Y. Writing u = v_y / i_z =
+    a / (Y + y_pin) + b, the ratio of two differences of u gives y_pin in closed form.
+    """
+    loads = [1 / LOAD_LOW_OHM, 1 / LOAD_HIGH_OHM, 1 / LOAD_LOW_OHM + 1j * w * LOAD_CAP_F]
+    if any(current == 0 for current in (low, high, cap)):
+        raise ModelError("the conveyor gives no z current into one of its x loads")
+    u = [1 / current for current in (low, high, cap)]
+    ratio = (u[0] - u[1]) / (u[0] - u[2])
+    ya, yb, yc = loads
+    denominator = ratio * (yc - ya) - (yb - ya)
+    if denominator == 0:
+        raise ModelError("the conveyor's three x loads do not separate its x pin")
+    pin = ((yb - ya) * yc - ratio * (yc - ya) * yb) / denominator
+    a = (u[0] - u[1]) / (1 / (ya + pin) - 1 / (yb + pin))
+    b = u[0] - a / (ya + pin)
+    return 1 / a, b / a, pin
+
+
 def block_parameters(run, w=2 * math.pi * FREQUENCY_HZ):
     """Per-temperature parameters of one block run."""
-    low, high = run.y("conv_low"), run.y("conv_high")
-    alpha = (LOAD_HIGH_OHM - LOAD_LOW_OHM) / (1 / high - 1 / low)
-    rx = alpha / low - LOAD_LOW_OHM
+    alpha, rx, pin = conveyor_fit(w, run.y("conv_low"), run.y("conv_high"), run.y("conv_cap"))
     other = run.y("y_zn") - run.y("y_clamp")
     sides = clamp_fit(run.clamp_v, run.clamp_i)
     return {
         "alpha": abs(alpha), "lag": -cmath.phase(alpha) / w, "rx": rx.real, "lx": rx.imag / w,
+        "gx": pin.real, "cx": pin.imag / w,
         "gz": run.y("y_z").real, "cz": run.y("y_z").imag / w, "cy": run.y("y_in").imag / w,
         "gzn": other.real, "czn": run.y("y_zn").imag / w,
         "ip": sides["p"][0], "vp": sides["p"][1], "sp": sides["p"][2],
@@ -369,7 +396,8 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
         resistor_error = max(resistor_error, float(np.max(np.abs(basis @ solution / measured - 1))))
         parameters.update({name: float(value) for name, value in zip(names, solution)})
         resistance = float(measured[1])
-        count = UNITS[key[0]]
+        count = sum(1 for member in members if member[1] != body_capacitance.BODY)
+        parameters[f"pieces_{key}"] = count
         # substrate capacitance of the arm from its susceptance with the far end grounded
         target = middle.y(f"y_arm_{key}").imag
         low, high = 0.0, 5e-12
@@ -380,19 +408,18 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
             else:
                 low = guess
         parameters[f"csub_{key}"] = (low + high) / 2
-        arm_values[key] = (resistance, parameters[f"csub_{key}"])
+        arm_values[key] = (resistance, parameters[f"csub_{key}"], count)
 
     # MIM pair, and the off arms' far ends from the bridge's ports
     cs = sum(middle.y(f"y_cs_{i}").imag for i in range(len(middle.groups["cs"]))) / w
     cp = sum(middle.y(f"y_cp_{i}").imag for i in range(len(middle.groups["cp"]))) / w
     for on, off in (("h", "g"), ("g", "h")):
         for arm, mim, port in (("z", cs, "z"), ("p", cs + cp, "y"), ("x", 0.0, "x")):
-            r_on, c_on = arm_values[arm + on]
-            r_off, c_off = arm_values[arm + off]
-            count = UNITS[arm]
+            r_on, c_on, n_on = arm_values[arm + on]
+            r_off, c_off, n_off = arm_values[arm + off]
             measured = middle.y(f"y_{on}{port}").imag
-            known = chain(w, r_on / count, c_on / count, count, False).imag + w * mim
-            parameters[f"end_{arm}_{off}"] = end_capacitance(w, measured - known, r_off / count, c_off / count, count)
+            known = chain(w, r_on / n_on, c_on / n_on, n_on, False).imag + w * mim
+            parameters[f"end_{arm}_{off}"] = end_capacitance(w, measured - known, r_off / n_off, c_off / n_off, n_off)
     parameters.update({"cs": cs, "cp": cp})
     blocks = [block_parameters(run, w) for run in runs]
     for index, run in enumerate(runs, start=1):
@@ -421,18 +448,6 @@ class ExtractedArm:
     @property
     def far(self):
         return self.nodes[-1]
-
-    @property
-    def pieces_per_unit(self):
-        return (len(self.nodes) - 1) // self.units
-
-    @property
-    def inner_nodes(self):
-        return [node for index, node in enumerate(self.nodes[1:-1], 1) if index % self.pieces_per_unit == 0]
-
-    @property
-    def piece_nodes(self):
-        return [node for index, node in enumerate(self.nodes[1:-1], 1) if index % self.pieces_per_unit]
 
 
 def core_lines(text):
@@ -492,11 +507,9 @@ def chain_wiring(lines, ratio):
 
     Each capacitor counts at a chain node as the capacitance to ground that draws the same current,
     C (1 - v_other / v_node), with the voltages of a plain chain: an on arm falls linearly from its
-    port to zero at the switch, an off arm sits at its port, and y and x are ratio times zn. The
-    wiring of a unit's inner piece nodes is split between the unit's two ends in proportion to the
-    position along the unit. Returns chain_ARM and chain_off_ARM (each inner unit node, the arm on and
-    off), chain_end_ARM (far end, arm off) and chain_port_z, _p, _x (the first pieces' share at the
-    port, averaged over both networks).
+    port to zero at the switch, an off arm sits at its port, and y and x are ratio times zn. Returns
+    chain_ARM and chain_off_ARM (at each inner node of the arm's pieces, the arm on and off) and
+    chain_end_ARM (far end, arm off).
     """
     arms = extracted_arms(lines)
     where = {node: (key, index / (len(arm.nodes) - 1)) for key, arm in arms.items()
@@ -511,8 +524,9 @@ def chain_wiring(lines, ratio):
         return fixed.get(node, 0.0)
 
     pairs = node_wiring(lines)
-    parameters = {f"chain_port_{port}": 0.0 for port in PORTS}
+    parameters = {}
     for key, arm in arms.items():
+        count = len(arm.nodes) - 1
         for network in ("h", "g"):
             load = {}
             for a, b, value in pairs:
@@ -520,25 +534,17 @@ def chain_wiring(lines, ratio):
                     here = voltage(node, network)
                     if node in arm.nodes[1:] and here:
                         load[node] = load.get(node, 0.0) + value * (1 - voltage(other, network) / here)
-            step = arm.pieces_per_unit
-            share = [0.0] * (arm.units + 1)
-            for index, node in enumerate(arm.nodes[1:], 1):
-                unit, offset = divmod(index, step)
-                fraction = offset / step
-                share[unit] += (1 - fraction) * load.get(node, 0.0)
-                if offset:
-                    share[unit + 1] += fraction * load.get(node, 0.0)
+            inner = [load.get(node, 0.0) for node in arm.nodes[1:-1]]
+
             # an on arm passes a node's current to its port in proportion to 1 - position, so the
             # mean over its nodes is weighted by the square of that
-            nodes = range(1, arm.units)
-            weight = [(1 - k / arm.units) ** 2 if network == key[1] else 1.0 for k in nodes]
-            inner = sum(w * share[k] for w, k in zip(weight, nodes)) / sum(weight) if arm.units > 1 else 0.0
+            weight = [(1 - k / count) ** 2 if network == key[1] else 1.0 for k in range(1, count)]
+            mean = sum(w * c for w, c in zip(weight, inner)) / sum(weight) if inner else 0.0
             if network == key[1]:
-                parameters[f"chain_{key}"] = inner
+                parameters[f"chain_{key}"] = mean
             else:
-                parameters[f"chain_off_{key}"] = inner
-                parameters[f"chain_end_{key}"] = share[-1]
-            parameters[f"chain_port_{key[0]}"] += share[0] / 2
+                parameters[f"chain_off_{key}"] = mean
+                parameters[f"chain_end_{key}"] = load.get(arm.far, 0.0)
     return parameters
 
 

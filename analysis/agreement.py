@@ -2,13 +2,18 @@
 
     signoff sim signoff/thermosensor.toml agree --corner tt --out build/try/agree_tt
     python3 -m analysis.agreement build/try/agree_tt/spec/agree/tt
+    python3 -m analysis.agreement --linear build/try/agree_tt/spec/agree/tt
 
 Analysis only: it reruns the agree bench's held decks (core_h, core_g) on edited copies of the run's
-cells.spice, and the model with some of its wiring terms set to zero.
+cells.spice, and the model with some of its wiring terms set to zero. With --linear it gives instead
+the linear loop's period of the schematic and the extracted core, where the susceptance at zn
+crosses zero in an AC run about the operating point with en high, against the model's.
 """
 
 import re
 import sys
+
+import numpy as np
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -59,6 +64,42 @@ def held(run, label, lines):
     return periods
 
 
+LINEAR_CONTROL = """Iprobe 0 xanalog.zn dc 0 ac 1
+.control
+op
+ac lin 801 0.4meg 1.6meg
+let admittance = 1 / v(xanalog.zn)
+set wr_singlescale
+wrdata ac.txt real(admittance) imag(admittance)
+.endc"""
+
+
+def linear(run, label, lines):
+    """Period at which the susceptance at zn crosses zero, each network, from an AC run with en high."""
+    work = run / "agreement" / label
+    work.mkdir(parents=True, exist_ok=True)
+    cells = work / "cells.spice"
+    cells.write_text("\n".join(lines) + "\n")
+    periods = {}
+    for network in rho_sweep.NETWORKS:
+        deck = (run / "agree" / f"core_{network}" / "run.sp").read_text()
+        deck = deck.replace(str(run / "cells.spice"), str(cells.resolve()))
+        deck = re.sub(r"^Ven .*$", "Ven en_l 0 {supply}", deck, flags=re.M)
+        deck = deck[:deck.index(".control")] + LINEAR_CONTROL + deck[deck.index(".endc") + len(".endc"):]
+        folder = work / network
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text(deck)
+        tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+        frequency, _, susceptance = np.loadtxt(folder / "ac.txt", unpack=True)
+        crossing = np.flatnonzero(np.diff(np.sign(susceptance)))
+        if crossing.size != 1:
+            raise tools.RunError(f"{folder}: the susceptance at zn crosses zero {crossing.size} times")
+        k = crossing[0]
+        zero = frequency[k] - susceptance[k] * (frequency[k + 1] - frequency[k]) / (susceptance[k + 1] - susceptance[k])
+        periods[network] = 1 / zero
+    return periods
+
+
 def supply_of(deck):
     for line in deck.splitlines():
         if line.startswith(".param supply="):
@@ -74,12 +115,34 @@ def temp_of(deck):
 
 
 def main(argv):
+    linear_only = argv[:1] == ["--linear"]
+    argv = argv[1:] if linear_only else argv
     if len(argv) != 1:
-        raise tools.RunError("usage: python3 -m analysis.agreement AGREE_RUN_FOLDER")
+        raise tools.RunError("usage: python3 -m analysis.agreement [--linear] AGREE_RUN_FOLDER")
     run = Path(argv[0]).resolve()
     common.use_spiceinit(run.parents[2] / "spice" / ".spiceinit")
     lines = (run / "cells.spice").read_text().splitlines()
     nets, ends = wiring_nets(model.core_lines("\n".join(lines)))
+    deck = (run / "agree" / "core_h" / "run.sp").read_text()
+    temp, supply = temp_of(deck), supply_of(deck)
+    parameters, _ = model.blocks_and_fit(run / "agreement" / "model", run / "header.spice", run / "cells.spice", supply)
+    variants = {"full": parameters}
+    for prefixes, label in ((("chain_",), "no chain wiring terms"), (("wire_",), "no port wiring terms"),
+                            (("chain_", "wire_"), "no wiring terms")):
+        variants[label] = {name: (0.0 if name.startswith(prefixes) else value) for name, value in parameters.items()}
+
+    if linear_only:
+        for label, case in (("as extracted", lines), ("schematic core", schematic_cells(lines))):
+            periods = linear(run, f"linear_{label.split()[0]}", case)
+            print(f"core  {label:22s} linear H {periods['h'] * 1e9:9.3f} ns  G {periods['g'] * 1e9:9.3f} ns")
+        for k, label in enumerate(("full", "no wiring terms")):
+            result = model.sweep(run / "agreement" / f"model_linear_{k}", variants[label], start=temp - 1,
+                                 stop=temp + 1, step=1.0)
+            at = int(abs(result.temps_c - temp).argmin())
+            print(f"model {label:22s} linear H {result.linear_h_s[at] * 1e9:9.3f} ns  "
+                  f"G {result.linear_g_s[at] * 1e9:9.3f} ns")
+        return
+
     cases = {
         "as extracted": lines,
         "no H chain wiring": without(lines, nets["h"]),
@@ -90,9 +153,6 @@ def main(argv):
         "no wiring": [line for line in lines if not CORE_WIRE.match(line)],
         "schematic core": schematic_cells(lines),
     }
-    deck = (run / "agree" / "core_h" / "run.sp").read_text()
-    temp, supply = temp_of(deck), supply_of(deck)
-    parameters, _ = model.blocks_and_fit(run / "agreement" / "model", run / "header.spice", run / "cells.spice", supply)
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {label: pool.submit(held, run, f"case{k}", case) for k, (label, case) in enumerate(cases.items())}
         core_periods = {label: future.result() for label, future in futures.items()}
@@ -100,10 +160,6 @@ def main(argv):
         print(f"core  {label:22s} H {periods['h'] * 1e9:9.3f} ns  G {periods['g'] * 1e9:9.3f} ns  "
               f"rho {periods['h'] / periods['g']:.6f}")
 
-    variants = {"full": parameters}
-    for prefixes, label in ((("chain_",), "no chain wiring terms"), (("wire_",), "no port wiring terms"),
-                            (("chain_", "wire_"), "no wiring terms")):
-        variants[label] = {name: (0.0 if name.startswith(prefixes) else value) for name, value in parameters.items()}
     for k, (label, values) in enumerate(variants.items()):
         result = model.sweep(run / "agreement" / f"model_{k}", values, start=temp - 1, stop=temp + 1, step=1.0)
         at = int(abs(result.temps_c - temp).argmin())

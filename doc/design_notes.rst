@@ -752,15 +752,16 @@ compile it with OpenVAF into their own run folder and fit every parameter from b
        coefficients, per arm, so that an arm of mixed material is modelled as drawn
      - each arm of ts_bridge re-instantiated alone, DC at -40, 42.5 and 125 C
    * - Body capacitance of both films
-     - half of each unit's share at either end, along the chain (res_high_po's from its model, the G
-       pieces' from the p2ps capacitors of the simulated bridge)
+     - half of each piece's share at either end, along the chain of pieces (res_high_po's from its
+       model, the G pieces' from the p2ps capacitors of the simulated bridge)
      - the same arm runs at 1 MHz
    * - Off network's load
      - the off arms as open chains with the switch capacitance at their far ends
      - ts_bridge's port admittances at 1 MHz, with each network on
-   * - alpha, rx and the y-to-z lag
-     - i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, quadratic in temperature
-     - ts_ccii into 20 and 40 kOhm at 1 MHz, three temperatures
+   * - alpha, rx, the y-to-z lag and the x pin
+     - i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, i_x counting the x pin's own gx + j w cx,
+       quadratic in temperature
+     - ts_ccii into 20 kOhm, 40 kOhm and 20 kOhm with 400 fF at 1 MHz, three temperatures
    * - Capacitance at zn and y
      - conveyor pins, clamp, comparator and servo as conductance and capacitance
      - the blocks on a held zn at 1 MHz, three temperatures

@@ -167,9 +167,11 @@ comes from the linear loop's H and G differing by 0.086 % in the model against 0
 Setting the off G network's far-end capacitance at x to the H network's value takes all of it away.
 The bridge alone with zn and y held shows the asymmetry at x (5.4 fF more with H on than with G on
 at 27 C), but the same bridge in the running core shows 2.1 fF, and the 2.1 fF is what the arms'
-own capacitance explains with equal switch ends. We have not found what the held ports change. It
-is neither the AC on vcm and xref (holding both with 1 uF leaves the 2.1 fF) nor the sel lines (5e-5
-of zn) nor a transadmittance to zn or y inside the bridge (6 pS).
+own capacitance explains with equal switch ends. Driving x alone in the running core's deck, with
+the bridge's x cut from the conveyor, gives the 5.4 fF again, so the difference appears only while zn
+and y swing. We have not found the path. It is neither the AC on vcm and xref (holding both with
+1 uF leaves the 2.1 fF) nor the sel lines (5e-5 of zn), and the bridge's transadmittances from zn and
+y to x are 6 pS. These checks were one-off runs of edited copies of the agree bench's held decks.
 
 Chain terms
 -----------

@@ -170,8 +170,9 @@ at 27 C), but the same bridge in the running core shows 2.1 fF, and the 2.1 fF i
 own capacitance explains with equal switch ends. Driving x alone in the running core's deck, with
 the bridge's x cut from the conveyor, gives the 5.4 fF again, so the difference appears only while zn
 and y swing. We have not found the path. It is neither the AC on vcm and xref (holding both with
-1 uF leaves the 2.1 fF) nor the sel lines (5e-5 of zn), and the bridge's transadmittances from zn and
-y to x are 6 pS. These checks were one-off runs of edited copies of the agree bench's held decks.
+1 uF leaves the 2.1 fF) nor the sel lines (5e-5 of zn). The bridge's transadmittances from zn and
+y to x are 6 pS, and driving zn, y and x of the bridge's block copy together, at the running core's
+ratios (zn 2.31 times x at -23.9 degrees, y 1.02 times x at 0.3 degree), leaves the 5.4 fF. These checks were one-off runs of edited copies of the agree bench's held decks.
 
 Chain terms
 -----------

@@ -184,7 +184,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     clamp_current = ip * softplus2((v - vp) / sp) - in * softplus2((-v - vn) / sn) + g * v;
   endfunction
 
-  // admittance of a chain of units, each r with c/2 at both ends and cwire at every inner node; far
+  // admittance of a chain of pieces, each r with c/2 at both ends and cwire at every inner node; far
   // end to AC ground, or open with the off switch's capacitance and wiring cend
   analog function real chain;
     input w, r, c, count, open, cend, cwire;

@@ -279,7 +279,7 @@ def run_blocks(folder, header, net, supply_v, temp_c):
 
 
 def chain(w, r, c, count, open_end, end_c=0.0, wire_c=0.0):
-    """Admittance of count units, each r with c/2 at both ends and wire_c at every inner node, as the model's chain()."""
+    """Admittance of count pieces, each r with c/2 at both ends and wire_c at every inner node, as the model's chain()."""
     y = 1j * w * end_c if open_end else 0j
     for index in range(count):
         if index == 0 and not open_end:

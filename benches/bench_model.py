@@ -67,13 +67,14 @@ def main():
     for name, value in parameters.items():
         if name.startswith(("high_", "head_", "generic_")):
             print(f"{name}_ohm = {value:.2f}")
-        elif name.startswith(("csub_", "end_", "wire_")) or name in ("cs", "cp"):
+        elif name.startswith(("csub_", "end_", "wire_", "chain_")) or name in ("cs", "cp"):
             print(f"{name}_ff = {value * 1e15:.3f}")
     for index in (1, 2, 3):
         label = f"{parameters[f't{index}']:g}".replace("-", "m").replace(".", "p")
         print(f"alpha_{label} = {parameters[f'alpha{index}']:.5f}")
         print(f"rx_{label}_ohm = {parameters[f'rx{index}']:.1f}")
         print(f"lag_{label}_deg = {parameters[f'lag{index}'] * 360 * model.FREQUENCY_HZ:.3f}")
+        print(f"x_pin_{label}_ff = {parameters[f'cx{index}'] * 1e15:.2f}")
         print(f"czn_{label}_ff = {parameters[f'czn{index}'] * 1e15:.2f}")
         print(f"clamp_onset_p_{label}_v = {parameters[f'vp{index}']:.4f}")
         print(f"clamp_onset_n_{label}_v = {parameters[f'vn{index}']:.4f}")

@@ -23,11 +23,12 @@ FIT_V = 0.45
 SWEEP_C = np.arange(-40.0, 125.0 + 1e-9, 5.0)
 PARALLEL_RUNS = 2
 
-# The two x loads that separate the conveyor's alpha from rx
+# The three x loads that separate the conveyor's alpha, its x terminal and its own x pin
 LOAD_LOW_OHM = 20e3
 LOAD_HIGH_OHM = 40e3
+LOAD_CAP_F = 400e-15
 
-# Units of each arm, as the model chains them
+# Units of each arm; the model chains an arm piece by piece, and a G unit has four pieces
 UNITS = {"z": 5, "p": 4, "x": 1}
 
 BLOCKS = """* model blocks at {temp} C: resistor units, bridge ports, conveyor and the loads at zn
@@ -53,7 +54,7 @@ Evcmb vcmb 0 vcm0 0 1
 Exrefb xrefb 0 xref0 0 1
 {bridges}
 
-* conveyor into two x loads, and its z output
+* conveyor into three x loads, and its z output
 Vy1 y1 vcm1 dc 0 ac 1
 Xc1 avdd 0 avdd y1 x1 z1 bc1 ts_ccii
 Rl1 x1 xref1 {load_low}
@@ -66,6 +67,11 @@ Vy3 y3 vcm3 0
 Xc3 avdd 0 avdd y3 x3 z3 bc3 ts_ccii
 Rl3 x3 xref3 {load_low}
 Vz3 z3 vcm3 dc 0 ac 1
+Vy5 y5 vcm5 dc 0 ac 1
+Xc5 avdd 0 avdd y5 x5 z5 bc5 ts_ccii
+Rl5 x5 xref5 {load_low}
+Cl5 x5 xref5 {load_cap}
+Vz5 z5 vcm5 0
 
 * clamp, servo and comparator on zn; Vcl carries the clamp's own current
 Vzn zn vcm4 dc 0 ac 1
@@ -117,27 +123,6 @@ Xv{n} avdd 0 avdd bv{n} vcm{n} xref{n} ts_vcm"""
 
 # Ports of the bridge test copies: name, driven port, select level
 BRIDGE_PORTS = [("hz", "zn", 0), ("hy", "y", 0), ("hx", "x", 0), ("gz", "zn", 1), ("gy", "y", 1), ("gx", "x", 1)]
-
-# Extracted core against the schematic core, each port driven alone with the other two held. Ideal bias
-# sinks and E copies of vcm and xref are fixtures of this analysis deck.
-WIRING = """* wiring capacitance of the drawn core at zn, y and x, {temp} C
-.include {header}
-.include {netlist}
-.temp {temp}
-.param supply={supply}
-.options num_threads=1
-Vavdd avdd 0 {{supply}}
-{bias_set}
-Evcmw vcmw 0 vcm0 0 1
-Exrefw xrefw 0 xref0 0 1
-{schematic_core}
-{copies}
-.control
-ac lin 3 1 {top}
-{prints}
-.endc
-.end
-"""
 
 MODEL_DECK = """* ts_oscillator swept from -40 to 125 C
 .model oscillator ts_oscillator {parameters}
@@ -245,17 +230,17 @@ def block_deck(temp_c, header, net, supply_v):
         lines.append(f"let y_{name} = -i(v{driven}_{name})")
     lines += [f"let y_arm_{key} = -i(varm_{key})" for key in found]
     prints += [f"y_arm_{key}" for key in found]
-    lines += ["let conv_low = i(vz1)", "let conv_high = i(vz2)",
+    lines += ["let conv_low = i(vz1)", "let conv_high = i(vz2)", "let conv_cap = i(vz5)",
               "let y_in = -i(vy1)", "let y_z = -i(vz3)", "let y_zn = -i(vzn)", "let y_clamp = i(vcl)"]
-    prints += ["conv_low", "conv_high", "y_in", "y_z", "y_zn", "y_clamp"]
+    prints += ["conv_low", "conv_high", "conv_cap", "y_in", "y_z", "y_zn", "y_clamp"]
     for name in prints:
         lines.append(f"let {name}_dc = real({name}[0])\nlet {name}_re = real({name}[1])\n"
                      f"let {name}_im = imag({name}[1])\necho \"{name}_dc = $&{name}_dc\"\n"
                      f"echo \"{name}_re = $&{name}_re\"\necho \"{name}_im = $&{name}_im\"")
     deck = BLOCKS.format(temp=temp_c, header=header, netlist=net, supply=supply_v,
-                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(5)), arms=arm_text,
+                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(6)), arms=arm_text,
                          caps="\n".join(caps), bridges="\n".join(bridges), load_low=LOAD_LOW_OHM,
-                         load_high=LOAD_HIGH_OHM, frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
+                         load_high=LOAD_HIGH_OHM, load_cap=LOAD_CAP_F, frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
     clamp = CLAMP.format(temp=temp_c, header=header, netlist=net, supply=supply_v, bias_set=BIAS_SET.format(n=0),
                          ramp_us=RAMP_US, ramp_end_us=RAMP_END_US, sweep=SWEEP_V)
     return deck, clamp, prints, groups, found
@@ -293,13 +278,15 @@ def run_blocks(folder, header, net, supply_v, temp_c):
     return BlockRun(temp_c, values, groups, found, swing[order], vectors["i(vcl)"][falling][order])
 
 
-def chain(w, r, c, count, open_end, end_c=0.0):
-    """Admittance of count units, each r with c/2 at both ends, as the model's chain()."""
+def chain(w, r, c, count, open_end, end_c=0.0, wire_c=0.0):
+    """Admittance of count pieces, each r with c/2 at both ends and wire_c at every inner node, as the model's chain()."""
     y = 1j * w * end_c if open_end else 0j
     for index in range(count):
         if index == 0 and not open_end:
             y = 1 / r
         else:
+            if index > 0:
+                y += 1j * w * wire_c
             y += 1j * w * c / 2
             y = y / (1 + r * y)
         y += 1j * w * c / 2
@@ -341,15 +328,36 @@ def clamp_fit(volts, amps):
     return sides
 
 
+def conveyor_fit(w, low, high, cap):
+    """alpha, x terminal and x pin from the z currents per volt at y into the three x loads.
+
+    The z output copies the current into the x load and into the follower's own x pin (y_pin), so
+    i_z / v_y = alpha (Y + y_pin) / (1 + z_x (Y + y_pin)) for a load Y. Writing u = v_y / i_z =
+    a / (Y + y_pin) + b, the ratio of two differences of u gives y_pin in closed form.
+    """
+    loads = [1 / LOAD_LOW_OHM, 1 / LOAD_HIGH_OHM, 1 / LOAD_LOW_OHM + 1j * w * LOAD_CAP_F]
+    if any(current == 0 for current in (low, high, cap)):
+        raise ModelError("the conveyor gives no z current into one of its x loads")
+    u = [1 / current for current in (low, high, cap)]
+    ratio = (u[0] - u[1]) / (u[0] - u[2])
+    ya, yb, yc = loads
+    denominator = ratio * (yc - ya) - (yb - ya)
+    if denominator == 0:
+        raise ModelError("the conveyor's three x loads do not separate its x pin")
+    pin = ((yb - ya) * yc - ratio * (yc - ya) * yb) / denominator
+    a = (u[0] - u[1]) / (1 / (ya + pin) - 1 / (yb + pin))
+    b = u[0] - a / (ya + pin)
+    return 1 / a, b / a, pin
+
+
 def block_parameters(run, w=2 * math.pi * FREQUENCY_HZ):
     """Per-temperature parameters of one block run."""
-    low, high = run.y("conv_low"), run.y("conv_high")
-    alpha = (LOAD_HIGH_OHM - LOAD_LOW_OHM) / (1 / high - 1 / low)
-    rx = alpha / low - LOAD_LOW_OHM
+    alpha, rx, pin = conveyor_fit(w, run.y("conv_low"), run.y("conv_high"), run.y("conv_cap"))
     other = run.y("y_zn") - run.y("y_clamp")
     sides = clamp_fit(run.clamp_v, run.clamp_i)
     return {
         "alpha": abs(alpha), "lag": -cmath.phase(alpha) / w, "rx": rx.real, "lx": rx.imag / w,
+        "gx": pin.real, "cx": pin.imag / w,
         "gz": run.y("y_z").real, "cz": run.y("y_z").imag / w, "cy": run.y("y_in").imag / w,
         "gzn": other.real, "czn": run.y("y_zn").imag / w,
         "ip": sides["p"][0], "vp": sides["p"][1], "sp": sides["p"][2],
@@ -388,7 +396,8 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
         resistor_error = max(resistor_error, float(np.max(np.abs(basis @ solution / measured - 1))))
         parameters.update({name: float(value) for name, value in zip(names, solution)})
         resistance = float(measured[1])
-        count = UNITS[key[0]]
+        count = sum(1 for member in members if member[1] != body_capacitance.BODY)
+        parameters[f"pieces_{key}"] = count
         # substrate capacitance of the arm from its susceptance with the far end grounded
         target = middle.y(f"y_arm_{key}").imag
         low, high = 0.0, 5e-12
@@ -399,19 +408,18 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
             else:
                 low = guess
         parameters[f"csub_{key}"] = (low + high) / 2
-        arm_values[key] = (resistance, parameters[f"csub_{key}"])
+        arm_values[key] = (resistance, parameters[f"csub_{key}"], count)
 
     # MIM pair, and the off arms' far ends from the bridge's ports
     cs = sum(middle.y(f"y_cs_{i}").imag for i in range(len(middle.groups["cs"]))) / w
     cp = sum(middle.y(f"y_cp_{i}").imag for i in range(len(middle.groups["cp"]))) / w
     for on, off in (("h", "g"), ("g", "h")):
         for arm, mim, port in (("z", cs, "z"), ("p", cs + cp, "y"), ("x", 0.0, "x")):
-            r_on, c_on = arm_values[arm + on]
-            r_off, c_off = arm_values[arm + off]
-            count = UNITS[arm]
+            r_on, c_on, n_on = arm_values[arm + on]
+            r_off, c_off, n_off = arm_values[arm + off]
             measured = middle.y(f"y_{on}{port}").imag
-            known = chain(w, r_on / count, c_on / count, count, False).imag + w * mim
-            parameters[f"end_{arm}_{off}"] = end_capacitance(w, measured - known, r_off / count, c_off / count, count)
+            known = chain(w, r_on / n_on, c_on / n_on, n_on, False).imag + w * mim
+            parameters[f"end_{arm}_{off}"] = end_capacitance(w, measured - known, r_off / n_off, c_off / n_off, n_off)
     parameters.update({"cs": cs, "cp": cp})
     blocks = [block_parameters(run, w) for run in runs]
     for index, run in enumerate(runs, start=1):
@@ -423,39 +431,162 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
     return parameters, quality
 
 
-def schematic_core():
-    """spice/ts_core.spice under another name, built from the schematic blocks of the netlist."""
-    text = (tools.ROOT / "spice" / "ts_core.spice").read_text()
-    return re.sub(r"(\.(subckt|ends))\s+ts_core\b", r"\1 ts_core_schematic", text, flags=re.I)
+PORTS = {"z": "zn", "p": "y", "x": "x"}
+FAR_END = "xbridge_{key}_end"
+CORE_WIRE = re.compile(r"^c\S*$", re.I)
 
 
-def run_wiring(folder, header, net, supply_v, temp_c, w=2 * math.pi * FREQUENCY_HZ):
-    """Capacitance that the extracted core adds at zn and y over the schematic core, with each network on."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    copies, prints, names = [], [], []
-    for kind in ("ts_core", "ts_core_schematic"):
-        for network, select in (("h", 0), ("g", 1)):
-            # x is held against the running follower, whose output impedance swamps any wiring there
-            for driven in ("zn", "y"):
-                tag = f"{'e' if kind == 'ts_core' else 's'}{network}{driven}"
-                for port in ("zn", "y", "x"):
-                    reference = "xrefw" if port == "x" else "vcmw"
-                    ac = " ac 1" if port == driven else ""
-                    copies.append(f"V{port}_{tag} {port}_{tag} {reference} dc 0{ac}")
-                copies += [f"Ibc_{tag} bc_{tag} 0 10u", f"Ibl_{tag} bl_{tag} 0 2u",
-                           f"Vsel_{tag} sel_{tag} 0 {{supply*{select}}}",
-                           f"Xcore_{tag} avdd 0 avdd sel_{tag} zn_{tag} y_{tag} x_{tag} vcmw xrefw bc_{tag} bl_{tag} {kind}"]
-                prints.append(f"let w_{tag} = imag(-i(v{driven}_{tag})[1])\necho \"w_{tag} = $&w_{tag}\"")
-                names.append(f"w_{tag}")
-    deck = WIRING.format(temp=temp_c, header=Path(header).resolve(), netlist=Path(net).resolve(), supply=supply_v,
-                         bias_set=BIAS_SET.format(n=0), schematic_core=schematic_core(), copies="\n".join(copies),
-                         top=2 * FREQUENCY_HZ - 1, prints="\n".join(prints))
-    (folder / "run.sp").write_text(deck)
-    text = tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
-    values = tools.figures(text, names)
-    return {f"wire_{port}_{network}": (values[f"w_e{network}{port}"] - values[f"w_s{network}{port}"]) / w
-            for network in ("h", "g") for port in ("zn", "y")}
+@dataclass
+class ExtractedArm:
+    nodes: list
+    units: int
+
+    @property
+    def port(self):
+        return self.nodes[0]
+
+    @property
+    def far(self):
+        return self.nodes[-1]
+
+
+def core_lines(text):
+    return netlist.subcircuit(text, "ts_core")
+
+
+def extracted_arms(lines):
+    """Each arm of the extracted core as its chain of nodes from the port to the switch end.
+
+    The far ends keep the bridge's own names (xbridge_zh_end ...), the unit nodes between have none.
+    """
+    links = {}
+    for line in lines:
+        words = line.split()
+        if not words[0].lower().startswith("x") or not any(
+                word.lower().startswith(("sky130_fd_pr__res_high_po", "sky130_fd_pr__res_generic_po"))
+                for word in words):
+            continue
+        a, b = words[1].lower(), words[2].lower()
+        links.setdefault(a, []).append(b)
+        links.setdefault(b, []).append(a)
+    found = {}
+    for key in ARMS:
+        port, far = PORTS[key[0]], FAR_END.format(key=key)
+        if far not in links:
+            raise netlist.NetlistError(f"the extracted core has no net {far}")
+        path = [far]
+        while path[-1] != port:
+            following = [node for node in links[path[-1]] if node not in path]
+            if len(following) != 1 or len(path) > 200:
+                raise netlist.NetlistError(f"arm {key} of the extracted core is not one chain from {far} to {port}")
+            path.append(following[0])
+        nodes = path[::-1]
+        units = UNITS[key[0]]
+        if (len(nodes) - 1) % units:
+            raise netlist.NetlistError(f"arm {key} has {len(nodes) - 1} pieces, not a whole number of {units} units")
+        found[key] = ExtractedArm(nodes, units)
+    return found
+
+
+def node_wiring(lines):
+    """The extracted core's capacitors as (net, net, farads)."""
+    pairs = []
+    for line in lines:
+        words = line.split()
+        if len(words) >= 4 and CORE_WIRE.match(words[0]):
+            try:
+                value = float(words[3])
+            except ValueError:
+                raise netlist.NetlistError(f"capacitor {words[0]} of the extracted core has value {words[3]!r}") from None
+            pairs.append((words[1].lower(), words[2].lower(), value))
+    return pairs
+
+
+def chain_wiring(lines, ratio):
+    """Wiring of the chain nets of the extracted core, as the model's chain terms.
+
+    Each capacitor counts at a chain node as the capacitance to ground that draws the same current,
+    C (1 - v_other / v_node), with the voltages of a plain chain: an on arm falls linearly from its
+    port to zero at the switch, an off arm sits at its port, and y and x are ratio times zn. Returns
+    chain_ARM and chain_off_ARM (at each inner node of the arm's pieces, the arm on and off) and
+    chain_end_ARM (far end, arm off).
+    """
+    arms = extracted_arms(lines)
+    where = {node: (key, index / (len(arm.nodes) - 1)) for key, arm in arms.items()
+             for index, node in enumerate(arm.nodes) if index}
+    port_voltage = {"z": 1.0, "p": ratio, "x": ratio}
+    fixed = {"zn": 1.0, "y": ratio, "x": ratio}
+
+    def voltage(node, network):
+        if node in where:
+            key, position = where[node]
+            return port_voltage[key[0]] * ((1 - position) if key[1] == network else 1.0)
+        return fixed.get(node, 0.0)
+
+    pairs = node_wiring(lines)
+    parameters = {}
+    for key, arm in arms.items():
+        count = len(arm.nodes) - 1
+        for network in ("h", "g"):
+            load = {}
+            for a, b, value in pairs:
+                for node, other in ((a, b), (b, a)):
+                    here = voltage(node, network)
+                    if node in arm.nodes[1:] and here:
+                        load[node] = load.get(node, 0.0) + value * (1 - voltage(other, network) / here)
+            inner = [load.get(node, 0.0) for node in arm.nodes[1:-1]]
+
+            # an on arm passes a node's current to its port in proportion to 1 - position, so the
+            # mean over its nodes is weighted by the square of that
+            weight = [(1 - k / count) ** 2 if network == key[1] else 1.0 for k in range(1, count)]
+            mean = sum(w * c for w, c in zip(weight, inner)) / sum(weight) if inner else 0.0
+            if network == key[1]:
+                parameters[f"chain_{key}"] = mean
+            else:
+                parameters[f"chain_off_{key}"] = mean
+                parameters[f"chain_end_{key}"] = load.get(arm.far, 0.0)
+    return parameters
+
+
+def port_ratio(parameters, temp_c):
+    """Real part of y / zn of a plain Wien network of the H arms at its own frequency."""
+    rp = arm_resistance(parameters, "ph", temp_c)
+    rx = arm_resistance(parameters, "xh", temp_c)
+    cs, cp = parameters["cs"], parameters["cp"]
+    rs = 2 * rx * rp / (rp - rx)
+    w = 1 / math.sqrt(cs * cp * rs * rp)
+    return (1j * w * cs / (1 / rp + 1j * w * (cs + cp))).real
+
+
+def port_wiring(lines):
+    """Wiring of the extracted core at zn, y and x, not counting what the chain terms already carry.
+
+    zn to y sits beside Cs. x follows y, so a capacitor between x and either other port carries
+    almost no current and is left out. Anything else counts as a capacitor to ground.
+    """
+    chains = {node for arm in extracted_arms(lines).values() for node in arm.nodes[1:]}
+    ports = {"zn": "wire_zn", "y": "wire_y", "x": "wire_x"}
+    parameters = {name: 0.0 for name in ports.values()}
+    parameters["wire_cs"] = 0.0
+    for a, b, value in node_wiring(lines):
+        if {a, b} == {"zn", "y"}:
+            parameters["wire_cs"] += value
+        elif a in ports and b in ports:
+            continue
+        else:
+            for node, other in ((a, b), (b, a)):
+                if node in ports and other not in chains:
+                    parameters[ports[node]] += value
+    return parameters
+
+
+def arm_resistance(parameters, key, temp_c):
+    from . import kit
+
+    high = kit_factor(temp_c, kit.HIGH_PO_TC1, kit.HIGH_PO_TC2, kit.HIGH_PO_TNOM)
+    generic = kit_factor(temp_c, kit.GENERIC_PO_TC1, kit.GENERIC_PO_TC2, kit.GENERIC_PO_TNOM)
+    return (parameters.get(f"high_{key}", 0.0) * high + parameters.get(f"head_{key}", 0.0)
+            + parameters.get(f"generic_{key}", 0.0) * generic)
 
 
 def blocks_and_fit(folder, header, net, supply_v):
@@ -463,10 +594,11 @@ def blocks_and_fit(folder, header, net, supply_v):
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
         futures = [pool.submit(run_blocks, folder / f"blocks_{temp:g}", header, net, supply_v, temp)
                    for temp in BLOCK_TEMPS_C]
-        wiring = pool.submit(run_wiring, folder / "wiring", header, net, supply_v, BLOCK_TEMPS_C[1])
         runs = [future.result() for future in futures]
-        parameters, quality = fit(runs)
-        parameters.update(wiring.result())
+    parameters, quality = fit(runs)
+    core = core_lines(Path(net).read_text())
+    parameters.update(chain_wiring(core, port_ratio(parameters, BLOCK_TEMPS_C[1])))
+    parameters.update(port_wiring(core))
     return parameters, quality
 
 

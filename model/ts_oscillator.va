@@ -44,9 +44,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real head_xg = 0.0 from [0:inf);
   parameter real generic_xg = 0.0 from [0:inf);
   parameter real csub_xg = 0.0 from [0:inf);
-  parameter integer units_z = 5;
-  parameter integer units_p = 4;
-  parameter integer units_x = 1;
+  parameter integer pieces_zh = 5;
+  parameter integer pieces_ph = 4;
+  parameter integer pieces_xh = 1;
+  parameter integer pieces_zg = 20;
+  parameter integer pieces_pg = 16;
+  parameter integer pieces_xg = 4;
 
   // far-end capacitance of each arm while its network is off (switch junctions)
   parameter real end_z_h = 0.0;
@@ -55,6 +58,26 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real end_z_g = 0.0;
   parameter real end_p_g = 0.0;
   parameter real end_x_g = 0.0;
+
+  // extracted wiring of the chain nets: each inner node with its arm on and off, and the far end
+  parameter real chain_zh = 0.0;
+  parameter real chain_ph = 0.0;
+  parameter real chain_xh = 0.0;
+  parameter real chain_zg = 0.0;
+  parameter real chain_pg = 0.0;
+  parameter real chain_xg = 0.0;
+  parameter real chain_off_zh = 0.0;
+  parameter real chain_off_ph = 0.0;
+  parameter real chain_off_xh = 0.0;
+  parameter real chain_off_zg = 0.0;
+  parameter real chain_off_pg = 0.0;
+  parameter real chain_off_xg = 0.0;
+  parameter real chain_end_zh = 0.0;
+  parameter real chain_end_ph = 0.0;
+  parameter real chain_end_xh = 0.0;
+  parameter real chain_end_zg = 0.0;
+  parameter real chain_end_pg = 0.0;
+  parameter real chain_end_xg = 0.0;
 
   // MIM pair
   parameter real cs = 2.4e-12 from (0:inf);
@@ -65,7 +88,8 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real t2 = 42.5;
   parameter real t3 = 125.0;
 
-  // conveyor: i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, z output gz + j w cz, y input cy
+  // conveyor: i_z = alpha exp(-j w lag) i_x, x terminal rx + j w lx, z output gz + j w cz, y input cy;
+  // i_x takes the x pin's own gx + j w cx as well as the load
   parameter real alpha1 = 1.0;
   parameter real alpha2 = 1.0;
   parameter real alpha3 = 1.0;
@@ -84,6 +108,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real cz1 = 0.0;
   parameter real cz2 = 0.0;
   parameter real cz3 = 0.0;
+  parameter real gx1 = 0.0;
+  parameter real gx2 = 0.0;
+  parameter real gx3 = 0.0;
+  parameter real cx1 = 0.0;
+  parameter real cx2 = 0.0;
+  parameter real cx3 = 0.0;
   parameter real cy1 = 0.0;
   parameter real cy2 = 0.0;
   parameter real cy3 = 0.0;
@@ -96,13 +126,11 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   parameter real czn2 = 0.0;
   parameter real czn3 = 0.0;
 
-  // wiring capacitance of the drawn core at zn, y and x beyond the schematic's, with each network on
-  parameter real wire_zn_h = 0.0;
-  parameter real wire_y_h = 0.0;
-  parameter real wire_x_h = 0.0;
-  parameter real wire_zn_g = 0.0;
-  parameter real wire_y_g = 0.0;
-  parameter real wire_x_g = 0.0;
+  // extracted wiring at zn, y and x to ground, and from zn to y beside Cs
+  parameter real wire_zn = 0.0;
+  parameter real wire_y = 0.0;
+  parameter real wire_x = 0.0;
+  parameter real wire_cs = 0.0;
 
   // clamp current i(v) = ip F((v - vp)/sp) - in F((-v - vn)/sn) + g v, F(u) = ln(1 + e^u)^2
   parameter real ip1 = 0.0;
@@ -156,12 +184,12 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     clamp_current = ip * softplus2((v - vp) / sp) - in * softplus2((-v - vn) / sn) + g * v;
   endfunction
 
-  // admittance of a chain of units, each r with c/2 at both ends; far end to AC ground, or open
-  // with the off switch's capacitance cend
+  // admittance of a chain of pieces, each r with c/2 at both ends and cwire at every inner node; far
+  // end to AC ground, or open with the off switch's capacitance and wiring cend
   analog function real chain;
-    input w, r, c, count, open, cend;
+    input w, r, c, count, open, cend, cwire;
     output im;
-    real w, r, c, cend, im;
+    real w, r, c, cend, cwire, im;
     integer count, open, k;
     real yr, yi, dr, di, m, nr, ni;
     begin
@@ -173,6 +201,7 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
           yr = 1.0 / r;
           yi = 0.0;
         end else begin
+          if (k > 0) yi = yi + w * cwire;
           yi = yi + w * c / 2.0;
           dr = 1.0 + r * yr;
           di = r * yi;
@@ -192,32 +221,33 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   // admittance at zn of the linear loop, conveyor current counted against it; real part returned
   analog function real loop_admittance;
     input w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off,
-          ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx,
-          units_z, units_p, units_x;
+          ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, gwx, cwx,
+          nz_on, np_on, nx_on, nz_off, np_off, nx_off, wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
     output im;
     real w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off;
-    real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, cx, im;
-    integer units_z, units_p, units_x;
+    real ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy, gzn, czn, gwx, cwx, im;
+    real wz_on, wp_on, wx_on, wz_off, wp_off, wx_off;
+    integer nz_on, np_on, nx_on, nz_off, np_off, nx_off;
     real ar, ai, br, bi, znr, zni, yyr, yyi, yxr, yxi;
     real dr, di, m, hr, hi, csr, csi, dxr, dxi, qr, qi, alr, ali, tr, ti, convr, convi;
     begin
       // zn: Rz arms, conveyor output, servo, comparator and clamp capacitance
-      ar = chain(w, rz_on / units_z, cz_on / units_z, units_z, 0, 0.0, ai);
-      br = chain(w, rz_off / units_z, cz_off / units_z, units_z, 1, ez, bi);
+      ar = chain(w, rz_on / nz_on, cz_on / nz_on, nz_on, 0, 0.0, wz_on, ai);
+      br = chain(w, rz_off / nz_off, cz_off / nz_off, nz_off, 1, ez, wz_off, bi);
       znr = ar + br + gz + gzn;
       zni = ai + bi + w * (cz + czn);
 
       // y: Rp arms, Cp and the conveyor's input
-      ar = chain(w, rp_on / units_p, cp_on / units_p, units_p, 0, 0.0, ai);
-      br = chain(w, rp_off / units_p, cp_off / units_p, units_p, 1, ep, bi);
+      ar = chain(w, rp_on / np_on, cp_on / np_on, np_on, 0, 0.0, wp_on, ai);
+      br = chain(w, rp_off / np_off, cp_off / np_off, np_off, 1, ep, wp_off, bi);
       yyr = ar + br;
       yyi = ai + bi + w * (cp + cy);
 
-      // x: Rx arms and wiring
-      ar = chain(w, rx_on / units_x, cx_on / units_x, units_x, 0, 0.0, ai);
-      br = chain(w, rx_off / units_x, cx_off / units_x, units_x, 1, ex, bi);
-      yxr = ar + br;
-      yxi = ai + bi + w * cx;
+      // x: Rx arms, wiring and the conveyor's own x pin
+      ar = chain(w, rx_on / nx_on, cx_on / nx_on, nx_on, 0, 0.0, wx_on, ai);
+      br = chain(w, rx_off / nx_off, cx_off / nx_off, nx_off, 1, ex, wx_off, bi);
+      yxr = ar + br + gwx;
+      yxi = ai + bi + w * cwx;
 
       // Cs into y: divider y/zn and the admittance it adds at zn
       dr = yyr;
@@ -287,14 +317,15 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
   endfunction
 
   real temp, dh, dg;
-  real alpha, lag, rx, lx, gz, cz, cy, gzn, czn, ip, vp, sp, in, vn, sn, gc;
+  real alpha, lag, rx, lx, gx, cx, gz, cz, cy, gzn, czn, ip, vp, sp, in, vn, sn, gc;
   real rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off, cp_off, cx_off, ez, ep, ex;
   real czn_n, cy_n, cx_n, qh, qg, rzh, rph, rxh, rzg, rpg, rxg;
+  real wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, cs_n;
   real w, w_linear, gr, b, b_step, slope, step, target, rxp, rpp, rs;
   real g0, a, low, high, i1r, i1i, i2r, i2i, i3r, i3i, i4r, i4i, i5r, i5i;
   real v2r, v2i, v3r, v3i, v4r, v4i, v5r, v5i, yr, yi, m, vr, vi;
   real t_h, t_g, t_linear_h, t_linear_g, a_h, a_g;
-  integer network, pass, k;
+  integer network, pass, k, nz_on, np_on, nx_on, nz_off, np_off, nx_off;
 
   analog begin
     temp = $temperature - `P_CELSIUS0;
@@ -303,6 +334,8 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     lag = across(temp, t1, t2, t3, lag1, lag2, lag3);
     rx = across(temp, t1, t2, t3, rx1, rx2, rx3);
     lx = across(temp, t1, t2, t3, lx1, lx2, lx3);
+    gx = across(temp, t1, t2, t3, gx1, gx2, gx3);
+    cx = across(temp, t1, t2, t3, cx1, cx2, cx3);
     gz = across(temp, t1, t2, t3, gz1, gz2, gz3);
     cz = across(temp, t1, t2, t3, cz1, cz2, cz3);
     cy = across(temp, t1, t2, t3, cy1, cy2, cy3);
@@ -328,18 +361,23 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
     rpg = high_pg * qh + head_pg + generic_pg * qg;
     rxg = high_xg * qh + head_xg + generic_xg * qg;
 
+    cs_n = cs + wire_cs;
     t_h = 0.0; t_g = 0.0; t_linear_h = 0.0; t_linear_g = 0.0; a_h = 0.0; a_g = 0.0;
     for (network = 0; network < 2; network = network + 1) begin
       if (network == 0) begin
         rz_on = rzh; rp_on = rph; rx_on = rxh; cz_on = csub_zh; cp_on = csub_ph; cx_on = csub_xh;
         rz_off = rzg; rp_off = rpg; rx_off = rxg; cz_off = csub_zg; cp_off = csub_pg; cx_off = csub_xg;
-        ez = end_z_g; ep = end_p_g; ex = end_x_g;
-        czn_n = czn + wire_zn_h; cy_n = cy + wire_y_h; cx_n = wire_x_h;
+        ez = end_z_g + chain_end_zg; ep = end_p_g + chain_end_pg; ex = end_x_g + chain_end_xg;
+        nz_on = pieces_zh; np_on = pieces_ph; nx_on = pieces_xh; nz_off = pieces_zg; np_off = pieces_pg; nx_off = pieces_xg;
+        wz_on = chain_zh; wp_on = chain_ph; wx_on = chain_xh; wz_off = chain_off_zg; wp_off = chain_off_pg; wx_off = chain_off_xg;
+        czn_n = czn + wire_zn; cy_n = cy + wire_y; cx_n = cx + wire_x;
       end else begin
         rz_on = rzg; rp_on = rpg; rx_on = rxg; cz_on = csub_zg; cp_on = csub_pg; cx_on = csub_xg;
         rz_off = rzh; rp_off = rph; rx_off = rxh; cz_off = csub_zh; cp_off = csub_ph; cx_off = csub_xh;
-        ez = end_z_h; ep = end_p_h; ex = end_x_h;
-        czn_n = czn + wire_zn_g; cy_n = cy + wire_y_g; cx_n = wire_x_g;
+        ez = end_z_h + chain_end_zh; ep = end_p_h + chain_end_ph; ex = end_x_h + chain_end_xh;
+        nz_on = pieces_zg; np_on = pieces_pg; nx_on = pieces_xg; nz_off = pieces_zh; np_off = pieces_ph; nx_off = pieces_xh;
+        wz_on = chain_zg; wp_on = chain_pg; wx_on = chain_xg; wz_off = chain_off_zh; wp_off = chain_off_ph; wx_off = chain_off_xh;
+        czn_n = czn + wire_zn; cy_n = cy + wire_y; cx_n = cx + wire_x;
       end
 
       // linear loop: Newton on Im Y(w) = 0 from 1 / (C sqrt(Rs Rp))
@@ -347,14 +385,16 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       rpp = rp_on;
       rs = 2.0 * rxp * rpp / (alpha * rpp - rxp);
       if (rs <= 0.0) rs = rpp;
-      w = 1.0 / sqrt(cs * cp * rs * rpp);
+      w = 1.0 / sqrt(cs_n * cp * rs * rpp);
       for (pass = 0; pass < 30; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy_n,
-                             gzn, czn_n, cx_n, units_z, units_p, units_x, b);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz, cy_n,
+                             gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b);
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz,
-                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, b_step);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz,
+                             cz, cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = b / slope;
         if (step > 0.3 * w) step = 0.3 * w;
@@ -368,8 +408,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
       a = 0.0;
       for (pass = 0; pass < iterations; pass = pass + 1) begin
         gr = loop_admittance(w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz, cy_n,
-                             gzn, czn_n, cx_n, units_z, units_p, units_x, b);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz, cy_n,
+                             gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b);
 
         // amplitude at which the clamp's in-phase current cancels the loop's negative conductance
         low = 1e-4;
@@ -388,8 +429,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         // frequency at which the loop's susceptance takes the clamp's quadrature current
         target = -i1i / a;
         gr = loop_admittance(w * 1.00001, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz,
-                             cz, cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, b_step);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz,
+                             cz, cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, b_step);
         slope = (b_step - b) / (w * 1e-5);
         step = (b - target) / slope;
         if (step > 0.1 * w) step = 0.1 * w;
@@ -399,8 +441,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         // harmonics at zn from I_n + Y(n w) V_n = 0, with the clamp's mean conductance moved to the
         // left so that the update converges where the clamp is as stiff as the loop; relaxed by half
         yr = loop_admittance(2 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i2r - g0 * v2r) * yr + (i2i - g0 * v2i) * yi) / m;
@@ -408,8 +451,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v2r = 0.5 * (v2r + vr);
         v2i = 0.5 * (v2i + vi);
         yr = loop_admittance(3 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i3r - g0 * v3r) * yr + (i3i - g0 * v3i) * yi) / m;
@@ -417,8 +461,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v3r = 0.5 * (v3r + vr);
         v3i = 0.5 * (v3i + vi);
         yr = loop_admittance(4 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i4r - g0 * v4r) * yr + (i4i - g0 * v4i) * yi) / m;
@@ -426,8 +471,9 @@ module ts_oscillator(period_h, period_g, rho, amplitude_h, amplitude_g, linear_h
         v4r = 0.5 * (v4r + vr);
         v4i = 0.5 * (v4i + vi);
         yr = loop_admittance(5 * w, rz_on, rp_on, rx_on, cz_on, cp_on, cx_on, rz_off, rp_off, rx_off, cz_off,
-          cp_off, cx_off, ez, ep, ex, cs, cp, alpha, lag, rx, lx, gz, cz,
-                             cy_n, gzn, czn_n, cx_n, units_z, units_p, units_x, yi);
+          cp_off, cx_off, ez, ep, ex, cs_n, cp, alpha, lag, rx, lx, gz, cz,
+                             cy_n, gzn, czn_n, gx, cx_n, nz_on, np_on, nx_on, nz_off, np_off, nx_off,
+                             wz_on, wp_on, wx_on, wz_off, wp_off, wx_off, yi);
         yr = yr + g0;
         m = yr * yr + yi * yi;
         vr = -((i5r - g0 * v5r) * yr + (i5i - g0 * v5i) * yi) / m;

@@ -18,7 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from analysis import common
-from thermosensor import model, rho_sweep, tools
+from benches import model, rho_sweep, tools
 
 CORE_WIRE = re.compile(r"^Cw\S*\s+(\S+)\s+(\S+)\s", re.I)
 

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from thermosensor import model, netlist
+from benches import model, netlist
 
 PIECES = {"zh": 5, "ph": 4, "xh": 1, "zg": 20, "pg": 16, "xg": 4}
 PORT = {"z": "zn", "p": "y", "x": "x"}

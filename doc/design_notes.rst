@@ -1359,8 +1359,8 @@ Supply change, fifth attempt
    the fifth recorded attempt. Mpac already sits in triode at 125 C at both supplies (0.09 V of Vsd
    against 0.21 V of Vdsat), because one pcas line serves both the z stack and Mpac, so the next step
    is a cascode bias of its own for Mpac and regulated cascodes at z, which add devices. The core as
-drawn now reads +1.04 C in the clean-clone CI run of commit 47646b3 (27.00 to 27.01 C at 27 C,
-124.50 to 125.54 C at 125 C).
+   drawn now reads +1.04 C in the clean-clone CI run of commit 47646b3 (27.00 to 27.01 C at 27 C,
+   124.50 to 125.54 C at 125 C).
 
 Error at -40 C after the trim
    With K from the kit's body coefficients the errors from interpolated edge times (-1.35 C at tt,

@@ -482,8 +482,9 @@ def extracted_arms(lines):
             path.append(following[0])
         nodes = path[::-1]
         units = UNITS[key[0]]
-        if (len(nodes) - 1) % units:
-            raise netlist.NetlistError(f"arm {key} has {len(nodes) - 1} pieces, not a whole number of {units} units")
+        # An arm of mixed material (H bars and G pieces in one chain) is a whole number of neither
+        if len(nodes) - 1 < units:
+            raise netlist.NetlistError(f"arm {key} has {len(nodes) - 1} pieces, fewer than its {units} units")
         found[key] = ExtractedArm(nodes, units)
     return found
 

@@ -110,3 +110,20 @@ def test_missing_far_end_fails():
 def test_broken_chain_fails():
     with pytest.raises(netlist.NetlistError):
         model.extracted_arms(core(skip=[("zh", 2)]))
+
+
+def test_an_arm_of_mixed_material_is_traced_as_drawn():
+    # Rp H as the crossed-units fault draws it: a four-piece G unit, then three H bars
+    lines = [line for line in core() if not line.startswith("Xph")]
+    pieces = ["y", "mix_1", "mix_2", "mix_3", "net_ph_1", "net_ph_2", "net_ph_3", "xbridge_ph_end"]
+    for k, (a, b) in enumerate(zip(pieces, pieces[1:])):
+        model_name = "sky130_fd_pr__res_generic_po w=0.575 l=53.84" if k < 4 else "avss sky130_fd_pr__res_high_po_1p41 l=85.63"
+        lines.insert(1, f"Xmix{k} {a} {b} {model_name}")
+    assert model.extracted_arms(lines)["ph"].nodes == pieces
+
+
+def test_an_arm_shorter_than_its_units_fails():
+    lines = [line for line in core() if not line.startswith("Xph")]
+    lines.insert(1, "Xshort y xbridge_ph_end avss sky130_fd_pr__res_high_po_1p41 l=85.63")
+    with pytest.raises(netlist.NetlistError, match="fewer than its 4 units"):
+        model.extracted_arms(lines)

@@ -1181,6 +1181,12 @@ Model fault on the drawn core
    to 1787 at tt, far from the logic's fixed 2311, so the residual after that K triples. With the
    model's own K the residual stays at 0.05 to 0.13 % of span, so nearly all of it is the K mismatch.
 
+   With the model's chain and port wiring (Model against the extracted core) the model first refused
+   the patched core, because it took every arm to be a whole number of units, and the H Rp arm of
+   the fault has three bars and four G pieces. It now traces a mixed arm as drawn, and the fault
+   reads 0.819 % of span at tt (the model bench on a patched copy of commit 3160f2c, after the
+   build line), against 0.115 % without it.
+
    .. list-table:: Model bench with and without the fault
       :header-rows: 1
 

@@ -73,7 +73,7 @@ print rx_ohm
 # zn forced against vcm by a slow ramp, so the clamp current can be read. A DC sweep
 # crawls through the comparator's hysteresis, and a transient does not.
 CLAMP_EXTRA = "Vforce xanalog.zn xanalog.vcm pwl(0 -0.4 10u 0.4)"
-SERVO_HOLD = "Vhold xanalog.xservo.zf2 xanalog.vcm 0"
+SERVO_HOLD = "Vhold xanalog.xservo.zf2 xanalog.vcm 0\nVhold_state xanalog.xservo.hold xanalog.vcm 0"
 CLAMP = """tran 10n 10u
 let iclamp = i(v.xanalog.xcore.vpc)
 let forced = v(xanalog.zn) - v(xanalog.vcm)
@@ -103,7 +103,7 @@ def probe(folder, header, netlist, temp, supply, frequencies):
             found[f"{key}_{network}"] = value
     extra = CLAMP_EXTRA
     if tools.defines_subckt(netlist, "ts_servo"):
-        # The servo drives zn, so its output stage is cut to read the clamp alone
+        # The servo drives zn, so its input and its integrator's state are held to read the clamp alone
         extra += "\n" + SERVO_HOLD
     text = probe_deck(folder, "clamp", header, netlist, temp, supply, "h", CLAMP, extra)
     found |= tools.figures(text, ["onset_high_v", "onset_low_v"])

@@ -17,10 +17,11 @@ BROKEN = Path(__file__).resolve().parent / "servo" / "ts_servo.spice"
 
 CONTROL = """alter @v.xanalog.xcore.vdrive[acmag] = 0
 op
-ac dec 50 100 100meg
+ac dec 50 1 100meg
 let loop = -v(xanalog.xservo.zf2) / v(xanalog.xservo.gate)
 let loop_db = db(loop)
-meas ac dc_gain find vm(loop) at=100
+meas ac dc_gain find vm(loop) at=1
+meas ac gain_1khz find vm(loop) at=1e3
 meas ac crossover_hz when loop_db = 0
 meas ac phase_deg find vp(loop) at=crossover_hz
 let margin = 180 + phase_deg * 180 / pi
@@ -41,8 +42,9 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for network in ("h", "g"):
         text = samples.probe_deck(folder, f"servo_{network}", header, netlist, temp, supply, network, CONTROL)
-        found = tools.figures(text, ["dc_gain", "crossover_hz", "margin", "gain_1mhz"])
-        print(f"{network} at {temp:g} C, {supply:g} V: DC loop gain {found['dc_gain']:.2f}, crossover "
+        found = tools.figures(text, ["dc_gain", "gain_1khz", "crossover_hz", "margin", "gain_1mhz"])
+        print(f"{network} at {temp:g} C, {supply:g} V: loop gain {found['dc_gain']:.3g} at 1 Hz and "
+              f"{found['gain_1khz']:.3g} at 1 kHz, crossover "
               f"{found['crossover_hz'] / 1e3:.1f} kHz, phase margin {found['margin']:.1f} degrees, "
               f"|T| at 1 MHz {found['gain_1mhz']:.2e}", flush=True)
 

@@ -3,9 +3,8 @@
 module ts_logic_clocked #(
     parameter real CLOCK_PHASE_NS = 2.5,
     parameter real START_NS = 40.0,
-    // The period settles within 6 us of en, so the conversion benches wait 1,024 cycles instead of
-    // the product's 4,096 (Simulation time, section Settling before the window)
-    parameter int  WAIT_CYCLES = 1024
+    // The product's wait, because the zn servo's integrator settles within it and not within 1,024
+    parameter int  WAIT_CYCLES = 4096
 ) (
     input  logic [0:0] pins_in,       // comp
     output logic [2:0] pins_out       // {en, sel, done}

@@ -15,7 +15,7 @@ LEVELS = {"analog": tools.ROOT / "spice" / "ts_analog.spice"}
 
 # ts_logic_clocked: first rising clock edge at CLOCK_PHASE_NS + 5 ns, and its settling wait
 CLOCK_START_S = 7.5e-9
-WAIT_CYCLES = 1024
+WAIT_CYCLES = 4096
 
 DECK = """* {title}
 .include {header}
@@ -159,6 +159,8 @@ def run_all(jobs):
 
     jobs maps a key to the arguments of run(); the results come back under the same keys.
     """
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    # CONVERSION_JOBS caps the runs at once on a shared machine
+    workers = min(len(jobs), int(os.environ.get("CONVERSION_JOBS", len(jobs))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(run, *args) for key, args in jobs.items()}
         return {key: future.result() for key, future in futures.items()}

@@ -1,4 +1,4 @@
-"""Loop gain of the zn servo, broken at its input gate, with the oscillator loop broken at y.
+"""Loop gain of the zn servo, broken at the input of both its paths, with the oscillator loop broken at y.
 
 Run as `python3 -m analysis.servo_loop --spiceinit=FILE HEADER [TEMP] [SUPPLY]`. The cells come from
 spice/ with analysis/servo/ts_servo.spice in place of the servo, which must be kept in step with it.

@@ -120,7 +120,8 @@ def enable_cycle(enable_time_ns, clock_start):
     return round((enable_time_ns * 1e-9 - clock_start) / counting.CLOCK_PERIOD_S)
 
 
-def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False):
+# The slowest conversion (125 C at the slow corner) ends near 350 us; the deck stops at done anyway
+def run(name, temp_c, supply_v, code=16, stop_us=400.0, high_only=False):
     """One conversion in its own folder; counts formed by the count model from interpolated edges."""
     env = environment()
     if not LOGIC_VVP.is_file():

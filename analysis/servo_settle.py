@@ -33,13 +33,14 @@ DECK = """* servo settling (analysis only): {name} at {temp} C, {supply} V
 .include {analog}
 .include {drivers}
 .temp {temp}
+.param supply={supply}
 
-Vavdd avdd 0 {supply}
+Vavdd avdd 0 {{supply}}
 Vavss avss 0 0
 Iref avdd ibias 10u
 {trim}
 Vsel sel_l 0 0
-Ven en_l 0 pwl(0 0 {enable} 0 {enable_end} {supply})
+Ven en_l 0 pwl(0 0 {enable} 0 {enable_end} {{supply}})
 Xen en_l en avdd avss bench_buffer
 Xsel sel_l sel avdd avss bench_buffer
 Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog

@@ -42,8 +42,8 @@ XMIO hold idiode avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=
 XCI hold vcm sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 
 * range bound on the stored state
-* Neither conducts within a threshold of vcm. Beyond that they stop the state at the edge of the
-* correction pair's range, so a state left anywhere at power-up unwinds within the settling wait.
+* Neither conducts within a threshold of vcm. At slow they stop the state 0.3 V below and 0.47 V
+* above vcm, just past the correction pair's range, so any state left at power-up unwinds in the wait.
 XMBU hold hold vcm avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBD vcm vcm hold avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

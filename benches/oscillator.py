@@ -17,7 +17,7 @@ LEVELS = {"analog": tools.ROOT / "spice" / "ts_analog.spice"}
 
 # ts_logic_clocked: first rising clock edge at CLOCK_PHASE_NS + 5 ns, and its settling wait
 CLOCK_START_S = 7.5e-9
-WAIT_CYCLES = 1024
+WAIT_CYCLES = 4096
 
 DECK = """* {title}
 .include {header}
@@ -122,7 +122,8 @@ def enable_cycle(enable_time_ns, clock_start):
     return round((enable_time_ns * 1e-9 - clock_start) / counting.CLOCK_PERIOD_S)
 
 
-def run(name, temp_c, supply_v, code=16, stop_us=330.0, high_only=False):
+# The slowest conversion (125 C at the slow corner) ends near 350 us; the deck stops at done anyway
+def run(name, temp_c, supply_v, code=16, stop_us=400.0, high_only=False):
     """One conversion in its own folder; counts formed by the count model from interpolated edges."""
     env = environment()
     if not LOGIC_VVP.is_file():
@@ -161,6 +162,8 @@ def run_all(jobs):
 
     jobs maps a key to the arguments of run(); the results come back under the same keys.
     """
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    # CONVERSION_JOBS caps the runs at once on a shared machine
+    workers = min(len(jobs), int(os.environ.get("CONVERSION_JOBS", len(jobs))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {key: pool.submit(run, *args) for key, args in jobs.items()}
         return {key: future.result() for key, future in futures.items()}

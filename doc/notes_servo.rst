@@ -17,9 +17,10 @@ low. The ports are unchanged (avdd avss zn vcm bias), so ts_analog and every ben
 ts_servo stay as they were.
 
 Two diode-connected lvt nfets between hold and vcm bound the state. Neither conducts within a
-threshold of vcm, and beyond it they stop the state at about -0.30 V and +0.47 V. At the bound
-the correction pair is saturated, so the worst stored state pushes zn by about the 2 uA that the
-proportional path has to hold. The servo takes this back within the logic's wait (below).
+threshold of vcm, and beyond it they stop the state about 0.30 V below and 0.47 V above vcm (at
+slow). At the bound the correction pair is saturated, so the worst stored state puts 2 uA into zn
+or takes it out, and the proportional path holds that until the integrator has taken it back,
+which it does within the logic's wait (below).
 
 The command benches now wait 4,096 cycles after en, as the logic does (``WAIT_CYCLES`` in
 ``thermosensor/oscillator.py`` and ``tb/ts_logic_clocked.sv``). That moved the end of the slowest

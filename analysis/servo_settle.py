@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thermosensor import oscillator, tools, waveform
+from benches import oscillator, tools, waveform
 
 from .common import cells, use_spiceinit
 

@@ -9,18 +9,17 @@
 XMPR nref bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR nref nref avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* two-section low-pass, poles near 9 and 170 kHz
-* 2 MOhm keeps the first section's conductance at zn to 5 % of Rz's. The ripple at the
-* oscillation frequency is about 1 mV at the pair, so it sees the mean of zn only.
+* two-section low-pass, poles near 9 and 340 kHz
+* 2 MOhm keeps the first section's conductance at zn to 5 % of Rz's. The second section has
+* 1 MOhm, because 2 MOhm there left the integrating loop 58 degrees at slow. The ripple at the
+* pair is then 0.5 mV peak to peak at slow, so it sees the mean of zn only.
 XRF1A zn f1a avss sky130_fd_pr__res_high_po w=0.35 l=528
 XRF1B f1a f1b avss sky130_fd_pr__res_high_po w=0.35 l=528
 XRF1C f1b f1c avss sky130_fd_pr__res_high_po w=0.35 l=528
 XRF1D f1c zf1 avss sky130_fd_pr__res_high_po w=0.35 l=528
 XCF1 zf1 vcm sky130_fd_pr__cap_mim_m3_1 w=63 l=63
 XRF2A zf1 f2a avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2B f2a f2b avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2C f2b f2c avss sky130_fd_pr__res_high_po w=0.35 l=528
-XRF2D f2c zf2 avss sky130_fd_pr__res_high_po w=0.35 l=528
+XRF2B f2a zf2 avss sky130_fd_pr__res_high_po w=0.35 l=528
 XCF2 zf2 vcm sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * proportional transconductor, output straight into zn

@@ -68,7 +68,7 @@ supply-corners: deps build
 mismatch-32: deps build
 	$(PYTHON) -m benches.record mismatch_32 -- $(PYTHON) -m benches.mismatch 32 2
 
-# Rewrites the second-order term K (rtl/ts_curvature.svh, thermosensor/curvature_constant.py) from the circuit at tt
+# Rewrites the second-order term K (rtl/ts_curvature.svh, thermosensor/curvature_constant.py) from the model at tt
 curvature: deps
 	$(PYTHON) -m benches.curvature
 

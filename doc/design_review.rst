@@ -283,9 +283,11 @@ architecture's, and the table gives what this project has built against each so 
      - Serious
      - ``make mismatch-32`` runs two samples at a time so that none reaches the bench's time limit,
        and on the redrawn core it reads all 32 samples at tt within the limit (worst -1.69 C). At slow
-       one of CI's eight seeds reads +3.06 C, and the per-sample figures put that tail on zn's offset
-       and the clamp's skew (Mismatch at slow and fast). The integrating servo that would take it out
-       is not built.
+       one of CI's eight seeds read +3.06 C, and the per-sample figures put that tail on zn's offset
+       and the clamp's skew (Mismatch at slow and fast). The integrating servo now holds zn's offset
+       over the eight slow seeds to a sigma of 1.39 mV, and seven of them read within 1.1 C, but seed 6
+       reads +3.94 C with zn centred, so the rest of the tail is not zn's offset (Integrating zn
+       servo). Its cause, a ratio 0.25 % low at 125 C on that die alone, is not found.
      - ``make mismatch-32`` (``doc/records/mismatch_32.txt``), ``python3 -m analysis.samples``, and
        ``mismatch_tail`` in ``signoff/pending``.
    * - DR21
@@ -333,8 +335,12 @@ architecture's, and the table gives what this project has built against each so 
    * - DR27
      - An integrating servo cannot settle in the logic's wait.
      - Serious
-     - Not built. The servo stays proportional.
-     - ``servo_integration`` in ``signoff/pending``.
+     - A bounded integrator holds its state on 3 pF while en is low, beside the proportional path,
+       and the conversion benches wait 4,096 cycles as the logic does. From either bound of its state
+       zn settles within 0.5 mV by 44.1 us at slow, before the H window's first counted edge at about
+       65 us (Integrating zn servo).
+     - Row ``servo_stability`` (servo loop bench, at least 60 degrees), ``python3 -m
+       analysis.servo_settle``, the dcop bench at slow with eight samples, and the startup row.
    * - DR28
      - A soft clamp alone makes the supply row three times worse.
      - Serious

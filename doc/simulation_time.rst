@@ -24,10 +24,13 @@ CPU-minutes. The changes below cut the cost of a run and the number of runs.
      - 60,322 time points instead of 118,515 for one conversion, 130.5 s instead of 225.0 s
      - Counts within 1.0e-4 and rho within 3.1e-6 (0.01 C), in the design notes (Step limit of the
        conversions)
-   * - The benches' copy of the logic waits 1,024 cycles after en instead of 4,096
-     - about a sixth of every conversion
-     - Periods settled within 4e-5 from 11 us after en, in the design notes (Settling wait of the
-       conversion benches)
+   * - The benches' copy of the logic waited 1,024 cycles after en instead of 4,096, until the
+       integrating servo came (it settles within the 4,096 cycles and not within 1,024), so the
+       benches wait as the logic does again and every conversion is about 31 us longer
+     - about a sixth of every conversion while it held
+     - Periods settled within 4e-5 from 11 us after en on the proportional servo, in the design notes
+       (Settling wait of the conversion benches); the integrator's settling in the design notes
+       (Integrating zn servo)
    * - The supply change at slow and fast moved from two stretch rows to ``make supply-corners``
      - twelve conversions fewer
      - The rows gated nothing

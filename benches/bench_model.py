@@ -1,6 +1,7 @@
 """Model bench: block runs at the corner, the model's parameters, and its period ratio over -40 to 125 C."""
 
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -34,6 +35,14 @@ def trimmed_errors(result, k_code):
     return np.array([trim.read(h[i], g[i], codes, k_code) - temp for i, temp in enumerate(result.temps_c)])
 
 
+def write_sweep(path, temps_c, rho, errors_c):
+    """The sweep's ratio and trimmed reading error at every temperature, for the datasheet's error plot."""
+    if not len(temps_c) == len(rho) == len(errors_c) or len(temps_c) < 3:
+        raise model.ModelError("the sweep has fewer than three points or unequal columns")
+    lines = ["temp_c,rho,error_c"] + [f"{temp:.3f},{ratio:.8f},{error:.4f}" for temp, ratio, error in zip(temps_c, rho, errors_c)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main():
     env = oscillator.environment()
     supply = float(env["SIGNOFF_VDD"])
@@ -44,6 +53,7 @@ def main():
     residual = residual_pct_span(result.temps_c, result.rho, curvature_constant.K_PER_C)
     errors = trimmed_errors(result, curvature_constant.K_CODE)
     worst = errors[np.argmax(np.abs(errors))]
+    write_sweep(folder / "sweep.csv", result.temps_c, result.rho, errors)
     _, r1, r2 = kit.quadratic(result.temps_c, result.rho)
     k_model = kit.k_code(kit.k_from_quadratic(r1, r2))
 

@@ -127,3 +127,13 @@ def test_an_arm_shorter_than_its_units_fails():
     lines.insert(1, "Xshort y xbridge_ph_end avss sky130_fd_pr__res_high_po_1p41 l=85.63")
     with pytest.raises(netlist.NetlistError, match="fewer than its 4 units"):
         model.extracted_arms(lines)
+
+
+def test_sweep_file_holds_every_point(tmp_path):
+    from benches import bench_model
+    path = tmp_path / "sweep.csv"
+    bench_model.write_sweep(path, [-40.0, 27.0, 125.0], [1.02, 1.0, 0.97], [0.5, 0.0, 0.0])
+    assert path.read_text().splitlines() == ["temp_c,rho,error_c", "-40.000,1.02000000,0.5000",
+                                             "27.000,1.00000000,0.0000", "125.000,0.97000000,0.0000"]
+    with pytest.raises(model.ModelError):
+        bench_model.write_sweep(path, [27.0, 125.0], [1.0, 0.97], [0.0, 0.0])

@@ -1,7 +1,8 @@
 """Period-ratio plot of the datasheet from a curvature bench run: python3 doc/plots/rho.py COMMAND_LOG PNG
 
 COMMAND_LOG is the bench's command.log at tt, for example
-build/signoff/thermosensor.sim.curvature/spec/curvature/tt/command.log after make curvature.
+build/signoff/thermosensor.sim.curvature/spec/curvature/tt/command.log after
+signoff sim signoff/thermosensor.toml curvature --corner tt.
 """
 
 import re

@@ -158,10 +158,12 @@ benches at three crossing cases). `make curvature` rewrites K.
 | error | output | a period was missing for 1,024 cycles, a window saturated, or count_g was zero |
 
 The temperature is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), where rho = count_h/count_g
-and K is fixed at 2288 x 2^-20 per C. `make curvature` takes it from the typical circuit: the
-curvature bench holds sel on each network at eight temperatures, fits the period ratio with a
-quadratic and writes `rtl/ts_curvature.svh` for the logic and `thermosensor/curvature_constant.py`
-for the reference arithmetic. The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
+and K is fixed at 2270 x 2^-20 per C. `make curvature` takes it from the model at typical: the
+model bench fits the Verilog-A model's parameters from block runs at tt, sweeps it from -40 to 125 C,
+fits the period ratio with a quadratic and writes `rtl/ts_curvature.svh` for the logic and
+`thermosensor/curvature_constant.py` for the reference arithmetic. The curvature bench, which holds
+sel on each network of the extracted core at eight temperatures, gives the circuit's own K, code 2349
+at tt, 3.4 % above the model's (design notes, K from the model). The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
 where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
 network. `python3 -m benches.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
 tt (0.9254 on the extracted core at commit c4d4402).

@@ -1350,6 +1350,24 @@ The margin on the ratio is 0.022 % at tt. The clamp's pull at slow (1.6 % short)
 asymmetry of the held bridge (above) are the two known errors left. The chain terms are still 12 %
 short of the core's chain wiring in period.
 
+K from the model
+----------------
+
+The logic's second-order term K is taken from the model at typical, as the specification asks.
+Until the model agreed with the extracted core the logic used the circuit's own K, because the
+model's was 6.8 to 11.4 % lower and would have cost the trimmed rows up to 2.8 C. With the chain and
+port wiring and the conveyor's x pin in the model (Model against the extracted core), ``make
+curvature`` now runs the model bench at tt and writes its K, code 2270 (commit 04de59f). The
+curvature bench, which holds sel on each network of the extracted core at eight temperatures, gives
+the circuit's own K as code 2349 (``signoff sim signoff/thermosensor.toml curvature --corner tt``
+at commit dc01a92), 3.4 % higher. The integrating servo moved the circuit's K from 2311 and the
+model's from 2264 to 2270. The difference moves the trimmed reading at -40 C by about 0.8 C, and
+the trim bench at tt then reads -0.31 C from counts and -0.63 C from interpolated edges (``python3
+-m benches.typical`` on commit 04de59f, which also wrote k0 = 0.94127 and the typical trim codes).
+The model agrees with the extracted core's ratio within -0.077 to +0.044 % at the three corners on
+the same circuit (``signoff sim signoff/thermosensor.toml agree --corner tt,slow,fast``), so the 3.4 %
+is the curvature of a ratio that both reproduce to better than 0.1 %.
+
 Benches on the drawn core
 -------------------------
 

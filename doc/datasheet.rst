@@ -47,7 +47,7 @@ Block diagram
    * - ts_clamp
      - replica-biased MOS clamp of zn to vcm, which ends the amplitude growth
    * - ts_servo
-     - DC servo that holds the mean of zn at vcm
+     - DC servo that holds the mean of zn at vcm, a proportional path beside a bounded integrator that keeps its state while en is low
    * - ts_vcm
      - vcm at avdd/2 and xref, the follower's replica level
    * - ts_bias

@@ -26,7 +26,7 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
  +--+---------------------+      ts_analog = every analog block
     | zn
  +--v-------+   +----------+
- | ts_clamp |   | ts_servo | DC servo that holds the mean of zn at vcm
+ | ts_clamp |   | ts_servo | DC servo, proportional and integrating, holds zn's mean at vcm
  +----------+   +----------+
    replica-biased MOS clamp to vcm
 ```

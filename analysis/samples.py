@@ -26,27 +26,7 @@ TEMPS = (27.0, 125.0, -40.0)
 WORK = tools.ROOT / "build" / "analysis" / "samples"
 PROBE_CORE = Path(__file__).resolve().parent / "probe" / "ts_core.spice"
 
-DECK = """* {title}
-.include {header}
-.include {netlist}
-.include {core}
-.include {analog}
-.include {drivers}
-.temp {temp}
-.param supply={supply}
-.options num_threads=1
-
-Vavdd avdd 0 {{supply}}
-Vavss avss 0 0
-Iref avdd ibias 10u
-{trim}
-Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
-Xload comp avdd avss bench_input
-Ven en_l 0 {{supply}}
-Vsel sel_l 0 {select}
-Xen en_l en avdd avss bench_buffer
-Xsel sel_l sel avdd avss bench_buffer
-{extra}
+CONTROL = """{extra}
 .control
 {control}
 .endc
@@ -83,10 +63,9 @@ meas tran onset_low_v find forced when iclamp = -1u
 
 
 def probe_deck(folder, name, header, netlist, temp, supply, network, control, extra=""):
-    deck = DECK.format(title=f"sample probe (analysis only, ideal loop break): {name} at {temp} C, {network}",
-                       header=header, netlist=netlist, core=PROBE_CORE, analog=oscillator.LEVELS["analog"],
-                       drivers=oscillator.DRIVERS, temp=temp, supply=supply, trim=oscillator.trim_lines(16),
-                       select=f"{{supply*{rho_sweep.NETWORKS[network]}}}", extra=extra, control=control)
+    deck = oscillator.held_deck(f"sample probe (analysis only, ideal loop break): {name} at {temp} C, {network}",
+                                header, netlist, temp, supply, rho_sweep.NETWORKS[network], core=PROBE_CORE)
+    deck += CONTROL.format(extra=extra, control=control)
     (folder / f"{name}.sp").write_text(deck)
     return tools.run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
 

@@ -61,6 +61,38 @@ wrdata {wave} v(comp) v(sel)
 """
 
 
+# The analog part as a conversion places it, with en and sel from the bench's drivers. Benches that hold
+# sel keep this order of instances, so that a mismatch seed draws the same die as in a conversion.
+HELD = """* {title}
+.include {header}
+.include {netlist}
+{core_include}.include {analog}
+.include {drivers}
+.temp {temp}
+.param supply={supply}
+.options num_threads=1
+
+Vavdd avdd 0 {{supply}}
+Vavss avss 0 0
+Iref avdd ibias 10u
+{trim}
+Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
+Xload comp avdd avss bench_input
+Ven en_l 0 {enable}
+Vsel sel_l 0 {{supply*{select}}}
+Xen en_l en avdd avss bench_buffer
+Xsel sel_l sel avdd avss bench_buffer
+"""
+
+
+def held_deck(title, header, netlist, temp, supply, select, code=16, core=None, analog=None,
+              enable="{supply}"):
+    """The head of a deck that runs the analog part with sel held at select (0 for H, 1 for G)."""
+    return HELD.format(title=title, header=header, netlist=netlist, core_include=f".include {core}\n" if core else "",
+                       analog=analog or LEVELS["analog"], drivers=DRIVERS, temp=temp, supply=supply,
+                       trim=trim_lines(code), enable=enable, select=select)
+
+
 @dataclass
 class Conversion:
     temp_c: float

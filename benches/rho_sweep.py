@@ -22,26 +22,7 @@ SETTLE_US = 8.0
 WINDOW_US = 16.0
 POINTS_PER_PERIOD = 128
 
-DECK = """* {title}
-.include {header}
-.include {netlist}
-{core_include}.include {analog}
-.include {drivers}
-.temp {temp}
-.param supply={supply}
-.options num_threads=1
-
-Vavdd avdd 0 {{supply}}
-Vavss avss 0 0
-Iref avdd ibias 10u
-{trim}
-Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
-Xload comp avdd avss bench_input
-Ven en_l 0 pwl(0 0 100n 0 100.1n {{supply}})
-Vsel sel_l 0 {select}
-Xen en_l en avdd avss bench_buffer
-Xsel sel_l sel avdd avss bench_buffer
-{extra}
+CONTROL = """{extra}
 .control
 save v(comp) v(xanalog.zn) v(xanalog.vcm)
 tran 1n {stop_us}u 0 2n
@@ -134,12 +115,10 @@ def run(folder, header, netlist, temp_c, supply_v, network, code=16, settle_us=S
     wave.unlink(missing_ok=True)
     levels = dict(levels or oscillator.LEVELS)
     core = levels.pop("core", None)
-    deck = DECK.format(title=f"rho sweep: {network} held at {temp_c} C, {supply_v} V, code {code}",
-                       header=header, netlist=netlist, drivers=oscillator.DRIVERS,
-                       core_include=f".include {core}\n" if core else "", **levels, extra=extra,
-                       temp=temp_c, supply=supply_v, trim=oscillator.trim_lines(code),
-                       select=f"{{supply*{NETWORKS[network]}}}", stop_us=settle_us + window_us + 0.5,
-                       wave=wave.name)
+    deck = oscillator.held_deck(f"rho sweep: {network} held at {temp_c} C, {supply_v} V, code {code}", header,
+                                netlist, temp_c, supply_v, NETWORKS[network], code, core, levels["analog"],
+                                enable="pwl(0 0 100n 0 100.1n {supply})")
+    deck += CONTROL.format(extra=extra, stop_us=settle_us + window_us + 0.5, wave=wave.name)
     (folder / "run.sp").write_text(deck)
     tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
     return read(wave, supply_v, settle_us * 1e-6, window_us * 1e-6)

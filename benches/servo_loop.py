@@ -14,27 +14,7 @@ from . import netlist, oscillator, tools
 SERVO = "ts_servo"
 SENSED = "zn"
 
-DECK = """* servo loop: zn servo opened at its filter input, {network} network
-.include {header}
-.include cells.spice
-.include {analog}
-.include {drivers}
-.temp {temp}
-.param supply={supply}
-.options num_threads=1
-
-Vavdd avdd 0 {{supply}}
-Vavss avss 0 0
-Iref avdd ibias 10u
-{trim}
-Xanalog avdd avss en sel ibias trim0 trim1 trim2 trim3 trim4 comp ts_analog
-Xload comp avdd avss bench_input
-Ven en_l 0 {{supply}}
-Vsel sel_l 0 {select}
-Xen en_l en avdd avss bench_buffer
-Xsel sel_l sel avdd avss bench_buffer
-
-.control
+CONTROL = """.control
 op
 ac dec 40 1 300k
 let loop = -v(xanalog.zn) / v(xanalog.xservo.servo_sense)
@@ -102,9 +82,9 @@ def main():
 
     found = {}
     for network, select in (("h", 0), ("g", 1)):
-        deck = DECK.format(network=network, header=env["SIGNOFF_HEADER"], analog=oscillator.LEVELS["analog"],
-                           drivers=oscillator.DRIVERS, temp=env["SIGNOFF_TEMP"], supply=supply,
-                           trim=oscillator.trim_lines(16), select=f"{{supply*{select}}}")
+        deck = oscillator.held_deck(f"servo loop: zn servo opened at its filter input, {network} network",
+                                    env["SIGNOFF_HEADER"], "cells.spice", env["SIGNOFF_TEMP"], supply, select)
+        deck += "\n" + CONTROL
         (folder / f"servo_{network}.sp").write_text(deck)
         text = tools.run(["ngspice", "-b", f"servo_{network}.sp"], folder, f"servo_{network}.log")
         found[network] = tools.figures(text, ["dc_gain", "crossover_hz", "margin_deg"])

@@ -98,7 +98,7 @@ commit and wall time in ``doc/records`` through ``benches/record.py``.
      - each block's short benches at three crossing cases
      - ``doc/records/crossings.txt``
    * - ``make curvature``
-     - the curvature bench at tt, which writes K
+     - the model bench at tt, which writes K
      - the generated files name it
 
 The clean-clone run of a2912bf
@@ -133,3 +133,18 @@ flow bench took 630 s of wall time and 909 s of CPU instead of 1,470 and 2,210 s
 configuration and an RTL that differs only in the value of K. We have not found why. The rc bench
 now also runs both networks held at each corner, two runs of about 35 s each, and every netlist
 carries the G pieces' 80 body capacitors. Their cost was not measured apart.
+
+The clean-clone run of 381137f
+------------------------------
+
+A clean clone of commit 381137f ran ``bash .ci/run`` with an empty HOME under ``/usr/bin/time -v``
+on the eight-core machine, with nothing else of ours running. It took 28 minutes 30 seconds of wall
+time and 172 user CPU-minutes (10,350 s user and 215 s system), and ended ``SIGNOFF OPEN`` with
+``signoff run signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,630 s and
+the faults check 60 s. Against the run of 47646b3 (21.6 minutes, 127 CPU-minutes) every conversion
+now waits 4,096 cycles instead of 1,024, about 31 us more of about 200 us, for the integrating
+servo, and the faults check now plants the model fault in the layout too, so its run rebuilds and
+extracts the core. The servo loop bench adds two AC runs a corner. The flow bench took 752 s of
+wall time and 1,115 s of CPU. The run is within the 30 minutes aimed at, with little to spare, and a
+machine half as fast would take about an hour.
+

@@ -33,7 +33,7 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 47646b3 (`signoff run
+The figures below come from the clean-clone run of `.ci/run` at commit 381137f (`signoff run
 signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
 schematics, every netlist with the G pieces' body capacitance, at the corners tt = tt/1.8 V/27 C,
 slow = ss/res and cap high/1.62 V/-40 C and fast = ff/res and cap low/1.98 V/125 C. Rows marked open
@@ -41,37 +41,40 @@ are in `signoff/pending` with their reason. `doc/datasheet.rst` has every row.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Error at -40 C after the 27/125 C trim (C) | +-2.5 | +0.06 | 0.00 | -1.00 | met |
-| The same with mismatch, 8 samples at tt (C) | +-2.5 | -1.69 to +1.50 | | | met |
-| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | +1.04 | | | open |
-| Start-up from en, worse network (us) | 30 | 1.83 | 1.55 | 1.82 | met |
-| RC read from the H period (%) | +-3 | 0.00 | 0.72 | 2.63 | met |
+| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -0.31 | -0.44 | -1.13 | met |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -1.44 to +0.94 | | | met |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | +1.02 | | | open |
+| Start-up from en, worse network (us) | 30 | 1.25 | 3.46 | 2.72 | met |
+| RC read from the H period (%) | +-3 | 0.00 | 0.72 | 2.27 | met |
 | Worst phase margin, schematic blocks (deg) | 60 min | 61.9 | 62.3 | 64.4 | met |
-| avdd current at code 16 (uA) | 150 | 125.4 | 122.1 | 133.1 | met |
+| Phase margin of the zn servo's loop (deg) | 60 min | 72.0 | 72.1 | 71.5 | met |
+| avdd current at code 16 (uA) | 150 | 127.9 | 124.5 | 135.5 | met |
 | Whole circuit reads 27 C with the typical codes (C) | +-2.5 | +0.19 | | | met |
-| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.48 | 0.68 | -0.23 | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.39 | -0.95 | 0.13 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
-| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.510, 0.107 | | | met |
-| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.29 | 2.23 | 2.49 | open |
-| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +4.88 and -7.25 | | | open |
-| Model: ratio residual (% of span) | 0.6 | 0.338 | 0.342 | 0.395 | met |
-| Model: error after trim, stretch (C) | +-1 | 1.06 | 0.88 | 1.31 | printed |
-| Model against the extracted core (%) | +-0.1 | -0.13 | -0.11 | +0.28 | open |
+| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.553, 0.113 | | | met |
+| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.38 | 2.31 | 2.60 | open |
+| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +4.69 and -8.88 | | | open |
+| Model: ratio residual (% of span) | 0.6 | 0.023 | 0.118 | 0.059 | met |
+| Model: error after trim, stretch (C) | +-1 | -0.13 | -0.25 | -0.13 | met, printed |
+| Model against the extracted core (%) | +-0.1 | -0.077 | +0.005 | +0.044 | met |
 
 The drawn core's conveyor phase margin (`signoff run signoff/ts_core.toml`, same CI run) passes its
-row of 60 degrees with 60.42, 60.25 and 63.88 degrees at tt, slow and fast.
+row of 60 degrees with 60.42, 60.25 and 63.88 degrees at tt, slow and fast. The three planted faults
+(a crossed pair of Rp units for the model, Rx returned to vcm, a window one period short) are each
+caught by the faults check of the same run.
 
 Design-review rows of the project, from the same run:
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0362 | | |
-| zn - vcm at DC (mV), DR2 | +-50 | 2.4 | -0.8 | 7.2 |
-| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.250 | 1.204 | 1.213 |
+| d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0360 | | |
+| zn - vcm at DC (mV), DR2 | +-50 | -0.8 | 0.6 | -2.3 |
+| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.256 | 1.209 | 1.223 |
 | y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.27 | 0.85 | 1.29 |
-| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.278 | 0.277 | 0.246 |
+| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.279 | 0.278 | 0.248 |
 | Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.02 | -0.29 | 0.44 |
-| rho of the held networks against their resistors' own ratio (%), DR26, DR29 | +-0.3 | 0.049 | | |
+| rho of the held networks against their resistors' own ratio (%), DR26, DR29 | +-0.3 | 0.048 | | |
 | Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
 | Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
 
@@ -94,7 +97,7 @@ On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 21.6 minutes on 8 cores at commit 47646b3 (doc/simulation_time.rst) |
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 28.5 minutes on 8 cores at commit 381137f (doc/simulation_time.rst) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
 The kit's res_generic_po model carries no capacitance to the substrate, and Magic extracts none

@@ -143,8 +143,8 @@ time and 172 user CPU-minutes (10,350 s user and 215 s system), and ended ``SIGN
 ``signoff run signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,630 s and
 the faults check 60 s. Against the run of 47646b3 (21.6 minutes, 127 CPU-minutes) every conversion
 now waits 4,096 cycles instead of 1,024, about 31 us more of about 200 us, for the integrating
-servo, and the faults check now plants the model fault in the layout too, so its run rebuilds and
-extracts the core. The servo loop bench adds two AC runs a corner. The flow bench took 752 s of
+servo. The model fault's planted run now also rebuilds and extracts the core, and the servo loop
+bench adds two AC runs a corner. Their cost was not measured apart. The flow bench took 752 s of
 wall time and 1,115 s of CPU. The run is within the 30 minutes aimed at, with little to spare, and a
 machine half as fast would take about an hour.
 

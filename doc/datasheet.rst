@@ -114,8 +114,8 @@ oscillator to settle, discards 16 periods, measures 64, switches to G, discards 
 again. The comparator is sampled on both clock edges, so edge times are resolved to 5 ns, and each
 window is fitted to its 65 edge times. The conversion arithmetic (divider, sequential multiplier
 and inversion) then takes 747 clock cycles (7.5 us) and done rises. The whole-circuit bench prints
-the time from the rising edge of start to done as ``top.conversion_us``: 252.7 us at tt, 305.4 us
-at slow and 218.6 us at fast in the clean-clone CI run of commit 47646b3.
+the time from the rising edge of start to done as ``top.conversion_us``: 253.4 us at tt, 305.5 us
+at slow and 217.6 us at fast in the clean-clone CI run of commit 381137f.
 
 The code is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), with rho = count_h / count_g
 in 16 fractional bits. K is 2270 x 2^-20 per C, taken from the model at typical by ``make
@@ -123,9 +123,9 @@ curvature``, and the correction is zero at the two trim temperatures, so the tri
 equations. The circuit's own K, from the curvature bench on the extracted core at tt, is 3.4 %
 higher (code 2349), which moves the reading at -40 C by about 0.8 C.
 
-The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0), where k0 = 0.94195
+The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0), where k0 = 0.94127
 is the ratio, at tt and 27 C, of the simulated H period to 2 pi sqrt(Rz Rp Cs Cp) of the instances
-(``python3 -m benches.typical``, commit de2a8d9).
+(``python3 -m benches.typical``, commit 04de59f).
 
 Trim procedure
 --------------

@@ -116,8 +116,8 @@ routing, the script runs the flow's KLayout DRC on one thread and prints `violat
 routing, antenna and DRC) and `slack_slow_ns` and `slack_fast_ns`, each the worse of setup and
 hold at that corner. A missing or unreadable report fails the bench. The bench run at commit f82f0bf took
 25.5 minutes and 42.6 CPU-minutes on two threads, about 13.5 minutes of it in detailed routing. In
-the clean-clone CI run of commit 47646b3 it took 630 s of wall time and 909 s of CPU, and printed 0
-violations, 0.510 ns at slow and 0.107 ns at fast. To run it alone:
+the clean-clone CI run of commit 381137f it took 752 s of wall time and 1,115 s of CPU, and printed
+0 violations, 0.553 ns at slow and 0.113 ns at fast. To run it alone:
 `signoff sim signoff/thermosensor.toml flow`.
 
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
@@ -169,7 +169,7 @@ sel on each network of the extracted core at eight temperatures, gives the circu
 at tt, 3.4 % above the model's (design notes, K from the model). The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
 where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
 network. `python3 -m benches.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
-tt (0.9254 on the extracted core at commit c4d4402).
+tt (0.94127 on the extracted core at commit 04de59f).
 
 ## Trim
 

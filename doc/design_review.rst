@@ -396,9 +396,12 @@ put to a fresh reviewer.
    * - M5
      - The model's K at tt is about 10 % below the circuit's, and its periods are 11 to 18 % long.
      - Serious
-     - Not fixed. The logic keeps the circuit's K, because the model's would move the trimmed reading
-       at -40 C by about 2.8 C.
-     - The model and agree benches (rows ratio_residual and model_agreement, open).
+     - The model takes the drawn core's chain and port wiring from its extracted capacitors and the
+       conveyor's own x pin from a third x load (Model against the extracted core). Its periods are
+       now 0.6 to 2.4 % short and its ratio within 0.08 % of the core's, and the logic takes its K
+       (code 2270, the circuit's 2349, K from the model).
+     - The model and agree benches (rows ratio_residual, model_agreement and the stretch row
+       temp_error_model).
    * - M6
      - The trim bench trims from its count model, which differs from the logic's counts by one sampled
        half-cycle on two of the four counts at tt, about 0.3 C at -40 C.
@@ -411,3 +414,11 @@ put to a fresh reviewer.
      - Minor
      - A 1.25 ns step limit in that bench, which makes it rarer without ruling it out.
      - The top bench, which signoff refuses on any such error line.
+   * - M8
+     - The model fault, planted in the bridge schematic alone, made the extracted core no extraction
+       of the patched schematic, so the model bench gave no figure and the fault was not caught.
+     - Serious
+     - The fault crosses the first Rp units of the two networks in the layout script and the
+       schematic alike, and the model traces an arm of mixed material as drawn.
+     - The faults check (rp_units_crossed fails ratio_residual) and
+       ``tests/test_model_wiring.py``.

@@ -146,9 +146,9 @@ is not recorded. The trim bench takes its conversions with avdd at 1.8 V and bia
 the trimmed accuracy in the electrical table holds for a trim taken that way.
 
 A conversion at tt takes about 0.25 ms at 27 C and 0.27 ms at 125 C, so 16 of them add about 4 ms
-to each temperature step. In ``signoff sim signoff/thermosensor.toml trim --corner tt --samples 0``
-at commit 8e0ecef, done rose 222 us after en at 27 C and 239 us after it at 125 C. That bench lets
-the oscillator settle for 1,024 clock cycles, and the macro waits 4,096, which adds 31 us.
+to each temperature step. In the trim bench at tt of the clean-clone CI run of commit 381137f, done
+rose 253.4 us after en at 27 C and 269.8 us after it at 125 C, with the macro's wait of 4,096 clock
+cycles for the oscillator and its servo to settle.
 
 We average 16 conversions because the oscillator's noise in the two trim points reaches the reading
 at -40 C about twice as strongly as the noise of the reading's own conversion. With 16 a point the

@@ -76,7 +76,7 @@ curvature: deps
 # The corners live in a configuration under build that includes ours, because a corner in
 # signoff/thermosensor.toml would hold every row of the specification there.
 CROSSINGS := build/crossings/crossings.toml
-CROSSING_BENCHES := bias_dc vcm_zout ccii_ac ccii_dc bridge_gate clamp_dc comp_hyst dcop loopgain stability startup
+CROSSING_BENCHES := bias_dc vcm_zout ccii_ac ccii_dc bridge_gate clamp_dc comp_hyst dcop loopgain stability startup servo_loop
 
 crossings: deps build
 	mkdir -p $(dir $(CROSSINGS))

@@ -37,9 +37,9 @@ specification at it. The target records its output in doc/records as the crossin
 Results
 -------
 
-The figures below are from ``make crossings`` at commit 89a3137 (the record names the run), with
-ts_core extracted where a bench instantiates it, ts_servo in place, and the other blocks from their
-schematics. Each row gives its worst value over the three cases.
+The figures below are from ``make crossings`` at commit 945c706 (the record names the run), with
+ts_core extracted where a bench instantiates it, the integrating ts_servo in place, and the other
+blocks from their schematics. Each row gives its worst value over the three cases.
 
 .. list-table:: Rows at the crossing cases
    :header-rows: 1
@@ -51,9 +51,9 @@ schematics. Each row gives its worst value over the three cases.
      - Limit
      - Result
    * - startup (us)
-     - 3.027
+     - 2.319
      - ff_1v62
-     - 1.4 to 3.027
+     - 1.285 to 2.319
      - 30 max
      - met
    * - stability (deg)
@@ -62,16 +62,22 @@ schematics. Each row gives its worst value over the three cases.
      - 60.394 to 65.156
      - 60 min
      - met
+   * - servo_stability (deg)
+     - 70.85
+     - ff_1v62
+     - 70.85 to 72.34
+     - 60 min
+     - met
    * - core_offset (mV)
-     - 7.83
+     - -2.14
      - ff_high
-     - -0.87 to 7.83
+     - -2.14 to 0.60
      - +-50
      - met
    * - loop_gain
-     - 1.193
+     - 1.195
      - ff_1v62
-     - 1.193 to 1.235
+     - 1.195 to 1.235
      - 1.15 min
      - met
    * - follower_window (%)
@@ -81,9 +87,9 @@ schematics. Each row gives its worst value over the three cases.
      - 2 max
      - met
    * - clamp_amplitude (V)
-     - 0.3286
+     - 0.3226
      - ff_high
-     - 0.2268 to 0.3286
+     - 0.2227 to 0.3226
      - 0.15 to 0.35
      - met
    * - conveyor_lag (deg)

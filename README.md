@@ -123,7 +123,7 @@ the clean-clone CI run of commit 381137f it took 752 s of wall time and 1,115 s 
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
 their output in `doc/records`: `make mismatch-32` (the trim bench on 32 mismatch samples at tt),
 `make supply-corners` (the supply bench at slow and fast) and `make crossings` (each block's short
-benches at three crossing cases). `make curvature` rewrites K.
+benches at three crossing cases). `make curvature` rewrites K from the model bench at tt.
 
 ## Layout of the repository
 

@@ -1758,6 +1758,12 @@ Mismatch beyond the eight samples
    within the limit: mean -0.16 C, standard deviation 0.76 C, worst -1.69 C (seed 1). Seed 22 now
    reads -1.44 C. The summary is ``doc/records/mismatch_32.txt``.
 
+   On the integrating servo and with K from the model the record was taken once more (``make
+   mismatch-32``, started at commit a6834ae, 40.4 minutes of wall time, the conversions waiting
+   4,096 cycles). All 32 samples were read and all lie within the limit: mean -0.61 C, standard
+   deviation 0.68 C, worst -2.00 C. The mean moved by about -0.45 C with the model's K, which is
+   3.4 % below the circuit's, and the spread fell from 0.76 to 0.68 C.
+
 RC read at the fast corner
    On the extracted core with the servo the RC read is -0.01 % at tt and 0.07 % at slow but 3.66 % at
    fast, against 3 %. k0, the simulated H period over 2 pi sqrt(Rz Rp Cs Cp), is 0.964 at tt and slow

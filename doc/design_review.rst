@@ -212,10 +212,10 @@ the plan and the change, worked the failing cases through it by hand estimates.
        error, and with the other terms a 3-sigma die reads near -2.8 C. Code 31 and the lowest loop
        gain make it worse. Eight samples do not show it.
      - Serious
-     - Not fixed yet. An integrating servo (the transconductor onto a capacitor, driving zn through
-       a small second transconductor) would leave only the servo's own offset.
-     - ``make mismatch-32`` (32 samples at tt), and ``servo_integration`` in ``signoff/pending``.
-       The runs at code 31 and at slow are not built.
+     - An integrator beside the proportional path, onto 3 pF, driving zn through a small correction
+       pair, leaves only the integrator's own offset (Integrating zn servo, DR27).
+     - ``make mismatch-32`` (32 samples at tt, all within the limit, worst -2.00 C), the dcop bench
+       at slow with eight samples (sigma 1.39 mV). The runs at code 31 are not built.
    * - R2
      - The stated filter corners (40 and 80 kHz) do not match the parts, whose poles sit near 9 and
        170 kHz. The simulated loop figures fit the parts.
@@ -282,7 +282,8 @@ architecture's, and the table gives what this project has built against each so 
      - The mismatch tail does not follow the offset at zn, and the 32-sample record read 23 samples.
      - Serious
      - ``make mismatch-32`` runs two samples at a time so that none reaches the bench's time limit,
-       and on the redrawn core it reads all 32 samples at tt within the limit (worst -1.69 C). At slow
+       and on the redrawn core it reads all 32 samples at tt within the limit (worst -1.69 C, and
+       -2.00 C on the integrating servo with the model's K). At slow
        one of CI's eight seeds read +3.06 C, and the per-sample figures put that tail on zn's offset
        and the clamp's skew (Mismatch at slow and fast). The integrating servo now holds zn's offset
        over the eight slow seeds to a sigma of 1.39 mV, and seven of them read within 1.1 C, but seed 6

@@ -1593,6 +1593,13 @@ Supply change at the other corners
    (``doc/records/supply_corners.txt``, commit 3774d82), so the slow corner's 125 C dependence has
    shrunk and the change at every corner is now of the size of the one at tt.
 
+   On the circuit as it stands (the redrawn core with the G units, the integrating servo and K from
+   the model) the sweep reads +2.25 C at slow (26.79 to 27.24 C at 27 C, 123.79 to 126.05 C at
+   125 C) and -0.41 C at fast (``doc/records/supply_corners.txt``, commit 9b14fec). The slow
+   corner's 125 C dependence has grown again, four times the one at tt. The core, the G units, the
+   servo and K have all changed since commit 3774d82, and the share of each was not measured. The
+   specification judges this change at typical process alone, so no row gates it.
+
 Supply change with the servo
    On the extracted core the change at tt was -0.55 C before the servo and is -0.81 C with it (27.37
    to 26.72 C at 27 C, 125.63 to 124.82 C at 125 C), from ``signoff sim signoff/thermosensor.toml

@@ -82,7 +82,8 @@ The loop gain, follower, lag, switch and stability rows come from benches built 
 blocks (`core_rows_on_schematic` in `signoff/pending`). The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
-`make supply-corners` (`doc/records/supply_corners.txt`, commit 3774d82, on an earlier core).
+`make supply-corners` (`doc/records/supply_corners.txt`, commit 9b14fec: +2.25 C at slow and
+-0.41 C at fast, design notes, Supply change at the other corners).
 
 ## Using it
 

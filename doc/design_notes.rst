@@ -1099,10 +1099,12 @@ Still open
 
 ``analysis.samples`` at slow (zn - vcm in the measured windows of the schematic dies, and its
 correlation with the reading) was not run on the integrator within this round. The DC figures and
-the windows of slow sample 6 above stand in for it. The supply, noise, skew, rc, model, agree and
-top benches were not run either, and slow sample 6 of the trim bench is still outside the limit.
-``doc/simulation_time.rst`` still counts the 1,024-cycle wait as a saving, and every conversion is
-now about 31 us longer.
+the windows of slow sample 6 above stand in for it, and slow sample 6 of the trim bench is still
+outside the limit. The other benches ran on the servo with its second section halved in the
+clean-clone CI run of commit 381137f: supply +1.02 C, noise 2.38, 2.31 and 2.60 C, skewed materials
++4.69 and -8.88 C, RC read 0.00, 0.72 and 2.27 %, model agreement -0.077 to +0.044 %, and the whole
+circuit reads 27 C within +0.19 C with the typical codes (README, Results). Every conversion is now
+about 31 us longer (Simulation time).
 
 Model against the extracted core
 --------------------------------

@@ -47,21 +47,14 @@ def schematic_cells(lines):
     return lines[:start] + schematic + lines[stop + 1:]
 
 
+def agree_deck(run):
+    return lambda network: run / "agree" / f"core_{network}" / "run.sp"
+
+
 def held(run, label, lines):
-    work = run / "agreement" / label
-    work.mkdir(parents=True, exist_ok=True)
-    cells = work / "cells.spice"
-    cells.write_text("\n".join(lines) + "\n")
-    periods = {}
-    for network in rho_sweep.NETWORKS:
-        deck = (run / "agree" / f"core_{network}" / "run.sp").read_text()
-        deck = deck.replace(str(run / "cells.spice"), str(cells.resolve()))
-        folder = work / network
-        folder.mkdir(exist_ok=True)
-        (folder / "run.sp").write_text(deck)
-        tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
-        periods[network] = rho_sweep.read(folder / "wave.txt", supply_of(deck)).period_s
-    return periods
+    done = common.rerun_held(run, run / "agreement" / label, agree_deck(run), lines)
+    return {network: rho_sweep.read(folder / "wave.txt", common.deck_value(deck, ".param supply=")).period_s
+            for network, (folder, deck) in done.items()}
 
 
 LINEAR_CONTROL = """Iprobe 0 xanalog.zn dc 0 ac 1
@@ -74,22 +67,17 @@ wrdata ac.txt real(admittance) imag(admittance)
 .endc"""
 
 
+def linear_deck(deck):
+    """The held deck with en held high and an AC run about the operating point in place of its transient."""
+    deck = re.sub(r"^Ven .*$", "Ven en_l 0 {supply}", deck, flags=re.M)
+    return deck[:deck.index(".control")] + LINEAR_CONTROL + deck[deck.index(".endc") + len(".endc"):]
+
+
 def linear(run, label, lines):
     """Period at which the susceptance at zn crosses zero, each network, from an AC run with en high."""
-    work = run / "agreement" / label
-    work.mkdir(parents=True, exist_ok=True)
-    cells = work / "cells.spice"
-    cells.write_text("\n".join(lines) + "\n")
     periods = {}
-    for network in rho_sweep.NETWORKS:
-        deck = (run / "agree" / f"core_{network}" / "run.sp").read_text()
-        deck = deck.replace(str(run / "cells.spice"), str(cells.resolve()))
-        deck = re.sub(r"^Ven .*$", "Ven en_l 0 {supply}", deck, flags=re.M)
-        deck = deck[:deck.index(".control")] + LINEAR_CONTROL + deck[deck.index(".endc") + len(".endc"):]
-        folder = work / network
-        folder.mkdir(exist_ok=True)
-        (folder / "run.sp").write_text(deck)
-        tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+    for network, (folder, _) in common.rerun_held(run, run / "agreement" / label, agree_deck(run), lines,
+                                                 linear_deck).items():
         frequency, _, susceptance = np.loadtxt(folder / "ac.txt", unpack=True)
         crossing = np.flatnonzero(np.diff(np.sign(susceptance)))
         if crossing.size != 1:
@@ -98,20 +86,6 @@ def linear(run, label, lines):
         zero = frequency[k] - susceptance[k] * (frequency[k + 1] - frequency[k]) / (susceptance[k + 1] - susceptance[k])
         periods[network] = 1 / zero
     return periods
-
-
-def supply_of(deck):
-    for line in deck.splitlines():
-        if line.startswith(".param supply="):
-            return float(line.split("=", 1)[1])
-    raise tools.RunError("the held deck sets no supply")
-
-
-def temp_of(deck):
-    for line in deck.splitlines():
-        if line.startswith(".temp"):
-            return float(line.split()[1])
-    raise tools.RunError("the held deck sets no temperature")
 
 
 def main(argv):
@@ -124,7 +98,7 @@ def main(argv):
     lines = (run / "cells.spice").read_text().splitlines()
     nets, ends = wiring_nets(model.core_lines("\n".join(lines)))
     deck = (run / "agree" / "core_h" / "run.sp").read_text()
-    temp, supply = temp_of(deck), supply_of(deck)
+    temp, supply = common.deck_value(deck, ".temp "), common.deck_value(deck, ".param supply=")
     parameters, _ = model.blocks_and_fit(run / "agreement" / "model", run / "header.spice", run / "cells.spice", supply)
     variants = {"full": parameters}
     for prefixes, label in ((("chain_",), "no chain wiring terms"), (("wire_",), "no port wiring terms"),

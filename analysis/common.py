@@ -4,7 +4,7 @@ import os
 import shutil
 from pathlib import Path
 
-from benches import tools
+from benches import rho_sweep, tools
 
 HOME = tools.ROOT / "build" / "analysis" / "home"
 
@@ -53,6 +53,36 @@ def cells(path, replaced=None, params=()):
     path.write_text("\n".join(parts))
     return path.resolve()
 
+
+
+def deck_value(deck, prefix):
+    """The number after prefix on the deck line that starts with it (".param supply=", ".temp ")."""
+    for line in deck.splitlines():
+        if line.startswith(prefix):
+            return float(line[len(prefix):].split()[0])
+    raise tools.RunError(f"the held deck has no line {prefix!r}")
+
+
+def rerun_held(run, work, deck_of, lines, edit=None):
+    """Each network's held deck of a sign-off run folder, run again in work/NETWORK with lines as its cells.
+
+    deck_of(network) is the run's own deck file, and edit, where given, changes the deck's text before it
+    runs. Returns {network: (folder, deck text)}.
+    """
+    work.mkdir(parents=True, exist_ok=True)
+    cells = work / "cells.spice"
+    cells.write_text("\n".join(lines) + "\n")
+    done = {}
+    for network in rho_sweep.NETWORKS:
+        deck = Path(deck_of(network)).read_text().replace(str(run / "cells.spice"), str(cells.resolve()))
+        if edit:
+            deck = edit(deck)
+        folder = work / network
+        folder.mkdir(exist_ok=True)
+        (folder / "run.sp").write_text(deck)
+        tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
+        done[network] = (folder, deck)
+    return done
 
 def main(argv):
     if len(argv) != 1:

@@ -14,6 +14,8 @@ from pathlib import Path
 
 from benches import rho_sweep, tools
 
+from . import common
+
 MATERIALS = {"h": "res_high_po", "g": "res_generic_po"}
 SHARED = {"zn", "y", "x", "avss"}
 
@@ -34,27 +36,11 @@ def without_wiring(lines, nets):
 
 
 def held_rho(run, label, lines):
-    work = run / "likeness" / label
-    work.mkdir(parents=True, exist_ok=True)
-    cells = work / "cells.spice"
-    cells.write_text("\n".join(lines) + "\n")
-    periods = {}
-    for network in rho_sweep.NETWORKS:
-        deck = (run / f"rc_held_{network}" / "run.sp").read_text()
-        deck = deck.replace(str(run / "cells.spice"), str(cells.resolve()))
-        folder = work / network
-        folder.mkdir(exist_ok=True)
-        (folder / "run.sp").write_text(deck)
-        tools.run(["ngspice", "-b", "run.sp"], folder, "run.log")
-        periods[network] = rho_sweep.read(folder / "wave.txt", supply_of(deck)).period_s
+    done = common.rerun_held(run, run / "likeness" / label, lambda network: run / f"rc_held_{network}" / "run.sp",
+                             lines)
+    periods = {network: rho_sweep.read(folder / "wave.txt", common.deck_value(deck, ".param supply=")).period_s
+               for network, (folder, deck) in done.items()}
     return periods["h"] / periods["g"]
-
-
-def supply_of(deck):
-    for line in deck.splitlines():
-        if line.startswith(".param supply="):
-            return float(line.split("=", 1)[1])
-    raise tools.RunError("the held deck sets no supply")
 
 
 def main(argv):

@@ -63,14 +63,6 @@ echo "pm_deg = $&margin"
 """
 
 
-def ports_of(text, name):
-    header = next((line for line in netlist.logical_lines(text)
-                   if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name), None)
-    if header is None:
-        raise netlist.NetlistError(f"no subcircuit {name}")
-    return header.split()[2:]
-
-
 def split_extracted(text, lines, ports):
     """The flat core with the follower drains on drain_split, and a brought out beside it."""
     followers = [(name, nodes, parameters) for name, nodes, parameters in netlist.instances(lines, FOLLOWER_MODEL)
@@ -104,7 +96,7 @@ def split_schematic(text, lines, ports):
     if words[6] != words[7]:
         raise netlist.NetlistError("the follower's a and d are not one net in ts_ccii")
     split_follower = " ".join(words[:7] + ["drain_split"] + words[8:])
-    conveyor_split = [f".subckt ts_ccii_split {' '.join(ports_of(text, 'ts_ccii'))} drain_split {words[6]}",
+    conveyor_split = [f".subckt ts_ccii_split {' '.join(netlist.ports(text, 'ts_ccii'))} drain_split {words[6]}",
                       *[split_follower if line == follower[0] else line for line in conveyor], ".ends ts_ccii_split"]
     core = []
     for line in lines:
@@ -121,7 +113,7 @@ def split_schematic(text, lines, ports):
 def split_follower(text):
     """A copy of the core whose last two ports are the follower drain and the node a it drives."""
     lines = netlist.subcircuit(text, CORE)
-    ports = ports_of(text, CORE)
+    ports = netlist.ports(text, CORE)
     for port in ("y", "x"):
         if port not in ports:
             raise netlist.NetlistError(f"{CORE} has no port {port}")

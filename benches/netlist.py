@@ -22,6 +22,21 @@ def logical_lines(text):
     return lines
 
 
+
+def subcircuit_header(text, name):
+    """The .subckt line of subcircuit name."""
+    header = next((line for line in logical_lines(text)
+                   if line.split()[0].lower() == ".subckt" and len(line.split()) > 1
+                   and line.split()[1].lower() == name.lower()), None)
+    if header is None:
+        raise NetlistError(f"no subcircuit {name}")
+    return header
+
+
+def ports(text, name):
+    """The ports of subcircuit name, in order."""
+    return subcircuit_header(text, name).split()[2:]
+
 def subcircuit(text, name):
     """Lines of subcircuit name, without .subckt and .ends."""
     body, inside = [], False

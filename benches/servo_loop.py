@@ -41,8 +41,7 @@ def is_resistor_on(line, net):
 def opened_servo(text):
     """The servo subcircuit with its one sensing resistor moved off zn and the loop broken there."""
     lines = netlist.subcircuit(text, SERVO)
-    header = next(line for line in netlist.logical_lines(text)
-                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == SERVO)
+    header = netlist.subcircuit_header(text, SERVO)
     if SENSED not in header.split()[2:]:
         raise netlist.NetlistError(f"{SERVO} has no port {SENSED}")
     sensing = [line for line in lines if is_resistor_on(line, SENSED)]
@@ -99,6 +98,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (tools.RunError, netlist.NetlistError, OSError, StopIteration) as error:
+    except (tools.RunError, netlist.NetlistError, OSError) as error:
         print(f"servo loop bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,8 +1,9 @@
 """Phase margin of the conveyor loop in the drawn core, opened at the follower drain in its extracted netlist.
 
 The extracted ts_core is flat, so the drains of M1 and M1b and the node they drive (a) are one net. We
-copy the netlist with those drains moved to a net of their own and break the loop between the two as
-benches/stability.sp does on the schematic, keeping every extracted capacitance. The G pieces get
+copy the netlist with those drains moved to a net of their own and break the loop between the two,
+an inductor carrying the DC and a capacitor the injected AC, keeping every extracted capacitance. The
+conveyor's loop with the real vcm buffer and replica is in the main configuration's stability bench. The G pieces get
 the body capacitance that the main configuration's benches carry. The deck is analysis-only and feeds
 vcm, xref and both biases from ideal sources.
 """
@@ -63,19 +64,22 @@ echo "pm_deg = $&margin"
 """
 
 
-def split_extracted(text, lines, ports):
-    """The flat core with the follower drains on drain_split, and a brought out beside it."""
+def follower_devices(lines):
+    """Names of the flat core's follower devices (gate y, source x) and the one net of their drains."""
     followers = [(name, nodes, parameters) for name, nodes, parameters in netlist.instances(lines, FOLLOWER_MODEL)
                  if nodes[1] == "y" and "x" in (nodes[0], nodes[2])]
     drains = {nodes[2] if nodes[0] == "x" else nodes[0] for _, nodes, _ in followers}
     if len(drains) != 1:
         raise netlist.NetlistError(f"the follower drains are on {len(drains)} nets: {sorted(drains)}")
-    drain = drains.pop()
     width = sum(float(parameters["w"]) * float(parameters.get("m", 1)) for _, _, parameters in followers)
     if abs(width - FOLLOWER_WIDTH_UM) > 0.01:
         raise netlist.NetlistError(f"the follower devices add up to {width} um, not {FOLLOWER_WIDTH_UM} um")
+    return {name for name, _, _ in followers}, drains.pop()
 
-    names = {name for name, _, _ in followers}
+
+def split_extracted(text, lines, ports):
+    """The flat core with the follower drains on drain_split, and a brought out beside it."""
+    names, drain = follower_devices(lines)
     body = [" ".join("drain_split" if word == drain else word for word in line.split())
             if line.split()[0] in names else line for line in lines]
     # Magic's netlist has no body capacitance on the G pieces, the simulated bridge does
@@ -83,7 +87,7 @@ def split_extracted(text, lines, ports):
     if added == 0:
         raise netlist.NetlistError("the extracted core holds no res_generic_po piece")
     body = [line.rstrip("\n") for line in body]
-    return [f".subckt {CORE}_split {' '.join(ports)} drain_split {drain}", *body, f".ends {CORE}_split"], len(followers)
+    return [f".subckt {CORE}_split {' '.join(ports)} drain_split {drain}", *body, f".ends {CORE}_split"], len(names)
 
 
 def split_schematic(text, lines, ports):

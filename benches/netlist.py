@@ -66,3 +66,24 @@ def instances(lines, model):
             parameters = dict(w.split("=", 1) for w in words[1:] if "=" in w)
             found.append((words[0], positional[:-1], parameters))
     return found
+
+
+def replace_subcircuit(text, name, replacement):
+    """text with the definition of subcircuit name swapped for replacement, which holds its own .subckt and .ends."""
+    out, skipping, done = [], False, False
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            if done:
+                raise NetlistError(f"subcircuit {name} is defined twice")
+            skipping = True
+            continue
+        if skipping:
+            if words and words[0].lower() == ".ends":
+                skipping, done = False, True
+                out.append(replacement)
+            continue
+        out.append(raw)
+    if not done:
+        raise NetlistError(f"the netlist has no complete subcircuit {name}")
+    return "\n".join(out) + "\n"

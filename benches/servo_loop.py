@@ -56,21 +56,7 @@ def opened_servo(text):
 
 def replace_servo(text):
     """signoff's netlist with the servo's subcircuit swapped for the opened one."""
-    out, skipping, done = [], False, False
-    for raw in text.splitlines():
-        words = raw.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == SERVO:
-            skipping = True
-            continue
-        if skipping:
-            if words and words[0].lower() == ".ends":
-                skipping, done = False, True
-                out.append(opened_servo(text))
-            continue
-        out.append(raw)
-    if not done:
-        raise netlist.NetlistError(f"signoff's netlist has no {SERVO}")
-    return "\n".join(out) + "\n"
+    return netlist.replace_subcircuit(text, SERVO, opened_servo(text))
 
 
 def main():

@@ -1,8 +1,8 @@
 * ts_vcm: vcm = avdd/2 with a low-impedance buffer, and the xref replica of the conveyor follower
 
-* Buffer core. fb (amplifier input) and d (follower drain) are tied to vcm and d1 in
-* ts_vcm and split only by the loop-gain bench.
-.subckt ts_vcm_core avdd avss en bias vcm xref fb d d1
+* Buffer core. fb (amplifier input), d (follower drain) and rd (replica follower drain) are
+* tied to vcm, d1 and ra in ts_vcm and split only by the stability bench.
+.subckt ts_vcm_core avdd avss en bias vcm xref fb d d1 rd ra
 
 * enable
 XMinp enb en avdd avdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
@@ -15,7 +15,7 @@ XRdb mid db avss sky130_fd_pr__res_high_po w=0.35 l=190 $ 180 kOhm
 XMdb db en avss avss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switch
 
 * replica, biased by the 5 uA from the pin; its pcas and nb bias the buffer too
-Xrep avdd avss en vcm xref ra ra bias pcas nb ts_vcm_replica
+Xrep avdd avss en vcm xref ra rd bias pcas nb ts_vcm_replica
 
 * DC amplifier, sets the follower gate g so that vcm equals mid
 XMt tail nb avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one nb unit, about 1 uA
@@ -36,7 +36,7 @@ XCc d1 vcm sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ Miller compensation against th
 .ends
 
 .subckt ts_vcm avdd avss en bias vcm xref
-Xcore avdd avss en bias vcm xref vcm d1 d1 ts_vcm_core
+Xcore avdd avss en bias vcm xref vcm d1 d1 ra ra ts_vcm_core
 .ends
 
 * Replica of ts_ccii_follower. Every device on the y-to-x path is one unit of the pair

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow", "fast"]
 # Benches that instantiate the schematic blocks of the core (pending row core_rows_on_schematic)
-SCHEMATIC_CORE = {"loop_gain", "follower_window", "conveyor_lag", "gate_resistance", "stability", "noise_jitter"}
+SCHEMATIC_CORE = {"loop_gain", "follower_window", "conveyor_lag", "gate_resistance", "noise_jitter"}
 LOGIC = {"logic_bench", "logic_vectors", "logic_reset", "flow_violations", "slack_slow", "slack_fast"}
 
 

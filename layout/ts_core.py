@@ -10,7 +10,7 @@ G_W, G_PIECE_L = 0.575, 53.84       # res_generic_po unit of 215.36 um in four p
 CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # six pieces in series for each 540 um offset resistor
 RL_W, RL_L = 0.35, 35.0
 CS_SIDE = CP_SIDE = 34.49
-CC_SIDE, CL_SIDE = 4.3, 8.0
+CC_SIDE, CL_SIDE = 2.0, 7.6
 SWITCH_ZP_N, SWITCH_ZP_P = 64, 32   # nfet and pfet width of a Rz or Rp gate
 SWITCH_X_N, SWITCH_X_P = 240, 120   # the same for Rx
 

@@ -39,14 +39,14 @@ XM2c x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XM2cb x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
 XMs x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10.5 uA unit sink, long for high ro at x
 XMsb x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second unit
-XCc a x sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ Miller compensation, 60 degrees at slow
+XCc a x sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ small, the gates on a set the crossover, and more Cc lowers it into the lead's doublet
 
 * lead for the z copy
 * The current charging the gates on a is drawn through M1, so M2 and hence z miss it and
 * z lags x. Current into Cl passes through M2 and cancels that lag at 1 MHz. Its size
 * assumes the 20 kOhm Rx. Cl is AC only and is not repeated in the replica.
 XRl x xl avss sky130_fd_pr__res_high_po w=0.35 l=35 $ about 36 kOhm, keeps Cl off x near the loop crossover
-XCl xl avss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, centers the y-to-z lag over the corners
+XCl xl avss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ about 120 fF, centers the y-to-z lag over the corners
 .ends
 
 .subckt ts_ccii avdd avss en y x z bias

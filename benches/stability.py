@@ -1,4 +1,4 @@
-"""Stability bench: every feedback loop of the analog blocks, measured in place in the whole analog part.
+"""Stability bench: the loops of the conveyor, the vcm buffer and the xref replica, each measured in place.
 
 Each loop is broken inside its own block and measured by Middlebrook's double injection, a voltage and
 then a current injected at the same break, while every other loop stays closed. The oscillator itself

@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 
 import numpy as np
@@ -118,7 +117,6 @@ def test_ac_data_must_be_whole(tmp_path):
         stability.read_ac(tmp_path / "missing.txt")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_the_fixture_measures_a_known_loop_in_ngspice(tmp_path):
     (tmp_path / "known.sp").write_text(KNOWN_LOOP)
     subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, check=True, capture_output=True)

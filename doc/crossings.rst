@@ -37,7 +37,7 @@ specification at it. The target records its output in doc/records as the crossin
 Results
 -------
 
-The figures below are from ``make crossings`` at commit 945c706 (the record names the run), with
+The figures below are from ``make crossings`` at commit 68f84f0 (the record names the run), with
 ts_core extracted where a bench instantiates it, the integrating ts_servo in place, and the other
 blocks from their schematics. Each row gives its worst value over the three cases.
 
@@ -51,33 +51,39 @@ blocks from their schematics. Each row gives its worst value over the three case
      - Limit
      - Result
    * - startup (us)
-     - 2.319
-     - ff_1v62
-     - 1.285 to 2.319
+     - 4.444
+     - ff_high
+     - 2.225 to 4.444
      - 30 max
      - met
    * - stability (deg)
-     - 60.394
+     - 60.49
      - ss_low
-     - 60.394 to 65.156
+     - 60.49 to 65.66
+     - 60 min
+     - met
+   * - buffer_stability (deg)
+     - 64.16
+     - ff_1v62
+     - 64.16 to 69.42
      - 60 min
      - met
    * - servo_stability (deg)
-     - 70.85
+     - 70.75
      - ff_1v62
-     - 70.85 to 72.34
+     - 70.75 to 72.24
      - 60 min
      - met
    * - core_offset (mV)
-     - -2.14
+     - -2.36
      - ff_high
-     - -2.14 to 0.60
+     - -2.36 to 0.53
      - +-50
      - met
    * - loop_gain
-     - 1.195
+     - 1.202
      - ff_1v62
-     - 1.195 to 1.235
+     - 1.202 to 1.241
      - 1.15 min
      - met
    * - follower_window (%)
@@ -87,15 +93,15 @@ blocks from their schematics. Each row gives its worst value over the three case
      - 2 max
      - met
    * - clamp_amplitude (V)
-     - 0.3226
+     - 0.3259
      - ff_high
-     - 0.2227 to 0.3226
+     - 0.2236 to 0.3259
      - 0.15 to 0.35
      - met
    * - conveyor_lag (deg)
-     - 0.413
+     - 0.347
      - ff_1v62
-     - -0.074 to 0.413
+     - -0.099 to 0.347
      - 0.5 max
      - met
    * - gate_resistance (%)
@@ -111,8 +117,9 @@ blocks from their schematics. Each row gives its worst value over the three case
      - 30 max
      - met
 
-Every row is met at the three cases. The thinnest margins are the replica's phase margin at ss_low,
-the switch resistance at ss_low and the follower window at ff_1v62. The first run of the target, at
+Every row is met at the three cases. The thinnest margins are the conveyor's phase margin with the
+real xref at ss_low, the switch resistance at ss_low and the follower window at ff_1v62. The first run of the target, at
 commit 7442177 before the zn servo and on the schematic core, had one miss: the settled zn amplitude
-at ff_high read 0.355 V against 0.35 V. The loop-gain, follower, lag, switch and stability rows come
-from benches built of the schematic blocks.
+at ff_high read 0.355 V against 0.35 V. The loop-gain, follower, lag and switch rows come from
+benches built of the schematic blocks, and the stability rows open their loops in a copy of the
+extracted core.

@@ -37,10 +37,31 @@ Replica offset of 8 to 10 mV
    Half-width devices in the replica landed in other model bins than the conveyor's, and the zn
    offset reached 55 mV. Both are now built of repeated unit devices, and x - xref is below 1.3 mV.
 
-vcm buffer output impedance
-   A larger gate capacitor in the buffer made the impedance at 1 MHz worse, because the outer loop
-   still acts there. 0.2 pF gives 49 to 281 Ohm with every margin at 60 degrees or more on the three
-   corners.
+vcm buffer and replica with their real loads
+   The first stability bench measured the buffer's outer loop with its inner loop broken and the
+   reverse, loaded vcm with Rz, Rp and Cp to a quiet source and the replica with 20 kOhm alone, and
+   gave 61.9 to 64.4 degrees. Measured in place, each loop broken inside ts_vcm by double injection
+   with every other loop closed and the drawn core as load (the stability bench at commit 4804336),
+   the inner loop read 5.2, 13.9 and 0.2 degrees at tt, slow and fast, the outer loop 8.1, 21.1 and
+   0.3, and the replica 25 to 31. The outer loop crossed near 7 MHz, on top of the inner one, because
+   the 0.2 pF gate capacitor sees the amplifier's 13 uS. xref carries about 1.3 pF of Rx switches and
+   vcm about 2 pF, mostly Cp through the bridge.
+
+   The outer loop now crosses near 2 MHz and the inner one near 9 MHz. Slowing the outer loop alone
+   raised vcm's impedance at 1 MHz from about 110 Ohm to 350 to 700 Ohm, and on a trial with that
+   buffer k0 moved 0.5 % further at fast and the reading at -40 C 0.4 to 0.7 C (rc and trim benches),
+   so the output stage carries 28 uA instead of 14, M1 2.3 uA instead of 1, and Cc has a nulling
+   resistor. A decoupling capacitor on vcm or xref does not help, since 10 pF is still 16 kOhm at
+   1 MHz. A class-AB sink in the buffer, its gate coupled to d1, halved the current needed, but its
+   rectification moved the extracted core's ratio at slow by 0.12 % against the model, and was
+   dropped. The replica keeps such a sink (the agree bench does not move), with M2 four units wide
+   and Cc with a nulling resistor.
+
+   The conveyor's own loop then read 59.5 degrees at tt with the real xref, against 61.3 with xref
+   held at AC ground. A larger Cc lowered it, because the gates on node a set the crossover and more
+   Cc moves it down into the doublet of the Rl and Cl lead. Cc went from 4.3 to 2 um a side, and Cl
+   from 8 to 7.6 um to keep the lag centred. The divider went from 2 x 180 to 2 x 900 kOhm to pay for
+   part of the current. ts_vcm draws 53.9 uA at tt, 14.2 uA more than before.
 
 Switch resistance with bodies at the rails
    The body effect at mid-rail would have needed about 570 um of nfet for Rx at slow. The switch
@@ -1368,7 +1389,10 @@ the trim bench at tt then reads -0.31 C from counts and -0.63 C from interpolate
 -m benches.typical`` on commit 04de59f, which also wrote k0 = 0.94127 and the typical trim codes).
 The model agrees with the extracted core's ratio within -0.077 to +0.044 % at the three corners on
 the same circuit (``signoff sim signoff/thermosensor.toml agree --corner tt,slow,fast``), so the 3.4 %
-is the curvature of a ratio that both reproduce to better than 0.1 %.
+is the curvature of a ratio that both reproduce to better than 0.1 %. With the vcm buffer and
+replica compensated for their real loads (clean-clone CI run of commit 68f84f0) the model's K is
+code 2259 and the circuit's 2380, 5.4 % higher, the trim bench at tt reads -0.69 C from counts and
+-0.54 C from edges, and the model agrees within -0.022 to +0.062 %.
 
 Benches on the drawn core
 -------------------------

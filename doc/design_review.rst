@@ -171,8 +171,8 @@ Review of the first circuit
    * - DR15
      - rc_corner and stability had little margin before extraction.
      - Minor
-     - Both judged on the extracted core. The core's phase margin is 60.84, 61.00 and 64.82 degrees
-       after the wiring on x and s2 was cut.
+     - Both judged on the extracted core. The conveyor's loop has 62.1, 61.0 and 66.0 degrees at tt,
+       slow and fast with vcm and xref from ideal sources, and 61.2, 60.7 and 64.2 with the real ones.
      - Row ``stability`` of ``signoff/ts_core.toml`` and row ``rc_corner`` at every corner. The
        loop-gain and block benches still use the schematic blocks (``core_rows_on_schematic`` in
        ``signoff/pending``).
@@ -399,8 +399,8 @@ put to a fresh reviewer.
      - Serious
      - The model takes the drawn core's chain and port wiring from its extracted capacitors and the
        conveyor's own x pin from a third x load (Model against the extracted core). Its periods are
-       now 0.6 to 2.4 % short and its ratio within 0.08 % of the core's, and the logic takes its K
-       (code 2270, the circuit's 2349, K from the model).
+       now 0.5 to 2.5 % short and its ratio within 0.07 % of the core's, and the logic takes its K
+       (code 2259, the circuit's 2380, K from the model).
      - The model and agree benches (rows ratio_residual, model_agreement and the stretch row
        temp_error_model).
    * - M6
@@ -423,3 +423,21 @@ put to a fresh reviewer.
        schematic alike, and the model traces an arm of mixed material as drawn.
      - The faults check (rp_units_crossed fails ratio_residual) and
        ``tests/test_model_wiring.py``.
+
+Findings of the stability work
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With real loads the vcm buffer's loops had 0.2 to 21 degrees and the replica 25 to 31.
+     - Serious
+     - Loops a quarter apart in frequency, more output gm, nulling resistors, conveyor Cc 2 um.
+     - Rows stability and buffer_stability.

@@ -148,3 +148,15 @@ bench adds two AC runs a corner. Their cost was not measured apart. The flow ben
 wall time and 1,115 s of CPU. The run is within the 30 minutes aimed at, with little to spare, and a
 machine half as fast would take about an hour.
 
+
+The clean-clone run of 68f84f0
+------------------------------
+
+A clean clone of commit 68f84f0 ran ``bash .ci/run`` with an empty HOME under the shell's ``time``
+on the eight-core machine, with nothing else of ours running. It took 28 minutes 12 seconds of wall
+time and 161 user CPU-minutes (9,645 s user and 198 s system), and ended ``SIGNOFF OPEN`` with
+``signoff run signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,604 s and
+the faults check 64 s. The stability bench is now a command bench that runs the whole analog part
+with the extracted core, two AC decks a corner of eight sweeps each, where the deck it replaced
+simulated four blocks alone. Its cost was not measured apart. The flow bench took 800 s of wall time
+and 1,212 s of CPU.

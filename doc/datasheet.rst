@@ -279,8 +279,8 @@ What was not simulated
   schematic blocks of the core, not on the extracted core. The stability rows open their loops in a
   copy of the extracted core.
 - Mismatch is sampled at tt only, eight samples in CI and 32 in the recorded ``make mismatch-32``
-  sweep (``doc/records/mismatch_32.txt``, all 32 within the limit, mean -0.61 C, standard deviation
-  0.68 C, worst -2.00 C). Eight seeds run outside CI at slow read -1.00 to +1.06 C but for one at +3.94 C, whose
+  sweep (``doc/records/mismatch_32.txt``, commit 68f84f0, all 32 within the limit, mean -0.62 C,
+  standard deviation 0.45 C, worst -1.44 C). Eight seeds run outside CI at slow read -1.00 to +1.06 C but for one at +3.94 C, whose
   zn is centred by the integrating servo (design notes, Integrating zn servo).
 - The supply change is judged at tt. At slow and fast it is the recorded sweep ``make
   supply-corners`` (``doc/records/supply_corners.txt``).

@@ -1795,7 +1795,9 @@ Mismatch beyond the eight samples
    mismatch-32``, started at commit a6834ae, 40.4 minutes of wall time, the conversions waiting
    4,096 cycles). All 32 samples were read and all lie within the limit: mean -0.61 C, standard
    deviation 0.68 C, worst -2.00 C. The mean moved by about -0.45 C with the model's K, which is
-   3.4 % below the circuit's, and the spread fell from 0.76 to 0.68 C.
+   3.4 % below the circuit's, and the spread fell from 0.76 to 0.68 C. With the vcm buffer and
+   replica compensated for their real loads (commit 68f84f0, 36.4 minutes) the record reads all 32
+   within the limit again: mean -0.62 C, standard deviation 0.45 C, worst -1.44 C.
 
 RC read at the fast corner
    On the extracted core with the servo the RC read is -0.01 % at tt and 0.07 % at slow but 3.66 % at

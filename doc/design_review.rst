@@ -214,7 +214,7 @@ the plan and the change, worked the failing cases through it by hand estimates.
      - Serious
      - An integrator beside the proportional path, onto 3 pF, driving zn through a small correction
        pair, leaves only the integrator's own offset (Integrating zn servo, DR27).
-     - ``make mismatch-32`` (32 samples at tt, all within the limit, worst -2.00 C), the dcop bench
+     - ``make mismatch-32`` (32 samples at tt, all within the limit, worst -1.44 C at 68f84f0), the dcop bench
        at slow with eight samples (sigma 1.39 mV). The runs at code 31 are not built.
    * - R2
      - The stated filter corners (40 and 80 kHz) do not match the parts, whose poles sit near 9 and
@@ -283,7 +283,7 @@ architecture's, and the table gives what this project has built against each so 
      - Serious
      - ``make mismatch-32`` runs two samples at a time so that none reaches the bench's time limit,
        and on the redrawn core it reads all 32 samples at tt within the limit (worst -1.69 C, and
-       -2.00 C on the integrating servo with the model's K). At slow
+       -2.00 C on the integrating servo with the model's K, -1.44 C at 68f84f0). At slow
        one of CI's eight seeds read +3.06 C, and the per-sample figures put that tail on zn's offset
        and the clamp's skew (Mismatch at slow and fast). The integrating servo now holds zn's offset
        over the eight slow seeds to a sigma of 1.39 mV, and seven of them read within 1.1 C, but seed 6

@@ -88,8 +88,8 @@ misses it at fast transistors, 125 C and 1.62 V once 10 fF of estimated wire is 
 and xref, a crossing and a load that CI does not run yet. The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
-`make supply-corners` (`doc/records/supply_corners.txt`, commit 9b14fec: +2.25 C at slow and
--0.41 C at fast, design notes, Supply change at the other corners).
+`make supply-corners` (`doc/records/supply_corners.txt`, commit 68f84f0: +2.22 C at slow and
+-0.47 C at fast, design notes, Supply change at the other corners).
 
 ## Using it
 

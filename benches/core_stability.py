@@ -3,9 +3,9 @@
 The extracted ts_core is flat, so the drains of M1 and M1b and the node they drive (a) are one net. We
 copy the netlist with those drains moved to a net of their own and break the loop between the two,
 an inductor carrying the DC and a capacitor the injected AC, keeping every extracted capacitance. The
-conveyor's loop with the real vcm buffer and replica is in the main configuration's stability bench. The G pieces get
-the body capacitance that the main configuration's benches carry. The deck is analysis-only and feeds
-vcm, xref and both biases from ideal sources.
+G pieces get the body capacitance that the main configuration's benches carry. The deck is
+analysis-only and feeds vcm, xref and both biases from ideal sources; the main configuration's
+stability bench measures the same loop with the real vcm buffer and replica.
 """
 
 import re

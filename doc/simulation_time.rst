@@ -160,3 +160,6 @@ the faults check 64 s. The stability bench is now a command bench that runs the 
 with the extracted core, two AC decks a corner of eight sweeps each, where the deck it replaced
 simulated four blocks alone. Its cost was not measured apart. The flow bench took 800 s of wall time
 and 1,212 s of CPU.
+A second clean clone, of commit 6223433 (documents, records and the removal of one test's skip
+since 68f84f0), ran the same way in 24 minutes 21 seconds of wall time and 137 user CPU-minutes,
+exited 0 and gave the same figures in ``values.csv``.

@@ -432,6 +432,7 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
 
 
 PORTS = {"z": "zn", "p": "y", "x": "x"}
+TOP_LEVEL = tools.ROOT / "spice" / "ts_analog.spice"
 FAR_END = "xbridge_{key}_end"
 CORE_WIRE = re.compile(r"^c\S*$", re.I)
 
@@ -581,6 +582,27 @@ def port_wiring(lines):
     return parameters
 
 
+def top_wiring(text):
+    """The top level's estimated wire at zn, y and x: ts_analog's capacitors from a port to avss.
+
+    Its wire on vcm and xref is left out of the model, beside the 2 pF and 1.3 pF that the bridge and
+    the switches put on those nets.
+    """
+    ports = {"zn": "wire_zn", "y": "wire_y", "x": "wire_x"}
+    parameters = {name: 0.0 for name in ports.values()}
+    for line in netlist.subcircuit(text, "ts_analog"):
+        words = line.split()
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise netlist.NetlistError(f"ts_analog's capacitor {words[0]} has no value")
+        nodes = {words[1].lower(), words[2].lower()}
+        port = nodes & set(ports)
+        if port and nodes - port == {"avss"}:
+            parameters[ports[port.pop()]] += netlist.value(words[3])
+    return parameters
+
+
 def arm_resistance(parameters, key, temp_c):
     from . import kit
 
@@ -600,6 +622,8 @@ def blocks_and_fit(folder, header, net, supply_v):
     core = core_lines(Path(net).read_text())
     parameters.update(chain_wiring(core, port_ratio(parameters, BLOCK_TEMPS_C[1])))
     parameters.update(port_wiring(core))
+    for name, value in top_wiring(TOP_LEVEL.read_text()).items():
+        parameters[name] += value
     return parameters, quality
 
 

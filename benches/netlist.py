@@ -7,6 +7,18 @@ class NetlistError(ValueError):
     pass
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+def value(text):
+    """A SPICE number with its scale suffix (10f, 2.5meg, 1e-15)."""
+    found = NUMBER.match(text.strip())
+    if not found:
+        raise NetlistError(f"{text!r} is not a SPICE number")
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():

@@ -4,7 +4,7 @@ Each loop is broken inside its own block and measured by Middlebrook's double in
 then a current injected at the same break, while every other loop stays closed. The oscillator itself
 is opened at the conveyor's z output, whose devices drive a node held at zn's own DC level, so zn, y,
 x, vcm and xref keep their real networks: the drawn core where signoff's netlist has its extraction,
-the servo, the comparator, and both networks' switches.
+the servo, the comparator, both networks' switches and the top level's estimated wire.
 """
 
 import sys
@@ -23,9 +23,6 @@ VCM_TIES = {"vcm_outer": ("vcm", "fb"), "vcm_inner": ("d", "d1"), "replica": ("r
 
 # Output devices of the conveyor's z node: total width by model, um
 Z_WIDTHS_UM = {"sky130_fd_pr__pfet_01v8_lvt": 16.0, "sky130_fd_pr__nfet_01v8_lvt": 32.0}
-
-# Estimated wire of the top-level nets between the drawn core, the vcm buffer, the servo and the comparator
-WIRE_F = 10e-15
 
 START_HZ, STOP_HZ, POINTS_PER_DECADE = 1e3, 1e10, 40
 
@@ -90,7 +87,6 @@ def opened_vcm(text):
     body.append("* loop breaks, analysis fixtures")
     for name, (driver, _) in VCM_TIES.items():
         body += fixture(name, nodes[driver])
-    body += ["* estimated wire", f"Cwire_vcm vcm 0 {WIRE_F:g}", f"Cwire_xref xref 0 {WIRE_F:g}"]
     return "\n".join([header, *body, ".ends"])
 
 
@@ -135,8 +131,7 @@ def opened_core(text):
         body.append(line if name in followers else renamed(line, drain, "ccii_load"))
     body += ["* loop break, analysis fixture", *fixture("ccii", drain),
              "* oscillator opened at z: DC through the inductor, AC to ground",
-             "Lopen z_open zn 1g", "Copen z_open 0 1",
-             "* estimated wire", f"Cwire_zn zn 0 {WIRE_F:g}"]
+             "Lopen z_open zn 1g", "Copen z_open 0 1"]
     return "\n".join([header, *body, ".ends"])
 
 

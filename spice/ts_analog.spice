@@ -5,4 +5,9 @@ Xvcm avdd avss en bias_vcm vcm xref ts_vcm
 Xcore avdd avss en sel zn y x vcm xref bias_ccii bias_clamp ts_core
 Xcomp avdd avss en zn vcm bias_comp comp ts_comp
 Xservo avdd avss zn vcm bias_clamp ts_servo
+* Estimated wire of the top-level nets between the drawn core and the undrawn blocks: about
+* 100 um of met2/met3 each. The core's own wiring is in its extraction.
+Cwire_zn zn avss 10f
+Cwire_vcm vcm avss 10f
+Cwire_xref xref avss 10f
 .ends ts_analog

@@ -137,3 +137,26 @@ def test_sweep_file_holds_every_point(tmp_path):
                                              "27.000,1.00000000,0.0000", "125.000,0.97000000,0.0000"]
     with pytest.raises(model.ModelError):
         bench_model.write_sweep(path, [27.0, 125.0], [1.0, 0.97], [0.0, 0.0])
+
+
+def test_top_wiring():
+    text = "\n".join([".subckt ts_analog avdd avss zn vcm", "Xcore avdd avss zn y x vcm xref ts_core",
+                      "Cwire_zn zn avss 10f", "Cwire_vcm vcm avss 10f", "Cwire_y avss y 2.5e-15",
+                      "Cc zn y 1p", ".ends ts_analog"])
+    assert model.top_wiring(text) == pytest.approx({"wire_zn": 10e-15, "wire_y": 2.5e-15, "wire_x": 0.0})
+
+
+def test_top_wiring_refuses_a_capacitor_without_value():
+    with pytest.raises(netlist.NetlistError):
+        model.top_wiring(".subckt ts_analog zn avss\nCwire_zn zn avss\n.ends")
+
+
+@pytest.mark.parametrize("text, expected", [("10f", 10e-15), ("2.5meg", 2.5e6), ("1e-15", 1e-15), ("3pF", 3e-12),
+                                            ("47", 47.0), ("1.5k", 1.5e3)])
+def test_spice_value(text, expected):
+    assert netlist.value(text) == pytest.approx(expected)
+
+
+def test_spice_value_refuses_words():
+    with pytest.raises(netlist.NetlistError):
+        netlist.value("ten")

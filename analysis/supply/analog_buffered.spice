@@ -5,4 +5,7 @@ Xvcm avdd avss en bias_vcm vcm xref ts_vcm
 Xcore avdd avss en sel zn y x vcm xref bias_ccii bias_clamp ts_core
 Ebuffer zn_copy avss zn avss 1
 Xcomp avdd avss en zn_copy vcm bias_comp comp ts_comp
+Cwire_zn zn avss 10f
+Cwire_vcm vcm avss 10f
+Cwire_xref xref avss 10f
 .ends ts_analog

@@ -4,4 +4,7 @@ Xbias avdd avss en ibias trim0 trim1 trim2 trim3 trim4 bias_ccii bias_vcm bias_c
 Xvcm avdd avss en bias_vcm vcm xref ts_vcm
 Xcore avdd avss en sel zn y x vcm xref bias_ccii bias_clamp ts_core
 Xcomp avdd avss en zn vcm bias_comp comp ts_comp
+Cwire_zn zn avss 10f
+Cwire_vcm vcm avss 10f
+Cwire_xref xref avss 10f
 .ends ts_analog

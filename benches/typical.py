@@ -15,10 +15,15 @@ def bench(name, figures):
     result = subprocess.run(["signoff", "sim", CONFIG, name, "--corner", "tt", "--samples", "0"], cwd=tools.ROOT,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(result.stdout)
-    # A missed row also ends signoff sim non-zero, so the figures themselves are what must be there
+    # A missed row also ends signoff sim non-zero, so the figures themselves are what must be there.
+    # A row with its own supply and temperature points runs the bench there too; the constants are
+    # the corner's own run, whose summary line carries no point.
+    lines = [line for line in result.stdout.splitlines() if line.startswith(f"{name} tt: ")]
+    if len(lines) != 1:
+        raise tools.RunError(f"bench {name} printed {len(lines)} summary lines at tt itself")
     found = {}
     for figure in figures:
-        values = re.findall(rf"\b{figure}\s*=\s*([-+0-9.eE]+)", result.stdout)
+        values = re.findall(rf"\b{figure}\s*=\s*([-+0-9.eE]+)", lines[0])
         if len(values) != 1:
             raise tools.RunError(f"bench {name} printed {figure} {len(values)} times")
         found[figure] = float(values[0])

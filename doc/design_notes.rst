@@ -1916,6 +1916,117 @@ RC read, fourth layout attempt
    costs it, so cutting a further needs the x pole moved first. Building the follower from 4 um units
    in the conveyor and in its replica alike would be worth about 0.2 points, and is not tried yet.
 
+RC read at the crossings of supply and temperature
+   The rc bench ran only at tt, slow and fast, and the benches that run the drawn core carried no
+   wire estimate on zn, vcm and xref between it and the undrawn blocks. With 10 fF on each (now in
+   ``spice/ts_analog.spice``) and the shipped k0 the read at the twelve crossings of 1.62 and 1.98 V
+   with -40 and 125 C, at tt, slow and fast, ran from -0.64 to +3.19 %, and +3.19 % at fast
+   transistors, 125 C and 1.62 V (``signoff sim signoff/thermosensor.toml rc --corner tt,slow,fast
+   --at vdd=1.62,1.98 --at temp=-40,125`` on the circuit of commit 8ca5c6c, whose row
+   ``rc_corner_crossings`` now holds every crossing). Taking k0 again with the wire would have left
+   +2.84 % there.
+
+   The period ladder on that circuit (``python3 -m analysis.period`` with the extracted rung first,
+   headers of ``signoff sim`` dcop runs) gives at fast, 125 C and 1.62 V against tt and 27 C: the
+   core's wiring 7.3 against 5.5 % of the period, the clamp's pull 3.5 against 7.3 %, and the
+   conveyor with vcm and xref 6.4 against 2.1 %. The supply ladder at fast and 125 C (``python3 -m
+   analysis.supply_ladder --temps=125`` with the extracted core) puts the supply change on the
+   conveyor: with the amplitude held by a linear clamp the H period moves -1.81 % from 1.62 to
+   1.98 V, and +0.02 % once the conveyor is ideal. A conveyor bench with y driven at 0.1 V and z into
+   50 kOhm (analysis only, not committed) shows the conveyor's z current per x current falling
+   2.2 % from small to large signal at fast, 125 C and 1.62 V, and 0.6 % at 1.98 V.
+
+   At small signal the conveyor lost 1.4 % of its z current at fast and 125 C (0.1 % at tt and 27 C),
+   because M1's bias cascode Mpac sat on 0.06 V under M2's Vsg of 0.49 V. M1's current then moved
+   with node a, and pa's capacitance reached a, which added lag there. A further 0.5 to 1.6 % came
+   from the 0.4 V between x and z, which set the two copies of M2's current apart (with z held at
+   x's level the loss was gone), and Mzc kept only 0.1 V at the top of the zn swing at 1.62 V.
+   Another 0.4 to 1.0 % came from Mszc, which ran at twice M1's current density, put sn 35 mV below
+   x and so took more of the sinks' output current through Ms2 than Ms gave (left so, below).
+
+   Each change below was measured with the rc bench at the three crossings that bound the read, in
+   scratch clones of the circuit of commit 8ca5c6c, as k0 against the clone's own at tt and 27 C.
+   The rows with a star ran all twelve crossings, and those were within the figures shown.
+
+   .. list-table:: k0 against tt and 27 C (%)
+      :header-rows: 1
+
+      * - Change
+        - fast, 125 C, 1.62 V
+        - slow, 125 C, 1.98 V
+        - slow, -40 C, 1.98 V
+      * - Circuit of commit 8ca5c6c (star)
+        - +2.84
+        - -0.98
+        - -0.74
+      * - Conveyor bias +20 %
+        - +2.90
+        - -0.95
+        - -0.70
+      * - Conveyor bias -20 %
+        - +2.81
+        - -1.03
+        - -0.80
+      * - Mpzc taken out, Mpz straight onto z
+        - +3.60
+        - -1.00
+        - -1.51
+      * - Mpa and Mpz 16/4, Mszc 64 um, the pcas diode 0.5/8 (star)
+        - +3.62
+        - -0.82
+        - -0.93
+      * - Mpa and Mpz 8/2
+        - +2.67
+        - -1.08
+        - -0.89
+      * - Mszc 64 um
+        - +2.73
+        - -0.98
+        - -0.72
+      * - M2c and Mzc 8/0.5
+        - +2.68
+        - -0.94
+        - -0.60
+      * - Mpa and Mpz 8/2, Mszc 64 um, M2c and Mzc 8/0.5
+        - +2.36
+        - -1.03
+        - -0.72
+      * - The same with Cl 9 um (star)
+        - +2.38
+        - -1.04
+        - -0.73
+      * - The same with Mpac and Mpzc 2/1 (star)
+        - +2.10
+        - -1.09
+        - -0.70
+      * - Mpa and Mpz 8/2, M2c and Mzc 8/0.5, Mpac and Mpzc 2/1, Mszc and Cl as before (star)
+        - +2.19
+        - -1.08
+        - -0.72
+      * - Mpa and Mpz 8/2, Mpac and Mpzc 2/1, Cc 1.5 um, the rest as before (star)
+        - +2.38
+        - -1.12
+        - -0.86
+
+   The last row is kept. Mszc at M1's current density helped the read by about 0.1 point but moved
+   the supply row (the trimmed reading's change from 1.62 to 1.98 V at tt) from 0.83 C on the circuit
+   of commit 8ca5c6c to 1.05 C alone and 1.08 C with the rest (``signoff sim
+   signoff/thermosensor.toml supply --corner tt`` in the same clones), so it is not kept. The wider
+   cascodes cost the conveyor's loop its margin: the stability bench read 59.87 degrees at tt and
+   slow with them, against 60 (60.45 without them, 60.64 with Cc 1.5 um as well), and the lag row would have
+   needed a larger Cl, which reads -0.54 degree at slow with Cl 8.5 um. So M2c and Mzc stay 4/0.5.
+   Mpa and Mpz are 8/2, long, so that their output resistance holds on the 0.3 V left to them. Mpac
+   and Mpzc are 2/1, narrow, so that their Vsg lifts pa and pz: Mpac keeps 0.15 V at fast and 125 C
+   and Mpzc more room at the top of zn. Cc is 1.5 um, which gives the conveyor's loop back 0.15 to
+   0.3 degree. The replica in ts_vcm takes the same Mpa and Mpac units. Making the whole conveyor's
+   bias current 20 % larger or smaller hardly moves the read, so its lag at 125 C is not a matter of
+   gm. On the kept circuit the supply row reads 0.90 C in the same kind of run.
+
+   What is left: fast transistors with res and cap low read 0.8 to 2.4 % above tt at every crossing
+   and slow ones -1.1 to +0.6 %. The core's wiring grows as a share of the period when the MIM
+   falls 11.5 % at cap low (impedance_level in ``signoff/pending``), the conveyor still lags more at
+   125 C, and its copy of M2's current still loses 0.5 to 1.6 % to the 0.4 V between x and z.
+
 Noise and skewed materials
 --------------------------
 

@@ -441,3 +441,22 @@ Findings of the stability work
      - Serious
      - Loops a quarter apart in frequency, more output gm, nulling resistors, conveyor Cc 2 um.
      - Rows stability and buffer_stability.
+
+Findings of the RC work
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - rc_corner ran at three corners without top-level wire; fast, 125 C, 1.62 V read 3.19 %.
+     - Serious
+     - Conveyor bias and copy devices resized to stay saturated hot and at 1.62 V (RC read at the
+       crossings).
+     - Row rc_corner_crossings.

@@ -27,10 +27,10 @@ XMpcb pcas pcas avdd avdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as
 * follower
 * M1 sits in its own p-well (deep n-well) with the body at x. This removes the body
 * effect, so x stays about 0.25 V higher at slow and the y-to-x gain is near 1.
-XMpa pa bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA unit, M1 bias
-XMpab pa bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
-XMpac d pcas pa avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, same drain voltage as the z copy
-XMpacb d pcas pa avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
+XMpa pa bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ about 2 uA unit, M1 bias; long, so it keeps its output resistance on 0.3 V
+XMpab pa bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ second unit
+XMpac d pcas pa avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode, narrow: its Vsg lifts pa, so it keeps 0.15 V under M2's Vsg at fast and 125 C
+XMpacb d pcas pa avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second unit
 XM1 d y x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for low vgs, x must stay above 0.1 V at slow
 XM1b d y x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second unit
 XM2 s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt device, 15 uA standing, swings 7 to 23 uA
@@ -39,7 +39,7 @@ XM2c x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XM2cb x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
 XMs x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10.5 uA unit sink, long for high ro at x
 XMsb x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second unit
-XCc a x sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ small, the gates on a set the crossover, and more Cc lowers it into the lead's doublet
+XCc a x sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ small, the gates on a set the crossover, and more Cc lowers it into the lead's doublet
 
 * lead for the z copy
 * The current charging the gates on a is drawn through M1, so M2 and hence z miss it and
@@ -60,10 +60,10 @@ XMz sz a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 XMzb sz a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2b
 XMzc z pcas sz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2c
 XMzcb z pcas sz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2cb
-XMpz pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Mpa
-XMpzb pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Mpab
-XMpzc z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Mpac
-XMpzcb z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches Mpacb
+XMpz pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matches Mpa
+XMpzb pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matches Mpab
+XMpzc z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mpac
+XMpzcb z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mpacb
 XMszc z y sn sn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ deep n-well like M1, near its current density, four 8 um fingers like M1
 XMs2 sn nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches Ms
 XMs2b sn nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches Msb

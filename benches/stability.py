@@ -22,7 +22,7 @@ CORE = "ts_core"
 VCM_TIES = {"vcm_outer": ("vcm", "fb"), "vcm_inner": ("d", "d1"), "replica": ("rd", "ra")}
 
 # Output devices of the conveyor's z node: total width by model, um
-Z_WIDTHS_UM = {"sky130_fd_pr__pfet_01v8_lvt": 12.0, "sky130_fd_pr__nfet_01v8_lvt": 32.0}
+Z_WIDTHS_UM = {"sky130_fd_pr__pfet_01v8_lvt": 20.0, "sky130_fd_pr__nfet_01v8_lvt": 64.0}
 
 START_HZ, STOP_HZ, POINTS_PER_DECADE = 1e3, 1e10, 40
 

@@ -10,7 +10,7 @@ G_W, G_PIECE_L = 0.575, 53.84       # res_generic_po unit of 215.36 um in four p
 CLAMP_R_W, CLAMP_R_L = 0.69, 89.07  # six pieces in series for each 540 um offset resistor
 RL_W, RL_L = 0.35, 35.0
 CS_SIDE = CP_SIDE = 34.49
-CC_SIDE, CL_SIDE = 1.5, 7.6
+CC_SIDE, CL_SIDE = 1.5, 8.7
 SWITCH_ZP_N, SWITCH_ZP_P = 64, 32   # nfet and pfet width of a Rz or Rp gate
 SWITCH_X_N, SWITCH_X_P = 240, 120   # the same for Rx
 
@@ -47,16 +47,16 @@ CONVEYOR_P = [("Minp", PV, "enb", "en", "avdd", 1, 0.15, 1),
               ("Mpz", PL, "pz", "bias_ccii", "avdd", 8, 2, 2),
               ("Mpzc", PL, "zn", "pcas", "pz", 2, 1, 1),
               ("Mz", PL, "sz", "a", "avdd", 4, 1, 1),
-              ("Mzc", PL, "zn", "pcas", "sz", 4, 0.5, 1),
+              ("Mzc", PL, "zn", "pcas", "sz", 8, 0.5, 2),
               ("Mpa", PL, "pa", "bias_ccii", "avdd", 8, 2, 2),
               ("Mpac", PL, "a", "pcas", "pa", 2, 1, 1),
               ("M2", PL, "s2", "a", "avdd", 4, 1, 1),
-              ("M2c", PL, "x", "pcas", "s2", 4, 0.5, 1),
-              ("M2cb", PL, "x", "pcas", "s2", 4, 0.5, 1),
+              ("M2c", PL, "x", "pcas", "s2", 8, 0.5, 2),
+              ("M2cb", PL, "x", "pcas", "s2", 8, 0.5, 2),
               ("M2b", PL, "s2", "a", "avdd", 4, 1, 1),
               ("Mpacb", PL, "a", "pcas", "pa", 2, 1, 1),
               ("Mpab", PL, "pa", "bias_ccii", "avdd", 8, 2, 2),
-              ("Mzcb", PL, "zn", "pcas", "sz", 4, 0.5, 1),
+              ("Mzcb", PL, "zn", "pcas", "sz", 8, 0.5, 2),
               ("Mzb", PL, "sz", "a", "avdd", 4, 1, 1),
               ("Mpzcb", PL, "zn", "pcas", "pz", 2, 1, 1),
               ("Mpzb", PL, "pz", "bias_ccii", "avdd", 8, 2, 2),
@@ -94,7 +94,7 @@ SUBSTRATE_N = [("Minn", NV, "enb", "en", "avss", 0.5, 0.15, 1),
                ("Ms", NV, "x", "nb", "avss", 16, 2, 1)]
 # M1 and M1b as one device of two fingers on a shared drain, so that a and the x p-well stay small
 FOLLOWER_N = [("M1", NL, "a", "y", "x", 16, 0.5, 2)]
-Z_CASCODE_N = [("Mszc", NL, "zn", "y", "sn", 32, 0.5, 4)]
+Z_CASCODE_N = [("Mszc", NL, "zn", "y", "sn", 64, 0.5, 8)]
 
 # Layers
 NWELL, DNWELL, DIFF, TAP = (64, 20), (64, 18), (65, 20), (65, 44)

@@ -35,8 +35,8 @@ XM1 d y x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 
 XM1b d y x x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second unit
 XM2 s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shunt device, 15 uA standing, swings 7 to 23 uA
 XM2b s2 a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
-XM2c x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, holds M2 at the drain voltage of Mz
-XM2cb x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit
+XM2c x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ cascode, holds M2 at the drain voltage of Mz; wide for a low Vsg, as Mzc
+XM2cb x pcas s2 avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ second unit
 XMs x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10.5 uA unit sink, long for high ro at x
 XMsb x nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ second unit
 XCc a x sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ small, the gates on a set the crossover, and more Cc lowers it into the lead's doublet
@@ -46,7 +46,7 @@ XCc a x sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ small, the gates on a set the c
 * z lags x. Current into Cl passes through M2 and cancels that lag at 1 MHz. Its size
 * assumes the 20 kOhm Rx. Cl is AC only and is not repeated in the replica.
 XRl x xl avss sky130_fd_pr__res_high_po w=0.35 l=35 $ about 36 kOhm, keeps Cl off x near the loop crossover
-XCl xl avss sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6 $ about 120 fF, centers the y-to-z lag over the corners
+XCl xl avss sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7 $ about 160 fF, centers the y-to-z lag over the corners
 .ends
 
 .subckt ts_ccii avdd avss en y x z bias
@@ -58,13 +58,13 @@ Xf avdd avss en y x a a bias pcas nb ts_ccii_follower
 * the current density of M1, so Ms2 sees the same drain voltage as Ms at x.
 XMz sz a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2
 XMzb sz a avdd avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2b
-XMzc z pcas sz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2c
-XMzcb z pcas sz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches M2cb
+XMzc z pcas sz avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matches M2c; wide, so it keeps room at the top of the zn swing at 1.62 V
+XMzcb z pcas sz avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matches M2cb
 XMpz pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matches Mpa
 XMpzb pz bias avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16 $ matches Mpab
 XMpzc z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mpac
 XMpzcb z pcas pz avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Mpacb
-XMszc z y sn sn sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=6.96 pd=1.16 ps=17.74 $ deep n-well like M1, near its current density, four 8 um fingers like M1
+XMszc z y sn sn sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=2.32 ps=18.9 $ deep n-well like M1, eight 8 um fingers: M1's current density, so sn sits at x
 XMs2 sn nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches Ms
 XMs2b sn nb avss avss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches Msb
 .ends

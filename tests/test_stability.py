@@ -152,8 +152,8 @@ CORE = """.subckt ts_core avdd avss en sel zn y x vcm xref bias_ccii bias_clamp
 X0 x y xccii_a x sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=2
 X1 xccii_a xccii_pcas xccii_pa avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2
 X2 vcm xclamp_gp zn avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=3
-X65 zn y xccii_sn xccii_sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=4
-X71 zn xccii_pcas xccii_sz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2
+X65 zn y xccii_sn xccii_sn sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 m=8
+X71 zn xccii_pcas xccii_sz avdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4
 X84 xccii_pz xccii_pcas zn avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2
 C5 xccii_a avss 3f
 .ends
@@ -171,7 +171,7 @@ def test_the_core_is_opened_at_the_follower_drain_and_at_z():
 
 
 def test_a_z_output_of_another_size_is_refused():
-    with pytest.raises(netlist.NetlistError, match="8.0 um, not 12.0 um"):
+    with pytest.raises(netlist.NetlistError, match="16.0 um, not 20.0 um"):
         stability.opened_core(CORE.replace("X84 xccii_pz xccii_pcas zn", "X84 xccii_pz xccii_pcas zq"))
 
 

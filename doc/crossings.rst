@@ -34,6 +34,11 @@ signoff/thermosensor.toml, and runs the benches there with ``signoff sim``. They
 signoff/thermosensor.toml on purpose, because a corner there would hold every row of the
 specification at it. The target records its output in doc/records as the crossings record.
 
+The RC read is held at the crossings of supply and temperature in CI instead: the row
+rc_corner_crossings of signoff/thermosensor.toml runs the rc bench at 1.62 and 1.98 V crossed with
+-40 and 125 C at each of tt, slow and fast, which takes in ff_1v62 and the supply and temperature
+of the other two cases with each corner's own res and cap.
+
 Results
 -------
 

@@ -1392,7 +1392,10 @@ the same circuit (``signoff sim signoff/thermosensor.toml agree --corner tt,slow
 is the curvature of a ratio that both reproduce to better than 0.1 %. With the vcm buffer and
 replica compensated for their real loads (clean-clone CI run of commit 68f84f0) the model's K is
 code 2259 and the circuit's 2380, 5.4 % higher, the trim bench at tt reads -0.69 C from counts and
--0.54 C from edges, and the model agrees within -0.022 to +0.062 %.
+-0.54 C from edges, and the model agrees within -0.022 to +0.062 %. With the conveyor resized for
+the RC read (commit 9d45f64) the model's K is code 2277 and the circuit's 2330, 2.3 % higher, the
+trim bench at tt reads -0.56 C from counts and -0.48 C from edges, and the model agrees within
++0.016 to +0.080 % (its clean-clone CI run).
 
 Benches on the drawn core
 -------------------------
@@ -1942,7 +1945,7 @@ RC read at the crossings of supply and temperature
    from the 0.4 V between x and z, which set the two copies of M2's current apart (with z held at
    x's level the loss was gone), and Mzc kept only 0.1 V at the top of the zn swing at 1.62 V.
    Another 0.4 to 1.0 % came from Mszc, which ran at twice M1's current density, put sn 35 mV below
-   x and so took more of the sinks' output current through Ms2 than Ms gave (left so, below).
+   x and so took more of the sinks' output current through Ms2 than Ms gave.
 
    Each change below was measured with the rc bench at the three crossings that bound the read, in
    scratch clones of the circuit of commit 8ca5c6c, as k0 against the clone's own at tt and 27 C.
@@ -2003,29 +2006,42 @@ RC read at the crossings of supply and temperature
         - +2.19
         - -1.08
         - -0.72
-      * - Mpa and Mpz 8/2, Mpac and Mpzc 2/1, Cc 1.5 um, the rest as before (star)
+      * - Mpa and Mpz 8/2, Mpac and Mpzc 2/1, Cc 1.5 um, the rest as before (star, commit 93f1d9d)
         - +2.38
         - -1.12
         - -0.86
+      * - Mpa and Mpz 8/2, Mpac and Mpzc 2/1, M2c and Mzc 8/0.5, Mszc 64 um, Cc 1.5 um, Cl 8.7 um
+          (clean-clone CI run of commit 9d45f64, row rc_corner_crossings against that run's k0)
+        - +2.09
+        - -1.09
+        - -0.69
 
-   The last row is kept. Mszc at M1's current density helped the read by about 0.1 point but moved
-   the supply row (the trimmed reading's change from 1.62 to 1.98 V at tt) from 0.83 C on the circuit
-   of commit 8ca5c6c to 1.05 C alone and 1.08 C with the rest (``signoff sim
-   signoff/thermosensor.toml supply --corner tt`` in the same clones), so it is not kept. The wider
-   cascodes cost the conveyor's loop its margin: the stability bench read 59.87 degrees at tt and
-   slow with them, against 60 (60.45 without them, 60.64 with Cc 1.5 um as well), and the lag row would have
-   needed a larger Cl, which reads -0.54 degree at slow with Cl 8.5 um. So M2c and Mzc stay 4/0.5.
-   Mpa and Mpz are 8/2, long, so that their output resistance holds on the 0.3 V left to them. Mpac
-   and Mpzc are 2/1, narrow, so that their Vsg lifts pa and pz: Mpac keeps 0.15 V at fast and 125 C
-   and Mpzc more room at the top of zn. Cc is 1.5 um, which gives the conveyor's loop back 0.15 to
-   0.3 degree. The replica in ts_vcm takes the same Mpa and Mpac units. Making the whole conveyor's
-   bias current 20 % larger or smaller hardly moves the read, so its lag at 125 C is not a matter of
-   gm. On the kept circuit the supply row reads 0.90 C in the same kind of run.
+   With the wider cascodes and Mszc and Cl as before (the last row but one) the stability bench read
+   59.87 degrees at tt and slow against 60, so commit 93f1d9d kept Mszc, M2c and Mzc as they were
+   and took Cc down to 1.5 um. Its clean-clone CI run met every locked row but model_agreement, 0.1397 % at
+   slow against 0.1. In scratch clones the longer Mpa units alone put the model 0.063, 0.141 and
+   0.127 % off the core at tt, slow and fast; the wider M2c and Mzc bring tt and fast back (0.016
+   and 0.021 %) and Mszc at M1's current density with a larger Cl bring slow back (0.080 % with Cl
+   8.7 um, 0.031 % with 9 um, whose lead of 0.53 degree at slow breaks the lag row). So the kept
+   circuit (commit 9d45f64, the last row) is the set of ``The same with Mpac and Mpzc 2/1`` with
+   Cc 1.5 um and Cl 8.7 um: Mpa and Mpz 8/2, long, so that their output resistance holds on the 0.3 V left to them;
+   Mpac and Mpzc 2/1, narrow, so that their Vsg lifts pa and pz and Mpac keeps 0.15 V at fast and
+   125 C; M2c and Mzc 8/0.5, for a lower Vsg and more room for Mzc at the top of zn; Mszc 64/0.5,
+   M1's current density, so that sn sits at x. The replica in ts_vcm takes the same Mpa and Mpac
+   units.
 
-   What is left: fast transistors with res and cap low read 0.8 to 2.4 % above tt at every crossing
-   and slow ones -1.1 to +0.6 %. The core's wiring grows as a share of the period when the MIM
-   falls 11.5 % at cap low (impedance_level in ``signoff/pending``), the conveyor still lags more at
-   125 C, and its copy of M2's current still loses 0.5 to 1.6 % to the 0.4 V between x and z.
+   The supply row pays for it. The trimmed reading's change from 1.62 to 1.98 V at tt was 0.83 C on
+   the circuit of commit 8ca5c6c; Mszc alone made it 1.05 C and the set with Cl 9 um and Cc 2 um
+   1.08 C, against 0.90 C at commit 93f1d9d (``signoff sim signoff/thermosensor.toml supply --corner
+   tt`` in the same clones), and the clean-clone CI run of commit 9d45f64 reads 1.06 C. Making the
+   whole conveyor's bias current 20 % larger or smaller hardly
+   moves the read, so the lag left at 125 C is not a matter of gm.
+
+   What is left: fast transistors with res and cap low read about 1 to 2 % above tt at every
+   crossing, slow ones about 1 % below. The core's wiring grows as a share of the period when the
+   MIM falls 11.5 % at cap low (impedance_level in ``signoff/pending``), the conveyor still lags
+   more at 125 C, and its copy of M2's current still loses part of a percent to the 0.4 V between x
+   and z.
 
 Noise and skewed materials
 --------------------------
@@ -2250,8 +2266,8 @@ Drawn core
 ----------
 
 ts_core (the conveyor, both switched networks and the clamp) is drawn by ``layout/ts_core.py``
-with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It measures 197.5 by
-290.5 um (printed by the script). The rows stand from bottom to top as follows.
+with klayout.db, and ``make`` writes it to ``build/layout/ts_core.gds``. It measures 212.6 by
+290.5 um (printed by the script; the longer Mpa and Mpz of commit 93f1d9d widened the pfet row). The rows stand from bottom to top as follows.
 
 .. list-table::
    :header-rows: 1

@@ -400,7 +400,7 @@ put to a fresh reviewer.
      - The model takes the drawn core's chain and port wiring from its extracted capacitors and the
        conveyor's own x pin from a third x load (Model against the extracted core). Its periods are
        now 0.5 to 2.5 % short and its ratio within 0.07 % of the core's, and the logic takes its K
-       (code 2259, the circuit's 2380, K from the model).
+       (code 2277, the circuit's 2330 at commit 9d45f64, K from the model).
      - The model and agree benches (rows ratio_residual, model_agreement and the stretch row
        temp_error_model).
    * - M6

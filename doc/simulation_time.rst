@@ -163,3 +163,15 @@ and 1,212 s of CPU.
 A second clean clone, of commit 6223433 (documents, records and the removal of one test's skip
 since 68f84f0), ran the same way in 24 minutes 21 seconds of wall time and 137 user CPU-minutes,
 exited 0 and gave the same figures in ``values.csv``.
+
+The clean-clone run of 9d45f64
+------------------------------
+
+A clean clone of commit 9d45f64 ran ``bash .ci/run`` with an empty HOME under the shell's ``time``
+on the eight-core machine, with one single-threaded curvature run of ours beside it at nice 19 for
+part of the time. It took 25 minutes 55 seconds of wall time and 161 user CPU-minutes (9,675 s
+user and 193 s system), exited 0 and ended ``SIGNOFF OPEN`` with ``signoff run
+signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,466 s and the faults
+check 64 s. The new row rc_corner_crossings runs the rc bench at twelve more points; in a scratch
+run of its twelve points alone (commit 8ca5c6c's circuit, eight at a time) they took 20.6 user
+CPU-minutes.

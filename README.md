@@ -33,7 +33,7 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 68f84f0 (`signoff run
+The figures below come from the clean-clone run of `.ci/run` at commit 9d45f64 (`signoff run
 signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
 schematics, every netlist with the G pieces' body capacitance, at the corners tt = tt/1.8 V/27 C,
 slow = ss/res and cap high/1.62 V/-40 C and fast = ff/res and cap low/1.98 V/125 C. Rows marked open
@@ -41,30 +41,32 @@ are in `signoff/pending` with their reason. `doc/datasheet.rst` has every row.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -0.69 | -0.69 | -0.94 | met |
-| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.94 to +0.25 | | | met |
-| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | +0.75 | | | open |
-| Start-up from en, worse network (us) | 30 | 1.24 | 4.29 | 1.16 | met |
-| RC read from the H period (%) | +-3 | 0.00 | 0.71 | 1.81 | met at these corners, missed at ff, 1.62 V, 125 C with wire |
-| Worst phase margin of the analog loops, in place on the drawn core (deg) | 60 min | 61.2 | 60.7 | 63.9 | met |
-| The same, vcm buffer and xref replica alone (deg) | 60 min | 67.2 | 73.1 | 63.9 | met |
-| Phase margin of the zn servo's loop (deg) | 60 min | 72.0 | 72.1 | 71.3 | met |
-| avdd current at code 16 (uA) | 150 | 142.3 | 140.3 | 149.2 | met |
-| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | -0.13 | | | met |
-| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.56 | 0.96 | 0.46 | met |
+| Error at -40 C after the 27/125 C trim (C) | +-2.5 | -0.56 | -0.88 | -1.19 | met |
+| The same with mismatch, 8 samples at tt (C) | +-2.5 | -0.88 to 0.00 | | | met |
+| Supply change 1.62 to 1.98 V after trim (C) | +-0.5 | +1.06 | | | open |
+| Start-up from en, worse network (us) | 30 | 1.26 | 2.44 | 1.17 | met |
+| RC read from the H period (%) | +-3 | 0.00 | -0.60 | 1.44 | met |
+| The same at 1.62 and 1.98 V crossed with -40 and 125 C (%) | +-3 | -0.12 to +0.24 | -1.09 to -0.60 | +0.94 to +2.09 | met |
+| Worst phase margin of the analog loops, in place on the drawn core (deg) | 60 min | 60.8 | 60.4 | 62.1 | met |
+| The same, vcm buffer and xref replica alone (deg) | 60 min | 68.7 | 73.4 | 63.8 | met |
+| Phase margin of the zn servo's loop (deg) | 60 min | 72.3 | 72.6 | 71.4 | met |
+| avdd current at code 16 (uA) | 150 | 142.4 | 140.5 | 149.3 | met |
+| Whole circuit reads 27 C with the typical codes (C) | +-2.5 | 0.00 | | | met |
+| Logic count against the simulated 64-period time (half-cycles) | +-2 | 0.35 | 0.48 | 0.20 | met |
 | Logic bench failures, vectors, unknown outputs after reset | 0, 1000 min, 0 | 0, 1313, 0 | | | met |
-| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.554, 0.105 | | | met |
-| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.37 | 2.30 | 2.59 | open |
-| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +4.94 and -7.44 | | | open |
-| Model: ratio residual (% of span) | 0.6 | 0.036 | 0.147 | 0.020 | met |
-| Model: error after trim, stretch (C) | +-1 | -0.19 | -0.44 | -0.13 | met, printed |
-| Model against the extracted core (%) | +-0.1 | -0.022 | +0.062 | +0.037 | met |
+| Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.486, 0.103 | | | met |
+| 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.33 | 2.18 | 2.56 | open |
+| Error at -40 C with the two materials skewed apart (C) | +-2.5 | +3.81 and -6.44 | | | open |
+| Model: ratio residual (% of span) | 0.6 | 0.054 | 0.154 | 0.053 | met |
+| Model: error after trim, stretch (C) | +-1 | -0.19 | -0.50 | -0.19 | met, printed |
+| Model against the extracted core (%) | +-0.1 | +0.016 | +0.080 | +0.020 | met |
 
 The drawn core's conveyor phase margin (`signoff run signoff/ts_core.toml`, same CI run) passes its
-row of 60 degrees with 62.14, 61.01 and 66.01 degrees at tt, slow and fast, with vcm and xref from ideal
+row of 60 degrees with 61.90, 60.66 and 64.25 degrees at tt, slow and fast, with vcm and xref from ideal
 sources. The stability bench of the main configuration measures each loop of the conveyor, the vcm
 buffer and the xref replica in place, broken inside its block by double injection with every other
-loop closed, the oscillator opened at z and 10 fF of estimated wire on zn, vcm and xref. The three planted faults
+loop closed, the oscillator opened at z and the top level's 10 fF of estimated wire on zn, vcm and xref
+(`spice/ts_analog.spice`). The three planted faults
 (a crossed pair of Rp units for the model, Rx returned to vcm, a window one period short) are each
 caught by the faults check of the same run.
 
@@ -73,23 +75,23 @@ Design-review rows of the project, from the same run:
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | d ln(rho)/dT at 27 C (%/K), DR1 | -0.0418 to -0.0342 | -0.0360 | | |
-| zn - vcm at DC (mV), DR2 | +-50 | -0.8 | 0.6 | -2.3 |
-| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.260 | 1.213 | 1.229 |
-| y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.27 | 0.85 | 1.29 |
-| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.280 | 0.279 | 0.251 |
-| Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.06 | -0.32 | 0.38 |
-| rho of the held networks against their resistors' own ratio (%), DR26, DR29 | +-0.3 | -0.004 | | |
+| zn - vcm at DC (mV), DR2 | +-50 | -1.0 | 0.4 | -2.7 |
+| Small-signal loop gain, H and G at codes 16 and 0, DR5 | 1.15 min | 1.272 | 1.248 | 1.247 |
+| y-to-x gain deviation over vcm +-0.16 V (%), DR6 | 2 | 0.19 | 0.77 | 1.01 |
+| Settled zn amplitude on H (V), DR6 | 0.15 to 0.35 | 0.284 | 0.299 | 0.258 |
+| Conveyor y-to-z lag at 1 MHz (deg), DR8 | 0.5 | -0.13 | -0.44 | 0.29 |
+| rho of the held networks against their resistors' own ratio (%), DR26, DR29 | +-0.3 | 0.056 | | |
 | Worst switch resistance as a share of its arm (%) | 0.1 | 0.041 | 0.072 | 0.040 |
 | Comparator hysteresis (mV) | 30 | 20.0 | 17.7 | 7.5 |
 
 The loop gain, follower, lag and switch rows come from benches built of the schematic blocks
-(`core_rows_on_schematic` in `signoff/pending`). The RC row holds 3 % at the three corners above, but
-misses it at fast transistors, 125 C and 1.62 V once 10 fF of estimated wire is placed on zn, vcm
-and xref, a crossing and a load that CI does not run yet. The specification judges the supply change
+(`core_rows_on_schematic` in `signoff/pending`). The RC row also holds at every crossing of 1.62 and
+1.98 V with -40 and 125 C at the three corners, with the top level's estimated wire (row
+`rc_corner_crossings`, worst +2.09 % at fast transistors, 125 C and 1.62 V). The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
-`make supply-corners` (`doc/records/supply_corners.txt`, commit 68f84f0: +2.22 C at slow and
--0.47 C at fast, design notes, Supply change at the other corners).
+`make supply-corners` (`doc/records/supply_corners.txt`, on the circuit of commit 68f84f0: +2.22 C at
+slow and -0.47 C at fast, not taken again since, design notes, Supply change at the other corners).
 
 ## Using it
 
@@ -104,7 +106,7 @@ On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 28.2 minutes on 8 cores at commit 68f84f0 (doc/simulation_time.rst) |
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 25.9 minutes on 8 cores at commit 9d45f64 (doc/simulation_time.rst) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
 The kit's res_generic_po model carries no capacitance to the substrate, and Magic extracts none
@@ -123,8 +125,8 @@ routing, the script runs the flow's KLayout DRC on one thread and prints `violat
 routing, antenna and DRC) and `slack_slow_ns` and `slack_fast_ns`, each the worse of setup and
 hold at that corner. A missing or unreadable report fails the bench. The bench run at commit f82f0bf took
 25.5 minutes and 42.6 CPU-minutes on two threads, about 13.5 minutes of it in detailed routing. In
-the clean-clone CI run of commit 68f84f0 it took 800 s of wall time and 1,212 s of CPU, and printed
-0 violations, 0.554 ns at slow and 0.105 ns at fast. To run it alone:
+the clean-clone CI run of commit 9d45f64 it took 654 s of wall time and printed 0 violations,
+0.486 ns at slow and 0.103 ns at fast. To run it alone:
 `signoff sim signoff/thermosensor.toml flow`.
 
 `.ci/run` installs what these use and calls `make test`. Longer sweeps are make targets that record
@@ -168,15 +170,15 @@ benches at three crossing cases). `make curvature` rewrites K from the model ben
 | error | output | a period was missing for 1,024 cycles, a window saturated, or count_g was zero |
 
 The temperature is the root of T = O + G (rho - 1) + K (T - 27)(T - 125), where rho = count_h/count_g
-and K is fixed at 2259 x 2^-20 per C. `make curvature` takes it from the model at typical: the
+and K is fixed at 2277 x 2^-20 per C. `make curvature` takes it from the model at typical: the
 model bench fits the Verilog-A model's parameters from block runs at tt, sweeps it from -40 to 125 C,
 fits the period ratio with a quadratic and writes `rtl/ts_curvature.svh` for the logic and
 `thermosensor/curvature_constant.py` for the reference arithmetic. The curvature bench, which holds
-sel on each network of the extracted core at eight temperatures, gives the circuit's own K, code 2380
-at tt (commit 68f84f0), 5.4 % above the model's (design notes, K from the model). The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
+sel on each network of the extracted core at eight temperatures, gives the circuit's own K, code 2330
+at tt (commit 9d45f64), 2.3 % above the model's (design notes, K from the model). The RC product of the H network is read as count_h x 1.25 ns / (64 x 2 pi x k0),
 where k0 is the ratio at tt and 27 C of the simulated period to 2 pi sqrt(Rz Rp Cs Cp) of the H
 network. `python3 -m benches.typical` writes it to `thermosensor/rc_constant.py` from the rc bench at
-tt (0.94132 on the extracted core at commit 68f84f0).
+tt (0.94219 on the extracted core at commit 9d45f64).
 
 ## Trim
 
@@ -194,16 +196,16 @@ any order of temperature, and a die may hold several conversions at each point. 
 points reaches the reading at -40 C about twice as strongly as the noise of the reading's own
 conversion. `--conversions 16` makes the command refuse a die with another number. For example,
 the conversions at 27 and 125 C of the trim bench at tt (`signoff sim signoff/thermosensor.toml trim
---corner tt --samples 0`, in the clean-clone CI run of commit 68f84f0) put these counts on the pins
+--corner tt --samples 0`, in the clean-clone CI run of commit 9d45f64) put these counts on the pins
 
     die,temp_c,count_h,count_g
-    D001,27,65024,65028
-    D001,125,69148,71232
+    D001,27,65080,65048
+    D001,125,68984,71020
 
 and the command writes
 
     die,offset,gain
-    D001,428,-13429
+    D001,458,-13443
 
 The counts of each network at a point are summed before the ratio is formed, so 16 conversions act
 as one long window. Offset and gain are the signed codes of the offset and gain pins, in 1/16 C and

@@ -433,6 +433,8 @@ def fit(runs, w=2 * math.pi * FREQUENCY_HZ):
 
 PORTS = {"z": "zn", "p": "y", "x": "x"}
 TOP_LEVEL = tools.ROOT / "spice" / "ts_analog.spice"
+# The model's wiring parameter of each port net
+WIRE_PORTS = {"zn": "wire_zn", "y": "wire_y", "x": "wire_x"}
 FAR_END = "xbridge_{key}_end"
 CORE_WIRE = re.compile(r"^c\S*$", re.I)
 
@@ -567,7 +569,7 @@ def port_wiring(lines):
     almost no current and is left out. Anything else counts as a capacitor to ground.
     """
     chains = {node for arm in extracted_arms(lines).values() for node in arm.nodes[1:]}
-    ports = {"zn": "wire_zn", "y": "wire_y", "x": "wire_x"}
+    ports = WIRE_PORTS
     parameters = {name: 0.0 for name in ports.values()}
     parameters["wire_cs"] = 0.0
     for a, b, value in node_wiring(lines):
@@ -588,7 +590,7 @@ def top_wiring(text):
     Its wire on vcm and xref is left out of the model, beside the 2 pF and 1.3 pF that the bridge and
     the switches put on those nets.
     """
-    ports = {"zn": "wire_zn", "y": "wire_y", "x": "wire_x"}
+    ports = WIRE_PORTS
     parameters = {name: 0.0 for name in ports.values()}
     for line in netlist.subcircuit(text, "ts_analog"):
         words = line.split()

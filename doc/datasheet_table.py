@@ -73,12 +73,12 @@ def main(values_path, run):
         for corner in CORNERS:
             value = found.get(corner)
             cases = [other[0] for where, other in found.items() if where.startswith(corner + " case ")]
+            texts = [f"{v:.4g}" for v in ([value[0]] if value else []) + cases]
             # a row with its own supply and temperature points prints their range at each corner
             points = [other[0] for where, other in found.items() if where.startswith(corner + " temp=")]
             if points:
-                cases.append(f"{min(points):.4g} to {max(points):.4g}")
-            cells.append(" and ".join(f"{v:.4g}" if not isinstance(v, str) else v
-                                      for v in ([value[0]] if value else []) + cases))
+                texts.append(f"{min(points):.4g} to {max(points):.4g}")
+            cells.append(" and ".join(texts))
         samples = [value for where, value in found.items() if " sample " in where]
         if name.startswith("model") or name in ("ratio_residual", "temp_error_model"):
             source = "model"

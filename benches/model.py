@@ -73,12 +73,21 @@ Rl5 x5 xref5 {load_low}
 Cl5 x5 xref5 {load_cap}
 Vz5 z5 vcm5 0
 
-* clamp, servo and comparator on zn; Vcl carries the clamp's own current
+* servo on zn at vcm, where it holds zn's mean; the clamp beside it only sets their shared bias
 Vzn zn vcm4 dc 0 ac 1
-Vcl zn zc 0
-Xclamp avdd 0 zc vcm4 bl4 ts_clamp
 Xservo avdd 0 zn vcm4 bl4 ts_servo
-Xcomp avdd 0 avdd zn vcm4 bp4 comp4 ts_comp
+Vcb zb vcm4 0
+Xclampb avdd 0 zb vcm4 bl4 ts_clamp
+
+* clamp and comparator on zn at +-half its swing; Vcl carries the clamp's own current
+Vzn6 zn6 vcm6 dc {zn_half} ac 1
+Vcl6 zn6 zc6 0
+Xclamp6 avdd 0 zc6 vcm6 bl6 ts_clamp
+Xcomp6 avdd 0 avdd zn6 vcm6 bp6 comp6 ts_comp
+Vzn7 zn7 vcm7 dc -{zn_half} ac 1
+Vcl7 zn7 zc7 0
+Xclamp7 avdd 0 zc7 vcm7 bl7 ts_clamp
+Xcomp7 avdd 0 avdd zn7 vcm7 bp7 comp7 ts_comp
 
 * The first point (1 Hz) gives the arms' DC resistance, the second is at {frequency} Hz
 .control
@@ -123,6 +132,16 @@ Xv{n} avdd 0 avdd bv{n} vcm{n} xref{n} ts_vcm"""
 
 # Ports of the bridge test copies: name, driven port, select level
 BRIDGE_PORTS = [("hz", "zn", 0), ("hy", "y", 0), ("hx", "x", 0), ("gz", "zn", 1), ("gy", "y", 1), ("gx", "x", 1)]
+
+# A node held at its reference leaves some devices where their small-signal values are not defined:
+# the off switches' capacitance at their arm's end jumps where their drain-source voltage changes sign
+# (the kit's lvt models; 244 against 271 fF for an off Rx switch at ff, 125 C), and the comparator
+# sits at its switching point, latched either way or balanced between (12 fF apart at zn). Rounding
+# picks the side. The oscillating core swings them across it, so the bridge ports and the clamp and
+# comparator at zn are taken at two DC offsets, +-half the node's swing, and the admittances averaged:
+# the two-point quadrature of the fundamental's describing function, whose weight is sin^2 of the phase.
+# Swing: zn about 0.25 V (the clamp holds 0.15 to 0.35 V), y and x about a third of it.
+PORT_SWING_V = {"zn": 0.25, "y": 0.085, "x": 0.085}
 
 MODEL_DECK = """* ts_oscillator swept from -40 to 125 C
 .model oscillator ts_oscillator {parameters}
@@ -214,33 +233,38 @@ def block_deck(temp_c, header, net, supply_v):
 
     bridges = []
     for name, driven, select in BRIDGE_PORTS:
-        nodes = {port: f"{port}_{name}" for port in ("zn", "y", "x")}
-        for port, node in nodes.items():
-            reference = "xrefb" if port == "x" else "vcmb"
-            ac = " ac 1" if port == driven else ""
-            bridges.append(f"V{port}_{name} {node} {reference} dc 0{ac}")
-        bridges.append(f"Xbr_{name} avdd 0 {nodes['zn']} {nodes['y']} {nodes['x']} vcmb xrefb sel_{name} ts_bridge")
-        bridges.append(f"Vsel_{name} sel_{name} 0 {{supply*{select}}}")
+        for side, sign in (("p", 1), ("n", -1)):
+            copy = f"{name}{side}"
+            nodes = {port: f"{port}_{copy}" for port in ("zn", "y", "x")}
+            for port, node in nodes.items():
+                reference = "xrefb" if port == "x" else "vcmb"
+                level = f"dc {sign * PORT_SWING_V[port] / 2:g} ac 1" if port == driven else "dc 0"
+                bridges.append(f"V{port}_{copy} {node} {reference} {level}")
+            bridges.append(f"Xbr_{copy} avdd 0 {nodes['zn']} {nodes['y']} {nodes['x']} vcmb xrefb sel_{copy} "
+                           "ts_bridge")
+            bridges.append(f"Vsel_{copy} sel_{copy} 0 {{supply*{select}}}")
         prints.append(f"y_{name}")
 
     lines = []
     for node in [f"{key}_{i}" for key, members in groups.items() for i in range(len(members))]:
         lines.append(f"let y_{node} = -i(v{node})")
     for name, driven, _ in BRIDGE_PORTS:
-        lines.append(f"let y_{name} = -i(v{driven}_{name})")
+        lines.append(f"let y_{name} = -(i(v{driven}_{name}p) + i(v{driven}_{name}n)) / 2")
     lines += [f"let y_arm_{key} = -i(varm_{key})" for key in found]
     prints += [f"y_arm_{key}" for key in found]
     lines += ["let conv_low = i(vz1)", "let conv_high = i(vz2)", "let conv_cap = i(vz5)",
-              "let y_in = -i(vy1)", "let y_z = -i(vz3)", "let y_zn = -i(vzn)", "let y_clamp = i(vcl)"]
+              "let y_in = -i(vy1)", "let y_z = -i(vz3)",
+              "let y_zn = -i(vzn) - (i(vzn6) + i(vzn7)) / 2", "let y_clamp = (i(vcl6) + i(vcl7)) / 2"]
     prints += ["conv_low", "conv_high", "conv_cap", "y_in", "y_z", "y_zn", "y_clamp"]
     for name in prints:
         lines.append(f"let {name}_dc = real({name}[0])\nlet {name}_re = real({name}[1])\n"
                      f"let {name}_im = imag({name}[1])\necho \"{name}_dc = $&{name}_dc\"\n"
                      f"echo \"{name}_re = $&{name}_re\"\necho \"{name}_im = $&{name}_im\"")
     deck = BLOCKS.format(temp=temp_c, header=header, netlist=net, supply=supply_v,
-                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(6)), arms=arm_text,
+                         bias_sets="\n".join(BIAS_SET.format(n=n) for n in range(8)), arms=arm_text,
                          caps="\n".join(caps), bridges="\n".join(bridges), load_low=LOAD_LOW_OHM,
-                         load_high=LOAD_HIGH_OHM, load_cap=LOAD_CAP_F, frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
+                         load_high=LOAD_HIGH_OHM, load_cap=LOAD_CAP_F, zn_half=PORT_SWING_V["zn"] / 2,
+                         frequency=FREQUENCY_HZ, top=2 * FREQUENCY_HZ - 1, prints="\n".join(lines))
     clamp = CLAMP.format(temp=temp_c, header=header, netlist=net, supply=supply_v, bias_set=BIAS_SET.format(n=0),
                          ramp_us=RAMP_US, ramp_end_us=RAMP_END_US, sweep=SWEEP_V)
     return deck, clamp, prints, groups, found

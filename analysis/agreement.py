@@ -7,7 +7,10 @@
 Analysis only: it reruns the agree bench's held decks (core_h, core_g) on edited copies of the run's
 cells.spice, and the model with some of its wiring terms set to zero. With --linear it gives instead
 the linear loop's period of the schematic and the extracted core, where the susceptance at zn
-crosses zero in an AC run about the operating point with en high, against the model's.
+crosses zero in an AC run about the operating point with en high, against the model's. That AC run
+holds the off switches at zero drain-source voltage and the comparator at its switching point, where
+their capacitance depends on which side rounding puts them (benches/model.py, PORT_SWING_V), so its
+core periods can differ from the running core's by that much.
 """
 
 import re

@@ -1371,7 +1371,9 @@ Still open
 
 The margin on the ratio is 0.022 % at tt. The clamp's pull at slow (1.6 % short) and the x-end
 asymmetry of the held bridge (above) are the two known errors left. The chain terms are still 12 %
-short of the core's chain wiring in period.
+short of the core's chain wiring in period. The x-end asymmetry was later found to be the off
+switches' capacitance step at zero drain-source voltage (Model agreement at the crossings of supply
+and temperature).
 
 K from the model
 ----------------
@@ -1395,7 +1397,81 @@ code 2259 and the circuit's 2380, 5.4 % higher, the trim bench at tt reads -0.69
 -0.54 C from edges, and the model agrees within -0.022 to +0.062 %. With the conveyor resized for
 the RC read (commit 9d45f64) the model's K is code 2277 and the circuit's 2330, 2.3 % higher, the
 trim bench at tt reads -0.56 C from counts and -0.48 C from edges, and the model agrees within
-+0.016 to +0.080 % (its clean-clone CI run).
++0.016 to +0.080 % (its clean-clone CI run). With the model's block deck taken either side of each
+node's reference (commit c12a3f6, Model agreement at the crossings of supply and temperature) the
+model's K at tt is still code 2277.
+
+Model agreement at the crossings of supply and temperature
+-----------------------------------------------------------
+
+The agree bench ran only at tt, slow and fast, and fast is at 1.98 V. At the twelve crossings of
+1.62 and 1.98 V with -40 and 125 C the model's ratio read -0.035 to +0.164 % against the extracted
+core, and missed the limit of 0.1 % on fast transistors at 1.62 V: +0.164 % at 125 C and +0.153 % at
+-40 C (``signoff sim signoff/thermosensor.toml agree --corner tt,slow,fast --at vdd=1.62,1.98 --at
+temp=-40,125`` on commit 7668ff3, whose row ``model_agreement_crossings`` now holds every crossing).
+
+Cause. From 1.98 to 1.62 V at fast and 125 C the core's ratio moved by 0.005 % and the model's by
+0.149 %. Swapping each fitted parameter alone from the 1.98 V fit into the 1.62 V one put all of the
+model's move on the far-end capacitances of the off Rx arms, end_x_h and end_x_g; every other
+parameter moved the ratio by 0.003 % or less. Those two come from the bridge's x port held at xref,
+where the off switch pair sits at zero drain-source voltage. There the kit's lvt models'
+capacitance steps with the sign of that voltage: 244 fF just below and 271 fF just above for the off
+Rx switch pair at ff, 125 C and 1.62 V, and 253 fF as the fundamental's mean over an 85 mV swing. The
+fixture sat within 1e-13 V of the step, so rounding picked the side: at 1.98 V both networks' x
+ports landed on one side and the two end capacitances came out equal, as the drawn arms are alike;
+at 1.62 V they landed on opposite sides and came out 9 fF apart. The comparator on zn, held at
+vcm, is the same kind of case: it sat balanced between its latched states in one run and latched in
+another, 12 fF apart at zn, which moved both of the model's periods by 0.43 % at tt, 125 C, 1.98 V
+and its ratio by 0.002 %. The x-end asymmetry that Where the periods went left unexplained is this
+step too: at tt and 27 C the bridge's x port held at xref reads 5.24 fF more with H on than with G
+on, and 2.07 fF both with the swing averaged and in a transient with the swing applied.
+
+Mend (commit c12a3f6). The model bench's block deck takes each bridge port, and the clamp and
+comparator at zn, at two DC offsets of plus and minus half the node's swing in the core (zn 0.25 V,
+y and x 0.085 V), and averages the two admittances. That is the two-point quadrature of the
+fundamental's describing function, whose weight is the square of the phase's sine. The servo stays
+at zn = vcm, where it holds zn's mean, with a clamp beside it for their shared bias.
+
+.. list-table:: Capacitance at the port, single point at the reference, the two offsets averaged, and the fundamental of a transient with the swing applied (fF)
+   :header-rows: 1
+
+   * - Case
+     - Single point
+     - Averaged
+     - Transient
+   * - x port, H on, tt, 125 C, 1.98 V
+     - 290.56
+     - 293.93
+     - 294.17
+   * - x port, H on, ff, 125 C, 1.62 V
+     - 286.03
+     - 267.27
+     - 267.98
+   * - x port, G on, ff, 125 C, 1.62 V
+     - 284.32
+     - 265.56
+     - 266.28
+   * - clamp and comparator at zn, tt, 125 C, 1.98 V
+     - 14.98
+     - 18.28
+     - 18.05
+   * - clamp and comparator at zn, ff, 125 C, 1.62 V
+     - 6.25
+     - 15.53
+     - 12.53
+
+These were one-off ngspice runs of the bridge, clamp and comparator on one bias set, with the
+headers and cells of the agree runs and signoff's .spiceinit; the x swing was 85 mV and the zn swing
+0.25 V.
+
+With the mend (``signoff sim`` runs of commit c12a3f6's content) the model reads -0.037 to +0.081 %
+at the twelve crossings: +0.014 % at fast, 125 C, 1.62 V and +0.006 % at fast, -40 C, 1.62 V. The
+thinnest is slow at -40 C and 1.62 V, +0.081 %, which is also the slow corner and read +0.080 %
+before; it is not this cause, since both networks' ports there landed on one side. The model's
+periods are now -0.86 to +0.57 % off the core's at the crossings, against -1.07 to +0.26 % before.
+The model's K at tt stays code 2277, so the logic's K and the trim codes stand; ratio_residual reads
+0.056, 0.158 and 0.069 % of span and the stretch row temp_error_model +0.13, -0.44 and -0.19 C at
+tt, slow and fast.
 
 Benches on the drawn core
 -------------------------

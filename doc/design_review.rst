@@ -399,10 +399,11 @@ put to a fresh reviewer.
      - Serious
      - The model takes the drawn core's chain and port wiring from its extracted capacitors and the
        conveyor's own x pin from a third x load (Model against the extracted core). Its periods are
-       now 0.5 to 2.5 % short and its ratio within 0.07 % of the core's, and the logic takes its K
-       (code 2277, the circuit's 2330 at commit 9d45f64, K from the model).
-     - The model and agree benches (rows ratio_residual, model_agreement and the stretch row
-       temp_error_model).
+       within -0.9 to +0.6 % of the core's and its ratio within 0.081 % at the corners and at every
+       crossing of supply and temperature, and the logic takes its K (code 2277, the circuit's 2330
+       at commit 9d45f64, K from the model).
+     - The model and agree benches (rows ratio_residual, model_agreement, model_agreement_crossings
+       and the stretch row temp_error_model).
    * - M6
      - The trim bench trims from its count model, which differs from the logic's counts by one sampled
        half-cycle on two of the four counts at tt, about 0.3 C at -40 C.
@@ -423,6 +424,12 @@ put to a fresh reviewer.
        schematic alike, and the model traces an arm of mixed material as drawn.
      - The faults check (rp_units_crossed fails ratio_residual) and
        ``tests/test_model_wiring.py``.
+   * - M9
+     - Held at their reference, the off switches' capacitance steps with the sign of Vds; the model
+       missed by 0.164 % at ff, 1.62 V.
+     - Serious
+     - Ports, clamp and comparator taken at +-half their swing, averaged.
+     - Row model_agreement_crossings.
 
 Findings of the stability work
 ------------------------------

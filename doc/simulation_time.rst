@@ -175,3 +175,26 @@ signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification check took 1,466 s
 check 64 s. The new row rc_corner_crossings runs the rc bench at twelve more points; in a scratch
 run of its twelve points alone (commit 8ca5c6c's circuit, eight at a time) they took 20.6 user
 CPU-minutes.
+
+The clean-clone run of c12a3f6
+------------------------------
+
+A clean clone of commit c12a3f6 ran ``bash .ci/run`` with an empty HOME under the shell's ``time``
+on an eight-core machine of the same kind, with nothing else of ours running. It took 34 minutes 37
+seconds of wall time and 217 user CPU-minutes (13,040 s user and 239 s system), exited 0 and ended
+``SIGNOFF OPEN`` with ``signoff run signoff/ts_core.toml`` at ``SIGNOFF PASS``. The specification
+check took 1,961 s and the faults check 94 s. That is over the 30 minutes aimed at, and inside the
+240 CPU-minutes that 30 minutes on eight cores hold. Two things were added since the run of 9d45f64:
+
+- the row model_agreement_crossings, which runs the agree bench at twelve more points. Those runs
+  took 72 to 117 s of wall time each, with two ngspice runs of their own for part of it;
+- the model's block deck takes each bridge port and the clamp and comparator at two offsets, with
+  twelve bridge copies and eight bias sets instead of six and six. One block AC run took 7.7 to 9.4
+  user seconds against 4.9 to 5.5 s before (one-off runs of one deck at ff, 125 C, 1.62 V), and one
+  agree run at that point 104 user seconds against 84 to 95 s for commit e45fa82 in repeated runs on
+  the same machine that day (72 s in the first of them), so runs of one bench here vary by about a
+  fifth.
+
+The benches start in the order of their rows. In this run the skew bench, 572 s long, started 1,387 s
+into the specification check, after the agree crossings, and ran alone for its last 430 s; commit
+482ebc3 moves its row first among the project's rows and the agree crossings last.

@@ -33,7 +33,7 @@ its own reads the die's RC corner. After a two-point trim at 27 and 125 C the co
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 9d45f64 (`signoff run
+The figures below come from the clean-clone run of `.ci/run` at commit c12a3f6 (`signoff run
 signoff/thermosensor.toml`). ts_core runs as drawn and extracted, the other blocks from their
 schematics, every netlist with the G pieces' body capacitance, at the corners tt = tt/1.8 V/27 C,
 slow = ss/res and cap high/1.62 V/-40 C and fast = ff/res and cap low/1.98 V/125 C. Rows marked open
@@ -57,9 +57,10 @@ are in `signoff/pending` with their reason. `doc/datasheet.rst` has every row.
 | Routed logic: violations, worst slack at slow and fast (ns) | 0, 0 min, 0 min | 0, 0.486, 0.103 | | | met |
 | 3-sigma reading spread from oscillator noise, 16 trim conversions, an estimate (C) | 0.65 | 2.33 | 2.18 | 2.56 | open |
 | Error at -40 C with the two materials skewed apart (C) | +-2.5 | +3.81 and -6.44 | | | open |
-| Model: ratio residual (% of span) | 0.6 | 0.054 | 0.154 | 0.053 | met |
-| Model: error after trim, stretch (C) | +-1 | -0.19 | -0.50 | -0.19 | met, printed |
-| Model against the extracted core (%) | +-0.1 | +0.016 | +0.080 | +0.020 | met |
+| Model: ratio residual (% of span) | 0.6 | 0.056 | 0.158 | 0.069 | met |
+| Model: error after trim, stretch (C) | +-1 | +0.13 | -0.44 | -0.19 | met, printed |
+| Model against the extracted core (%) | +-0.1 | +0.015 | +0.081 | +0.014 | met |
+| The same at 1.62 and 1.98 V crossed with -40 and 125 C (%) | +-0.1 | +0.005 to +0.017 | +0.022 to +0.081 | -0.037 to +0.014 | met |
 
 The drawn core's conveyor phase margin (`signoff run signoff/ts_core.toml`, same CI run) passes its
 row of 60 degrees with 61.90, 60.66 and 64.25 degrees at tt, slow and fast, with vcm and xref from ideal
@@ -87,7 +88,9 @@ Design-review rows of the project, from the same run:
 The loop gain, follower, lag and switch rows come from benches built of the schematic blocks
 (`core_rows_on_schematic` in `signoff/pending`). The RC row also holds at every crossing of 1.62 and
 1.98 V with -40 and 125 C at the three corners, with the top level's estimated wire (row
-`rc_corner_crossings`, worst +2.09 % at fast transistors, 125 C and 1.62 V). The specification judges the supply change
+`rc_corner_crossings`, worst +2.09 % at fast transistors, 125 C and 1.62 V), and so does the model's
+agreement with the extracted core (row `model_agreement_crossings`, worst +0.081 % at slow, -40 C and
+1.62 V). The specification judges the supply change
 and the supply current at typical process alone, and the supply current's slow and fast figures
 are printed by a stretch row. The supply change at slow and fast is the recorded sweep of
 `make supply-corners` (`doc/records/supply_corners.txt`, on the circuit of commit 68f84f0: +2.22 C at
@@ -106,7 +109,7 @@ On a fresh machine, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 25.9 minutes on 8 cores at commit 9d45f64 (doc/simulation_time.rst) |
+| `make run` | builds the logic for co-simulation and runs one conversion of the whole circuit at typical. It prints the conversion's progress as the logic sees it (en raised, the end of the H window, the code) every 20 us of simulated time, and then the temperature code (`temp_code`, in 1/16 C) and its error. With the 1.25 ns step limit it took 11 min 35 s wall and 11.1 CPU-minutes with the sparse solver on this machine, shared with other runs (commit c748f5d), and the deck's ngspice alone took 8.2 CPU-minutes with KLU, which the bench now uses. `make test` (`.ci/run`) took 34.6 minutes and 217 CPU-minutes on 8 cores at commit c12a3f6 (doc/simulation_time.rst) |
 | `make test` | builds everything, runs the Python tests, prints `signoff/pending`, signs off the drawn core with `signoff run signoff/ts_core.toml` and then runs `signoff run signoff/thermosensor.toml` |
 
 The kit's res_generic_po model carries no capacitance to the substrate, and Magic extracts none

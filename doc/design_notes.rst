@@ -1417,7 +1417,7 @@ parameter moved the ratio by 0.003 % or less. Those two come from the bridge's x
 where the off switch pair sits at zero drain-source voltage. There the kit's lvt models'
 capacitance steps with the sign of that voltage: 244 fF just below and 271 fF just above for the off
 Rx switch pair at ff, 125 C and 1.62 V, and 253 fF as the fundamental's mean over an 85 mV swing. The
-fixture sat within 1e-13 V of the step, so rounding picked the side: at 1.98 V both networks' x
+fixture sat within 1e-12 V of the step, so rounding picked the side: at 1.98 V both networks' x
 ports landed on one side and the two end capacitances came out equal, as the drawn arms are alike;
 at 1.62 V they landed on opposite sides and came out 9 fF apart. The comparator on zn, held at
 vcm, is the same kind of case: it sat balanced between its latched states in one run and latched in

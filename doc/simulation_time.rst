@@ -198,3 +198,15 @@ check took 1,961 s and the faults check 94 s. That is over the 30 minutes aimed 
 The benches start in the order of their rows. In this run the skew bench, 572 s long, started 1,387 s
 into the specification check, after the agree crossings, and ran alone for its last 430 s; commit
 482ebc3 moves its row first among the project's rows and the agree crossings last.
+
+A clean clone of commit f46257e, the same circuit and benches with the skew row moved first and the
+documents of c12a3f6's run, ran ``bash .ci/run`` the same way an hour later on the same machine. It
+took 38 minutes 31 seconds of wall time and 264 user CPU-minutes (15,810 s user and 291 s system),
+exited 0 with ``SIGNOFF OPEN`` and the same ``values.csv``. The specification check took 2,173 s and
+the faults check 109 s. Every bench ran slower than an hour before with the same work: one trim
+conversion 581 s against 500 s, the flow bench 1,071 s against 864 s, the skew bench 680 s against
+572 s. The skew bench now started 1,107 s into the check, against 1,387 s, and the flow bench, which
+starts where its row stands in the specification's part, at 1,100 s, set the end of the check. So on this machine the run
+is over the 30 minutes aimed at, by 5 to 9 minutes, and its CPU time moved by a fifth between two
+runs of the same work; the 12 agree crossings and the larger block deck added about 25
+CPU-minutes of it (estimated from the one-off runs above, not measured apart in CI).

@@ -137,9 +137,10 @@ BRIDGE_PORTS = [("hz", "zn", 0), ("hy", "y", 0), ("hx", "x", 0), ("gz", "zn", 1)
 # the off switches' capacitance at their arm's end jumps where their drain-source voltage changes sign
 # (the kit's lvt models; 244 against 271 fF for an off Rx switch pair at ff, 125 C, 1.62 V), and the
 # comparator sits at its switching point, latched either way or balanced between (12 fF apart at zn
-# at tt, 125 C, 1.98 V). Rounding picks the side. The oscillating core swings them across it, so the bridge ports and the clamp and
-# comparator at zn are taken at two DC offsets, +-half the node's swing, and the admittances averaged:
-# the two-point quadrature of the fundamental's describing function, whose weight is sin^2 of the phase.
+# at tt, 125 C, 1.98 V). Rounding picks the side. The oscillating core swings them across it, so the
+# bridge ports and the clamp and comparator at zn are taken at two DC offsets, +-half the node's
+# swing, and the admittances averaged: the two-point quadrature of the fundamental's describing
+# function, whose weight is sin^2 of the phase.
 # Swing: zn about 0.25 V (the clamp holds 0.15 to 0.35 V), y and x about a third of it.
 PORT_SWING_V = {"zn": 0.25, "y": 0.085, "x": 0.085}
 
